@@ -1,0 +1,41 @@
+# Ribvane: the user's commands. Every simulation goes through the project's sign-off tool,
+# `signoff` (it loads the kit's model sections directly and the blocks' netlists).
+CORNER ?= tt
+TEMP ?= 27
+SEEDS ?= 20
+CONFIG := signoff/ribvane.toml
+PYTHON ?= python3
+
+.PHONY: bench trim test pytest signoff pending bias-bench input-bench core-bench clean
+
+# Gain, phase margin and settling at one process corner and temperature, 10 kOhm and 30 pF.
+bench:
+	signoff sim $(CONFIG) ac step --corner $(CORNER) --at temp=$(TEMP)
+
+# The tester procedure on SEEDS mismatch samples at typical: each seed's code and offset left.
+trim:
+	$(PYTHON) -m ribvane.report_trim --config $(CONFIG) --seeds $(SEEDS)
+
+# Everything CI runs: unit tests, the whole sign-off, then the list of what is still open.
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending: open rows and parts not built yet ----"
+	@cat signoff/pending
+
+# Each block's own bench at one corner.
+bias-bench:
+	signoff sim $(CONFIG) bias_op --corner $(CORNER) --at temp=$(TEMP)
+input-bench:
+	signoff sim $(CONFIG) input_op --corner $(CORNER) --at temp=$(TEMP)
+core-bench:
+	signoff sim $(CONFIG) core_op --corner $(CORNER) --at temp=$(TEMP)
+
+clean:
+	rm -rf build

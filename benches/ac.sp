@@ -1,0 +1,79 @@
+* ac: loop gain of the ribvane follower, broken by a series injection source between OUT and INN
+* (INN is a MOS gate, so the injection point sees an open circuit on one side and OUT's low
+* impedance on the other, and T = -v(out)/v(inn) is the loop gain). The DC point is taken with the
+* loop closed. INP is fed through the DAC's 10 kOhm, so the input pair's Cgs pole is in the loop.
+* Load 10 kOhm || {cload}. Runs OUT = 0.1, 0.3 and 0.5 V at mid-code and at both full-scale codes
+* and prints the worst of the nine: gain_db (T at 0.1 Hz), ugb_mhz (|T| = 1), pm_deg (180 + phase
+* of T there).
+.include ../ip/ribvane.sp
+.param cload=30p
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vsrc src 0 0.3
+Rsrc src inp 10k
+Xdut vdd 0 inp inn out pd t5 t4 t3 t2 t1 t0 ribvane
+Vinj inn out dc 0 ac 1
+RL out 0 10k
+CL out 0 {cload}
+* Trim pins, mid-code (100000) to start.
+Vt5 t5 0 {vdd}
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+.control
+set gmin = 1e9
+set umin = 1e9
+set pmin = 1e9
+let vs = @vdd[dc]
+* codes: 0 = mid-code (100000), 1 = +31 (111111), 2 = -31 (011111)
+foreach code 0 1 2
+  if $code = 0
+    let s5 = 1
+    let mag = 0
+  end
+  if $code = 1
+    let s5 = 1
+    let mag = 1
+  end
+  if $code = 2
+    let s5 = 0
+    let mag = 1
+  end
+  let v5 = s5*vs
+  let vm = mag*vs
+  alter vt5 dc = $&v5
+  alter vt4 dc = $&vm
+  alter vt3 dc = $&vm
+  alter vt2 dc = $&vm
+  alter vt1 dc = $&vm
+  alter vt0 dc = $&vm
+  foreach vin 0.1 0.3 0.5
+    alter vsrc dc = $vin
+    ac dec 40 0.1 1e9
+    let t = -v(out)/v(inn)
+    let tdb = db(t)
+    let tph = cph(t)*180/pi
+    meas ac g0 find tdb at=0.1
+    meas ac fu when tdb=0
+    meas ac phu find tph when tdb=0
+    let fumhz = fu/1e6
+    let pm = 180 + phu
+    echo "case $code vin=$vin: gain $&g0 dB, ugb $&fumhz MHz, pm $&pm deg"
+    if g0 < $gmin
+      set gmin = "$&g0"
+    end
+    if fumhz < $umin
+      set umin = "$&fumhz"
+    end
+    if pm < $pmin
+      set pmin = "$&pm"
+    end
+  end
+end
+echo "gain_db = $gmin"
+echo "ugb_mhz = $umin"
+echo "pm_deg = $pmin"
+.endc
+.end

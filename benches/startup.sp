@@ -1,0 +1,72 @@
+* startup: start-up of the self-biased reference, from a supply ramp and from power-down release,
+* and what power-down really does.
+* The reference current is read as the voltage across the beta multiplier's resistor RB,
+* vrb = V(VDD) - V(xdut.xbias.sp): I*RB is what the loop holds (110 mV at tt, 80 to 150 mV over the
+* corners), so a reference below half of its typical value (55 mV) is dead and its times get no value.
+*   0 .. 10 us      VDD ramps from 0; PD = 0.
+*   40 us           PD rises and is held high for 40 us, well past settling:
+*     45 .. 50 us     idd_pd_ua: supply current (OUT held at 0.3 V through 10 kOhm);
+*     50 .. 60 us     OUT forced to 0 V through 10 kOhm: iout_pd0_ua, the current into OUT;
+*     60 .. 70 us     OUT forced to VDD through 10 kOhm: iout_pdvdd_ua;
+*   80 us           PD falls; pd_us is the time from then until vrb stays within 2 % of its final value.
+* pd_us gets a value only if, while PD was high, the supply current stayed under 1 uA, |I(OUT)|
+* under 1 uA at both forced levels (10 mV on the 10 kOhm), and vrb fell under 10 % of its running
+* value: a power-down that leaves the bias or an output device on passes nothing here.
+.include ../ip/ribvane.sp
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vpd pd 0 pwl(0 0 40u 0 40.01u {vdd} 80u {vdd} 80.01u 0)
+Vsrc src 0 0.3
+Rsrc src inp 10k
+Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 ribvane
+Vforce force 0 pwl(0 0.3 50u 0.3 50.01u 0 60u 0 60.01u {vdd} 70u {vdd} 70.01u 0.3)
+RF force out 10k
+CL out 0 30p
+Vt5 t5 0 pwl(0 0 10u {vdd})
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+.control
+save v(vdd) v(xdut.xbias.sp) i(vdd) i(vforce)
+tran 10n 120u
+let vrb = v(vdd) - v(xdut.xbias.sp)
+meas tran vrb_run find vrb at=39.9u
+meas tran vrb_end find vrb at=119.9u
+meas tran vrb_pd find vrb at=79.9u
+let esup = abs(vrb - vrb_run)/vrb_run
+let epd = abs(vrb - vrb_end)/vrb_end
+meas tran tsup when esup=0.02 cross=last from=0 to=39.9u
+meas tran tpd when epd=0.02 cross=last from=40.1u to=119.9u
+meas tran ipd avg i(vdd) from=45u to=50u
+meas tran io0 avg i(vforce) from=55u to=60u
+meas tran iovdd avg i(vforce) from=65u to=70u
+let idd_pd_ua = abs(ipd)*1e6
+let iout_pd0_ua = abs(io0)*1e6
+let iout_pdvdd_ua = abs(iovdd)*1e6
+let vrb_mv = vrb_run*1e3
+let vrb_pd_mv = vrb_pd*1e3
+print vrb_mv vrb_pd_mv idd_pd_ua iout_pd0_ua iout_pdvdd_ua
+let sup = tsup*1e6 - 10
+if sup < 0
+  let sup = 0
+end
+let pdt = tpd*1e6 - 80
+if pdt < 0
+  let pdt = 0
+end
+if vrb_run > 0.055
+  echo "supply_us = $&sup"
+else
+  echo "supply_us = nan"
+  echo "no start-up time: the reference settled at $&vrb_mv mV across RB, under half its 110 mV design value"
+end
+let pd_ok = (vrb_end > 0.055) & (idd_pd_ua < 1) & (iout_pd0_ua < 1) & (iout_pdvdd_ua < 1) & (vrb_pd < 0.1*vrb_run)
+if pd_ok
+  echo "pd_us = $&pdt"
+else
+  echo "pd_us = nan"
+  echo "no power-down release time: the reference is dead after release, or power-down left current flowing"
+end
+.endc
+.end

@@ -1,0 +1,100 @@
+* trimdac: the offset of the follower at 0.3 V (10 kOhm source, 10 kOhm on OUT) at all 64 trim codes
+* in signed order -31 .. -0, +0 .. +31, from operating points (reltol 1e-6: the steps are ~0.3 mV).
+* range_mv: the correction reached at both full-scale codes against the zero code of the same sign,
+*   off(+31) - off(+0) and off(-0) - off(-31), the smaller of the two (a DAC that corrects the wrong
+*   way gives a negative range).
+* step_uv: the largest |off(n+1) - off(n)| between neighbours in signed order, never sorted.
+* Each operating point is checked for a running reference (I*RB over 55 mV, half its 110 mV design value).
+.include ../ip/ribvane.sp
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vsrc src 0 0.3
+Rsrc src inp 10k
+Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 ribvane
+RL out 0 10k
+Vt5 t5 0 0
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+.control
+let vs = @vdd[dc]
+set prev = 0
+set havep = 0
+set maxstep = 0
+set dead = 0
+foreach sign 0 1
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let m = 31 - $k
+    if $sign = 1
+      let m = $k
+    end
+    let b4 = floor(m/16)
+    let b3 = floor((m - 16*b4)/8)
+    let b2 = floor((m - 16*b4 - 8*b3)/4)
+    let b1 = floor((m - 16*b4 - 8*b3 - 4*b2)/2)
+    let b0 = m - 16*b4 - 8*b3 - 4*b2 - 2*b1
+    let v5 = $sign*vs
+    let v4 = b4*vs
+    let v3 = b3*vs
+    let v2 = b2*vs
+    let v1 = b1*vs
+    let v0 = b0*vs
+    alter vt5 dc = $&v5
+    alter vt4 dc = $&v4
+    alter vt3 dc = $&v3
+    alter vt2 dc = $&v2
+    alter vt1 dc = $&v1
+    alter vt0 dc = $&v0
+    op
+    let off = (v(out) - v(inp))*1e6
+    let vrb = v(vdd) - v(xdut.xbias.sp)
+    if vrb < 0.055
+      set dead = 1
+    end
+    echo "code sign=$sign mag=$&m offset $&off uV"
+    if $sign = 0
+      if m = 31
+        set offm31 = "$&off"
+      end
+      if m = 0
+        set offm0 = "$&off"
+      end
+    else
+      if m = 0
+        set offp0 = "$&off"
+      end
+      if m = 31
+        set offp31 = "$&off"
+      end
+    end
+    if $havep = 1
+      let d = abs(off - $prev)
+      if d > $maxstep
+        set maxstep = "$&d"
+      end
+    end
+    set prev = "$&off"
+    set havep = 1
+  end
+end
+let rp = ($offp31 - $offp0)/1e3
+let rm = ($offm0 - $offm31)/1e3
+let range_mv = rp
+if rm < rp
+  let range_mv = rm
+end
+echo "range_plus_mv = $&rp"
+echo "range_minus_mv = $&rm"
+if $dead = 0
+  echo "range_mv = $&range_mv"
+  echo "step_uv = $maxstep"
+else
+  echo "range_mv = nan"
+  echo "step_uv = nan"
+  echo "the reference was not running at some code (I*RB under 55 mV)"
+end
+.endc
+.end

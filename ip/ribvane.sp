@@ -1,0 +1,25 @@
+* ribvane: trimmed class-AB output buffer, the top of the hard macro.
+*
+* Pins: VDD VSS INP INN OUT PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+*   VDD, VSS   1.62 to 1.98 V; VSS is the substrate.
+*   INP        from the DAC or reference, 0.1 to 0.5 V; a MOS gate.
+*   INN        inverting input; tied to OUT at the pad (Kelvin sense) for the follower.
+*   OUT        the pin: 10 kOhm and 10 to 50 pF to ground.
+*   PD         1 = power-down: bias off, both output devices off, OUT high-impedance.
+*   TRIM5..0   sign-magnitude trim: TRIM5 = 1 raises OUT, TRIM4..0 = magnitude in LSBs; 100000 is mid-code.
+* Only the blocks and the estimated wire loads between them; the blocks are listed cells of the
+* sign-off configuration, whose schematics (or extracted netlists) the benches load, so this file
+* includes none of them.
+.subckt ribvane VDD VSS INP INN OUT PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+Xbias VDD VSS PD PDB PB NB rv_bias
+Xinput VDD VSS INP INN PB NB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A rv_input
+Xcore VDD VSS A OUT PB NB PD PDB rv_core
+* Estimated wire loads between the blocks (about 0.1 fF/um of metal 1-2 over a ~150 um macro).
+* A runs from the input stage into the drawn core and is the high-impedance node, so it is counted.
+CWA A VSS 15f
+CWPB PB VSS 30f
+CWNB NB VSS 30f
+CWPD PDB VSS 10f
+* OUT and INN are pad-side nets; their loads are the bench's (10 kOhm, 10 to 50 pF).
+CWINN INN VSS 10f
+.ends ribvane

@@ -1,0 +1,55 @@
+* rv_bias: self-biased constant-gm beta-multiplier current reference with start-up and power-down.
+*
+* Ports: VDD VSS PD PDB PB NB
+*   PD   in   1 = power-down: PB pulled to VDD, NB to VSS, start-up held off, no static current.
+*   PDB  out  PD inverted, for the blocks that need both senses.
+*   PB   out  gate line of the P unit: pfet_01v8_lvt w=20 l=2, source and n-well at VDD, carries I_U.
+*   NB   out  gate line of the N unit: nfet_01v8_lvt w=10 l=2, source and body at VSS, carries I_U.
+* Bias: I_U = 5 uA at tt, 27 C in each of the two core branches.
+*
+* Beta multiplier, K = 4. MP1 (1 unit, diode) and MP2 (4 units) share PB; RB sits in MP2's source, so
+*   V_SG(MP1) = V_SG(MP2) + I_U * RB, and the NMOS mirror MN1/MN2 forces equal branch currents.
+*   The solution makes gm(MP1) = c / RB, with c set by K and the inversion level: the P unit runs at
+*   the input pair's current density (same L, 0.25 uA per square), so the pair's gm1 is also c'/RB
+*   and the unity-gain bandwidth gm1/Cc tracks RB*Cc rather than the transistors' corner.
+*   MP2 sits in an n-well of its own, tied to its source, so body effect does not eat into ln(K).
+.subckt rv_bias VDD VSS PD PDB PB NB
+* --- core ---
+* MP1: the P unit itself (w=20 l=2, 0.25 uA/square at 5 uA: moderate inversion, gm/Id about 12); long L
+* for output resistance so the current moves little with VDD.
+XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+* MP2: K = 4 copies of the unit, one instance so that it draws one mismatch of its whole area.
+XMP2 NB PB SP SP sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
+* RB: res_high_po (325 ohm/sq), w=1 for matching and a small head share; l=80 gives about 26 kOhm,
+* the value that puts 5 uA through the K = 4 loop at tt, 27 C (I*R about 130 mV: MP1 sits in moderate inversion).
+XRB VDD SP VSS sky130_fd_pr__res_high_po w=1 l=80
+* MN2: diode of the N unit (w=10 l=2, 0.5 uA/square): NB is its gate; long L as MP1.
+XMN2 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* MN1: mirror of MN2 under MP1, equal size, so both branches carry the same current.
+XMN1 PB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* --- start-up ---
+* XS is high while NB is low (no current): MSS pulls PB down, which starts MP1 and so both branches.
+* Once NB rises, MSD pulls XS to VSS and MSS is off. The pull-up MSU is a long, narrow, high-Vt PMOS:
+* it only has to charge MSS's gate, and leaks well under 1 uA into MSD once the core runs.
+* MSE cuts the pull-up in power-down, so the start-up draws nothing then.
+XMSE XE PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MSU is two l=8 halves in series: one l=16 device has no valid bin of the ss model (negative pclm).
+XMSU1 XM VSS XE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU2 XS VSS XM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MSD: senses NB; w=2 l=1 sinks far more than MSU can source once NB passes about 0.4 V.
+XMSD XS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MSS: the kick; w=1 l=1 draws tens of uA from PB when XS is at VDD, ample to leave the zero state.
+XMSS PB XS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MSP: holds XS low in power-down so MSS cannot fight the PD pull-up on PB.
+XMSP XS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- power-down ---
+* PD inverter: minimum sizes, it drives only gates.
+XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MPD pulls PB to VDD (every P mirror off), MND pulls NB to VSS (every N mirror off).
+XMPD PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- estimated wire loads (schematic only) ---
+CWPB PB VSS 20f
+CWNB NB VSS 20f
+.ends rv_bias

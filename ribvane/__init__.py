@@ -1,0 +1,1 @@
+"""Ribvane: trimmed class-AB output buffer; the production trim procedure is ribvane.trim."""
