@@ -1,7 +1,9 @@
 # Ribvane: the user's commands. Every simulation goes through the project's sign-off tool,
 # `signoff` (it loads the kit's model sections directly and the blocks' netlists).
 CORNER ?= tt
-TEMP ?= 27
+# TEMP defaults to the corner's own temperature (27 C at tt); VDD is always the corner's.
+TEMP ?=
+AT := $(if $(TEMP),--at temp=$(TEMP))
 SEEDS ?= 20
 CONFIG := signoff/ribvane.toml
 PYTHON ?= python3
@@ -10,7 +12,7 @@ PYTHON ?= python3
 
 # Gain, phase margin and settling at one process corner and temperature, 10 kOhm and 30 pF.
 bench:
-	signoff sim $(CONFIG) ac step --corner $(CORNER) --at temp=$(TEMP)
+	signoff sim $(CONFIG) ac step --corner $(CORNER) $(AT)
 
 # The tester procedure on SEEDS mismatch samples at typical: each seed's code and offset left.
 trim:
@@ -31,11 +33,11 @@ pending:
 
 # Each block's own bench at one corner.
 bias-bench:
-	signoff sim $(CONFIG) bias_op --corner $(CORNER) --at temp=$(TEMP)
+	signoff sim $(CONFIG) bias_op --corner $(CORNER) $(AT)
 input-bench:
-	signoff sim $(CONFIG) input_op --corner $(CORNER) --at temp=$(TEMP)
+	signoff sim $(CONFIG) input_op --corner $(CORNER) $(AT)
 core-bench:
-	signoff sim $(CONFIG) core_op --corner $(CORNER) --at temp=$(TEMP)
+	signoff sim $(CONFIG) core_op --corner $(CORNER) $(AT)
 
 clean:
 	rm -rf build

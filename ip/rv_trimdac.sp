@@ -8,13 +8,13 @@
 *   TRIM4..TRIM0 in  magnitude, binary weights 16, 8, 4, 2, 1 LSB. 1.8 V CMOS levels.
 *   TRIM = 100000 is mid-code: every unit dumped to VDD, no correction.
 * Bias: reference branch MR = 7.5/20 of a P unit, 1.875 uA (= I_tail/16, on the same PB line as the
-*   30 uA tail, so it is a fixed fraction of the tail at every corner). The diode MD has 31 fingers;
-*   each binary unit is one finger of the same geometry, so I_LSB = 1.875 uA/31 = 60 nA at tt, 27 C
-*   = I_tail/496: the input-referred LSB is (I_tail/496)/gm1, a fixed fraction of the pair's I/gm.
+*   30 uA tail, so it is a fixed fraction of the tail at every corner). The diode MD has 27 fingers;
+*   each binary unit is one finger of the same geometry, so I_LSB = 1.875 uA/27 = 69 nA at tt, 27 C
+*   = I_tail/432: the input-referred LSB is (I_tail/432)/gm1, a fixed fraction of the pair's I/gm.
 * Every nfet_01v8_lvt here has total W >= 7.5 um and l=4.5 so that all sit in one model bin (ngspice
 *   bins on the total W: a w=4 nf=4 unit would fall in another bin, one with no valid Vsat at l=4..8).
 *   Units always conduct (steered to A, to D3 or dumped), so the DAC's diode never sees its own
-*   load change: the code law stays linear. Static draw: 1.9 uA + 31 x 60 nA (dumped units, from VDD).
+*   load change: the code law stays linear. Static draw: 1.9 uA + 31 x 69 nA (dumped units, from VDD).
 * Each unit's drain: series NMOS switch XSE (gate = bit) to a mid node, then XSA (gate TRIM5) to A or
 *   XSD (gate TRIM5 inverted) to D3; XSX (gate = bit inverted) dumps the unit to VDD when the bit is 0.
 *   A and D3 see only the junctions of five minimum switches each. Bit-off mid nodes rest at V(A)
@@ -23,9 +23,9 @@
 * --- reference branch ---
 * MR: 7.5/20 of the P unit (same l=2; total W 7.5 keeps it in the P unit's model bin): 1.875 uA = I_tail/16.
 XMR GD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* MD: the DAC's own diode, 31 fingers of the unit (w=7.5 l=4.5 each): 60 nA a finger, weak inversion
-* (0.036 uA/square); l=4.5 for output resistance; 1046 um2, so its own mismatch moves the LSB by about 1 %.
-XMD GD GD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=232.5 l=4.5 nf=31 ad=34.8 as=34.8 pd=249.3 ps=249.3
+* MD: the DAC's own diode, 27 fingers of the unit (w=7.5 l=4.5 each): 69 nA a finger, weak inversion
+* (0.042 uA/square); l=4.5 for output resistance; 911 um2, so its own mismatch moves the LSB by about 1 %.
+XMD GD GD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=202.5 l=4.5 nf=27 ad=30.45 as=30.45 pd=218.7 ps=218.7
 * --- binary units: one instance per bit, 2^k fingers of the diode's finger (w=7.5 l=4.5) ---
 * 34 um2 a finger: sigma(I)/I about 2.6 % per finger (weak inversion), so the 15->16 carry step
 * moves by about 0.05 mV (1 sigma), well under the 0.4 mV step limit.
