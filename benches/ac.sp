@@ -23,9 +23,9 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 .control
-set gmin = 1e9
-set umin = 1e9
-set pmin = 1e9
+set gworst = 1e9
+set uworst = 1e9
+set pworst = 1e9
 let vs = @vdd[dc]
 * codes: 0 = mid-code (100000), 1 = +31 (111111), 2 = -31 (011111)
 foreach code 0 1 2
@@ -52,28 +52,28 @@ foreach code 0 1 2
   foreach vin 0.1 0.3 0.5
     alter vsrc dc = $vin
     ac dec 40 0.1 1e9
-    let t = -v(out)/v(inn)
-    let tdb = db(t)
-    let tph = cph(t)*180/pi
+    let lg = -v(out)/v(inn)
+    let tdb = db(lg)
+    let tph = cph(lg)*180/pi
     meas ac g0 find tdb at=0.1
     meas ac fu when tdb=0
     meas ac phu find tph when tdb=0
     let fumhz = fu/1e6
     let pm = 180 + phu
     echo "case $code vin=$vin: gain $&g0 dB, ugb $&fumhz MHz, pm $&pm deg"
-    if g0 < $gmin
-      set gmin = "$&g0"
+    if g0 < $gworst
+      set gworst = "$&g0"
     end
-    if fumhz < $umin
-      set umin = "$&fumhz"
+    if fumhz < $uworst
+      set uworst = "$&fumhz"
     end
-    if pm < $pmin
-      set pmin = "$&pm"
+    if pm < $pworst
+      set pworst = "$&pm"
     end
   end
 end
-echo "gain_db = $gmin"
-echo "ugb_mhz = $umin"
-echo "pm_deg = $pmin"
+echo "gain_db = $gworst"
+echo "ugb_mhz = $uworst"
+echo "pm_deg = $pworst"
 .endc
 .end

@@ -16,10 +16,10 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 .control
-noise v(out) vsrc dec 20 1k 100k
+* The sweep starts on 10 kHz, so its first point is the figure (meas does not read noise plots).
+noise v(out) vsrc dec 10 10k 100k
 setplot noise1
-meas noise en find inoise_spectrum at=10k
-let en_nv = en*1e9
-print en_nv
+let en_nv = inoise_spectrum[0]*1e9
+print frequency[0] en_nv
 .endc
 .end

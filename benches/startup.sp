@@ -61,8 +61,24 @@ else
   echo "supply_us = nan"
   echo "no start-up time: the reference settled at $&vrb_mv mV across RB, under half its 110 mV design value"
 end
-let pd_ok = (vrb_end > 0.055) & (idd_pd_ua < 1) & (iout_pd0_ua < 1) & (iout_pdvdd_ua < 1) & (vrb_pd < 0.1*vrb_run)
-if pd_ok
+* pd_us only when the power-down did its job and the reference came back
+set pdgood = 1
+if vrb_end < 0.055
+  set pdgood = 0
+end
+if idd_pd_ua > 1
+  set pdgood = 0
+end
+if iout_pd0_ua > 1
+  set pdgood = 0
+end
+if iout_pdvdd_ua > 1
+  set pdgood = 0
+end
+if vrb_pd > 0.1*vrb_run
+  set pdgood = 0
+end
+if $pdgood = 1
   echo "pd_us = $&pdt"
 else
   echo "pd_us = nan"
