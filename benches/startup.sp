@@ -7,7 +7,7 @@
 *   40 us           PD rises and is held high for 40 us, well past settling:
 *     45 .. 50 us     idd_pd_ua: supply current (OUT held at 0.3 V through 10 kOhm);
 *     50 .. 60 us     OUT forced to 0 V through 10 kOhm: iout_pd0_ua, the current into OUT;
-*     60 .. 70 us     OUT forced to VDD through 10 kOhm: iout_pdvdd_ua;
+*     60 .. 70 us     OUT forced to VDD through 10 kOhm: iout_pdvdd_ua (iout_pd_ua, the larger);
 *   80 us           PD falls; pd_us is the time from then until vrb stays within 2 % of its final value.
 * pd_us gets a value only if, while PD was high, the supply current stayed under 1 uA, |I(OUT)|
 * under 1 uA at both forced levels (10 mV on the 10 kOhm), and vrb fell under 10 % of its running
@@ -37,6 +37,8 @@ meas tran vrb_pd find vrb at=79.9u
 let esup = abs(vrb - vrb_run)/vrb_run
 let epd = abs(vrb - vrb_end)/vrb_end
 meas tran tsup when esup=0.02 cross=last from=0 to=39.9u
+* tpd stays -1 when vrb never leaves its band after 40 us, as when PD does nothing (may_fail).
+let tpd = -1
 meas tran tpd when epd=0.02 cross=last from=40.1u to=119.9u
 meas tran ipd avg i(vdd) from=45u to=50u
 meas tran io0 avg i(vforce) from=55u to=60u
@@ -44,9 +46,13 @@ meas tran iovdd avg i(vforce) from=65u to=70u
 let idd_pd_ua = abs(ipd)*1e6
 let iout_pd0_ua = abs(io0)*1e6
 let iout_pdvdd_ua = abs(iovdd)*1e6
+let iout_pd_ua = iout_pd0_ua
+if iout_pdvdd_ua > iout_pd0_ua
+  let iout_pd_ua = iout_pdvdd_ua
+end
 let vrb_mv = vrb_run*1e3
 let vrb_pd_mv = vrb_pd*1e3
-print vrb_mv vrb_pd_mv idd_pd_ua iout_pd0_ua iout_pdvdd_ua
+print vrb_mv vrb_pd_mv idd_pd_ua iout_pd0_ua iout_pdvdd_ua iout_pd_ua
 let sup = tsup*1e6 - 10
 if sup < 0
   let sup = 0
@@ -76,6 +82,9 @@ if iout_pdvdd_ua > 1
   set pdgood = 0
 end
 if vrb_pd > 0.1*vrb_run
+  set pdgood = 0
+end
+if tpd < 0
   set pdgood = 0
 end
 if $pdgood = 1

@@ -4,7 +4,8 @@
 *   GP   in   gate of the output PMOS, driven by rv_classab (top of the floating class-AB branch).
 *   GN   in   gate of the output NMOS = node A, the first stage's output (bottom of the class-AB branch).
 *   OUT  out  the pin: 10 kOhm and 10 to 50 pF to ground, 0.1 to 0.5 V.
-*   PD   in   1 = power-down: GN pulled to VSS, GP pulled to VDD (PDB low): both devices off, OUT high-Z.
+*   PD   in   1 = power-down: GN pulled to VSS, GP pulled to VDD (PDB low), MP's source switch open:
+*             both devices off, OUT high-Z.
 *   PDB  in   PD inverted (from rv_bias).
 * Currents: quiescent Iq about 220 uA at tt, 27 C (set by the translinear loops of rv_classab);
 *   plus the load current (10 to 50 uA into 10 kOhm). Power-down: leakage only.
@@ -17,7 +18,12 @@ XMN OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.25 nf=25 ad=37.7 as=37.
 * MP: w=300 l=0.5: gm/Id about 12 at Iq, gm_outP about 3 mS at tt; l=0.5 rather than the
 *   minimum 0.35: less DIBL (Iq moves less with OUT, lower gds for A2) and V_SG stays above 0.25 V when fast
 *   and hot, which the top source's cascode in rv_classab needs. 10 um fingers.
-XMP OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=317.4 ps=338.56
+XMP OUT GP VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=317.4 ps=338.56
+* SW: power-down switch in MP's source, a regular-Vt pfet_01v8 (gate on PD: on while PD = 0). With its
+*   gate at VDD, the LVT MP alone still leaks about 18 uA into OUT at ff, 125 C; the regular-Vt switch
+*   cuts that to tens of nA. l=0.5, not the minimum: at l=0.15 DIBL left 0.6 uA through it when fast
+*   and hot. w=400: about 100 ohm on at ss, -40 C, 1.62 V, so about 30 mV at 300 uA.
+XSW VDDO PD VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=59.45 pd=438.9 ps=449.8
 * Power-down switches: minimum L, wide enough to hold the gates against the off class-AB branch.
 * SN pulls GN (node A) to VSS; its junction adds a few fF to node A.
 XSN GN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
@@ -30,4 +36,6 @@ CWGP GP VSS 30f
 CWGN GN VSS 20f
 * OUT: the drain bus of both devices to the pad side.
 CWOUT OUT VSS 40f
+* VDDO: the source bus between the switch and MP.
+CWVDDO VDDO VSS 20f
 .ends rv_output
