@@ -4,7 +4,7 @@
 * loop closed. INP is fed through the DAC's 10 kOhm, so the input pair's Cgs pole is in the loop.
 * Load 10 kOhm || {cload}. Runs OUT = 0.1, 0.3 and 0.5 V at mid-code and at both full-scale codes
 * and prints the worst of the nine: gain_db (T at 0.1 Hz), ugb_mhz (|T| = 1), pm_deg (180 + phase
-* of T there).
+* of T there). Each case's line also gives the second stage's DC gain, v(out)/v(A) (R8).
 .include ../ip/ribvane.sp
 .param cload=30p
 Vdd vdd 0 {vdd}
@@ -58,9 +58,11 @@ foreach code 0 1 2
     meas ac g0 find tdb at=0.1
     meas ac fu when tdb=0
     meas ac phu find tph when tdb=0
+    let a2db = db(v(out)/v(xdut.a))
+    meas ac a2 find a2db at=0.1
     let fumhz = fu/1e6
     let pm = 180 + phu
-    echo "case $code vin=$vin: gain $&g0 dB, ugb $&fumhz MHz, pm $&pm deg"
+    echo "case $code vin=$vin: gain $&g0 dB (second stage $&a2 dB), ugb $&fumhz MHz, pm $&pm deg"
     if g0 < $gworst
       set gworst = "$&g0"
     end

@@ -3,7 +3,9 @@
 * Operating points at OUT = 0.1, 0.3 and 0.5 V; per level it prints the output stage's quiescent
 * current, V(A) and V(GP), gm of both output devices, the floating pair's currents, and
 * k = Rc * (gm_outN + gm_outP), with Rc the transmission gate's channel resistance at V_DS = 0
-* (1 / (gds of its two halves)); the plan keeps k within 1.2 .. 3 at every corner (R9).
+* (1 / (gds of its two halves)); the plan keeps k within 1.2 .. 3 at every corner (R9); and the DC
+* current that the class-AB branch puts into node A (floating pair in, sink out): only mismatch
+* should land there (R3), and the worst |i_ab| over the levels is printed as iab_na.
 * Headroom of the translinear stacks (two V_GS and one V_DSAT within VDD - 70 mV), met when not negative:
 *   nstack_margin_mv = VDD - V(VBN) - V_SDSAT(MTN) - 70 mV; pstack_margin_mv = V(VBP) - V_DSAT(MSP) - 70 mV.
 * Device quantities are read from the schematic.
@@ -25,6 +27,7 @@ set kmin = 1e9
 set kmax = 0
 set nworst = 1e9
 set pworst = 1e9
+set iabw = 0
 let vs = @vdd[dc]
 foreach vin 0.1 0.3 0.5
   alter vsrc dc = $vin
@@ -34,6 +37,8 @@ foreach vin 0.1 0.3 0.5
   let gmp = @m.xdut.xcore.xoutput.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
   let ifn = abs(@m.xdut.xcore.xclassab.xmfn.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
   let ifp = abs(@m.xdut.xcore.xclassab.xmfp.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let isk = abs(@m.xdut.xcore.xclassab.xmsc.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
+  let iab = (ifn + ifp - isk)*1e3
   let gtg = @m.xdut.xcore.xcomp.xmtn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xcomp.xmtp.msky130_fd_pr__pfet_01v8_lvt[gds]
   let rc = 1/gtg
   let k = rc*(gmn + gmp)*1e-3
@@ -41,7 +46,7 @@ foreach vin 0.1 0.3 0.5
   let vgp = v(xdut.xcore.gp)
   let nm = (vs - v(xdut.xcore.xclassab.vbn) - abs(@m.xdut.xcore.xclassab.xmtn.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.07)*1e3
   let pm = (v(xdut.xcore.xclassab.vbp) - abs(@m.xdut.xcore.xclassab.xmsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]) - 0.07)*1e3
-  echo "OUT $vin V: Iq $&iq uA, V(A) $&va V, V(GP) $&vgp V, gm_outN $&gmn mS, gm_outP $&gmp mS, floating N $&ifn uA, P $&ifp uA, Rc $&rc ohm, k $&k"
+  echo "OUT $vin V: Iq $&iq uA, V(A) $&va V, V(GP) $&vgp V, gm_outN $&gmn mS, gm_outP $&gmp mS, floating N $&ifn uA, P $&ifp uA, into A $&iab nA, Rc $&rc ohm, k $&k"
   if k < $kmin
     set kmin = "$&k"
   end
@@ -54,7 +59,12 @@ foreach vin 0.1 0.3 0.5
   if pm < $pworst
     set pworst = "$&pm"
   end
+  if abs(iab) > $iabw
+    let iabm = abs(iab)
+    set iabw = "$&iabm"
+  end
 end
+echo "iab_na = $iabw"
 echo "k_min = $kmin"
 echo "k_max = $kmax"
 echo "nstack_margin_mv = $nworst"
