@@ -25,7 +25,7 @@
 XMT S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 * XM1, XM2: the pair, 15 uA each at the P unit's density (W/L = 60), gm/Id about 15. l=3.4 (not 2) for
 * gds: at V_SD = 0.3 V (INP = 0.1 V) an l=2 device has gm/gds of only 77. 694 um2 each: sigma(Vth) about
-* 0.33 mV; Cgs about 0.95 pF, the most the 10 kOhm source allows. n-well at VDD (headroom at 0.1 V).
+* 0.41 mV (10.9 mV*um / sqrt(694 um2)); Cgs about 0.95 pF, the most the 10 kOhm source allows. n-well at VDD (headroom at 0.1 V).
 XM1 A INP S VDD sky130_fd_pr__pfet_01v8_lvt w=204 l=3.4 nf=12 ad=29.58 as=34.51 pd=207.5 ps=242.1
 XM2 D3 INN S VDD sky130_fd_pr__pfet_01v8_lvt w=204 l=3.4 nf=12 ad=29.58 as=34.51 pd=207.5 ps=242.1
 * XM3 (gate on D3), XM4: nfet_01v8_lvt mirror load, W/L = 10.7 at 15 uA: V_GS 0.52 V at tt, 0.47 V at

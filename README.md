@@ -47,7 +47,7 @@ Schematic netlists (no layout yet), typical process, 1.8 V, 27 C. Each figure is
 `signoff sim signoff/ribvane.toml BENCH --corner tt` at commit a3d9a5b (the circuit has not
 changed since), run on this machine.
 
-| Row | Limit | Typical | Bench |
+| Row | Limit | Measured (typical unless named) | Bench |
 |---|---|---|---|
 | Offset after trim, 20 seeds | ≤ 600 uV | 141 uV worst | trim |
 | Offset after trim at every corner, same codes | ≤ 2000 uV | 1239 uV worst (ff) | trim |

@@ -78,6 +78,11 @@ the repository); every other figure names its bench, corner and commit, from
   pd_without_effect (PD wired to nothing) must fail power_down_out_leakage. In a copy with that
   slip the startup bench read 367 uA of supply and 150 uA into OUT with PD high, and no pd_us
   (startup, tt, on the circuit of commit 000f01f with the patch applied).
+- **The pin glitches when the buffer wakes (open).** Read from the waveforms of the step and follow
+  benches at tt (commit afdf590): OUT overshoots to 0.63 V for a 0.1 V target about 70 ns after PD
+  is released, and rises to 0.37 V during a supply ramp with PD low (under 3 mV with PD held high).
+  The specification bounds neither; both stand in `signoff/pending` until the wake-up is shaped
+  (for instance, releasing GP and GN after the bias has settled).
 - **The loop gain read -94 dB.** The vector was named `t`, which ngspice's expression parser does
   not take as a plain name. Fix: the vector is `lg`.
 - **`meas` cannot read a noise plot.** Fix: the noise sweep starts at 10 kHz and the figure is its
