@@ -21,12 +21,12 @@ XD2 VG VG Y1 VSS sky130_fd_pr__nfet_01v8_lvt w=11.4 l=0.25 ad=3.306 as=3.306 pd=
 XD1 Y1 Y1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11.4 l=0.25 ad=3.306 as=3.306 pd=23.96 ps=23.96
 * MTN: NMOS half of the TG, l=0.25 as the output NMOS, w=380: at V_GS(out), V_DS = 0 its conductance
 *   is about n*gm of the same device saturated, so w sets k = Rc*gm_out near 2.
-XMTN A VG CX VSS sky130_fd_pr__nfet_01v8_lvt w=380 l=0.25 nf=38 ad=55.1 as=58 pd=402.04 ps=423.2
+XMTN A VG CX VSS sky130_fd_pr__nfet_01v8_lvt w=190 l=0.25 nf=19 ad=27.55 as=30.45 pd=201.58 ps=222.74
 * MTP: PMOS half, gate at VSS, well at VDD; w=0.42 l=1.0: long and narrow so it stays a small
 *   part of the conductance when fast and hot (|V_TP| lowest) and is off when slow and cold.
 XMTP A VSS CX VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=2 ps=2
 * CC: 6 pF, top plate (c0) on CX, bottom plate (c1) on OUT, 54.6 x 54.6 um at 2 fF/um^2.
-XCC CX OUT sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+XCC CX OUT sky130_fd_pr__cap_mim_m3_1 w=51.4 l=51.4
 * Power-down: VG to VSS, the TG's NMOS half and the replica stack off.
 XPDG VG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 * --- estimated wire loads (schematic only) ---

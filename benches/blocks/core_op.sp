@@ -37,8 +37,10 @@ foreach vin 0.1 0.3 0.5
   let gmp = @m.xdut.xcore.xoutput.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
   let ifn = abs(@m.xdut.xcore.xclassab.xmfn.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
   let ifp = abs(@m.xdut.xcore.xclassab.xmfp.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-  let isk = abs(@m.xdut.xcore.xclassab.xmsc.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
-  let iab = (ifn + ifp - isk)*1e3
+  let itw = abs(@m.xdut.xcore.xclassab.xmt2c.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let iab = (ifn + ifp - itw)*1e3
+  let mtcm = (v(xdut.xcore.xclassab.tc) - v(xdut.xcore.gp) - abs(@m.xdut.xcore.xclassab.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.05)*1e3
+  let mtm = (vs - v(xdut.xcore.xclassab.tc) - abs(@m.xdut.xcore.xclassab.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
   let gtg = @m.xdut.xcore.xcomp.xmtn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xcomp.xmtp.msky130_fd_pr__pfet_01v8_lvt[gds]
   let rc = 1/gtg
   let k = rc*(gmn + gmp)*1e-3
@@ -46,7 +48,7 @@ foreach vin 0.1 0.3 0.5
   let vgp = v(xdut.xcore.gp)
   let nm = (vs - v(xdut.xcore.xclassab.vbn) - abs(@m.xdut.xcore.xclassab.xmtn.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.07)*1e3
   let pm = (v(xdut.xcore.xclassab.vbp) - abs(@m.xdut.xcore.xclassab.xmsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]) - 0.07)*1e3
-  echo "OUT $vin V: Iq $&iq uA, V(A) $&va V, V(GP) $&vgp V, gm_outN $&gmn mS, gm_outP $&gmp mS, floating N $&ifn uA, P $&ifp uA, into A $&iab nA, Rc $&rc ohm, k $&k"
+  echo "OUT $vin V: Iq $&iq uA, V(A) $&va V, V(GP) $&vgp V, gm_outN $&gmn mS, gm_outP $&gmp mS, floating N $&ifn uA, P $&ifp uA, top - twin $&iab nA, Rc $&rc ohm, k $&k, MTC margin $&mtcm mV, MT V_SD - V_DSAT $&mtm mV"
   if k < $kmin
     set kmin = "$&k"
   end

@@ -32,9 +32,14 @@ foreach vin 0.1 0.3 0.5
   let va = v(xdut.a)
   let vd3 = v(xdut.xinput.d3)
   let tm = (vs - v(xdut.xinput.s) - vdt - 0.05)*1e3
-  let pm = (v(xdut.xinput.s) - va - vd1 - 0.05)*1e3
+  let pm = (v(xdut.xinput.s) - v(xdut.xinput.x4) - vd1 - 0.05)*1e3
+  let vx = v(xdut.xinput.x4)
+  let ldm = (vx - abs(@m.xdut.xinput.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]) - 0.05)*1e3
+  let cm = (va - vx - abs(@m.xdut.xinput.xmc4.msky130_fd_pr__nfet_01v8_lvt[vdsat]) - 0.05)*1e3
+  let gm3 = @m.xdut.xinput.xm4.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
+  let il = abs(@m.xdut.xinput.xm4.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
   let vrb = (v(vdd) - v(xdut.xbias.sp))*1e3
-  echo "INP $vin V: tail $&itail uA, gm1 $&gm1 uS, V(A) $&va V, V(D3) $&vd3 V, tail margin $&tm mV, pair margin $&pm mV, I*RB $&vrb mV"
+  echo "INP $vin V: tail $&itail uA, gm1 $&gm1 uS, V(A) $&va V, V(D3) $&vd3 V, tail margin $&tm mV, pair margin $&pm mV, V(X) $&vx V, load margin $&ldm mV, cascode margin $&cm mV, load $&il uA gm3 $&gm3 uS, I*RB $&vrb mV"
   if tm < $tworst
     set tworst = "$&tm"
   end
