@@ -4,7 +4,9 @@
 * loop closed. INP is fed through the DAC's 10 kOhm, so the input pair's Cgs pole is in the loop.
 * Load 10 kOhm || {cload}. Runs OUT = 0.1, 0.3 and 0.5 V at mid-code and at both full-scale codes
 * and prints the worst of the nine: gain_db (T at 0.1 Hz), ugb_mhz (|T| = 1), pm_deg (180 + phase
-* of T there). Each case's line also gives the second stage's DC gain, v(out)/v(A) (R8).
+* of T there). Each case's line also gives the second stage's DC gain, v(out)/v(A) (R8), how far GP
+* follows A at DC, v(GP)/v(A) (R15), and the gain margin, -|T| in dB where the phase of T reaches
+* -180 deg (none below 1 GHz is printed as such; R13); gm_db is the smallest over the cases.
 .include ../ip/ribvane.sp
 .param cload=30p
 Vdd vdd 0 {vdd}
@@ -26,6 +28,7 @@ Vt0 t0 0 0
 set gworst = 1e9
 set uworst = 1e9
 set pworst = 1e9
+set gmworst = 1e9
 let vs = @vdd[dc]
 * codes: 0 = mid-code (100000), 1 = +31 (111111), 2 = -31 (011111)
 foreach code 0 1 2
@@ -60,9 +63,22 @@ foreach code 0 1 2
     meas ac phu find tph when tdb=0
     let a2db = db(v(out)/v(xdut.a))
     meas ac a2 find a2db at=0.1
+    let gpadc = mag(v(xdut.xcore.gp)/v(xdut.a))
+    meas ac gpa find gpadc at=0.1
+    let f180 = -1
+    meas ac f180 when tph=-180
+    set gmtext = "none"
+    if f180 > 0
+      meas ac gmar find tdb at=$&f180
+      let gmpos = -gmar
+      set gmtext = "$&gmpos"
+      if gmpos < $gmworst
+        set gmworst = "$&gmpos"
+      end
+    end
     let fumhz = fu/1e6
     let pm = 180 + phu
-    echo "case $code vin=$vin: gain $&g0 dB (second stage $&a2 dB), ugb $&fumhz MHz, pm $&pm deg"
+    echo "case $code vin=$vin: gain $&g0 dB (second stage $&a2 dB, v(GP)/v(A) $&gpa), ugb $&fumhz MHz, pm $&pm deg, gain margin in dB (none: phase above -180 deg to 1 GHz) $gmtext"
     if g0 < $gworst
       set gworst = "$&g0"
     end
@@ -77,5 +93,10 @@ end
 echo "gain_db = $gworst"
 echo "ugb_mhz = $uworst"
 echo "pm_deg = $pworst"
+if $gmworst < 1e9
+  echo "gm_db = $gmworst"
+else
+  echo "gain margin: the phase of T does not reach -180 deg below 1 GHz in any case"
+end
 .endc
 .end

@@ -8,7 +8,10 @@
 * should land there (R3), and the worst |i_ab| over the levels is printed as iab_na.
 * Headroom of the translinear stacks (two V_GS and one V_DSAT within VDD - 70 mV), met when not negative:
 *   nstack_margin_mv = VDD - V(VBN) - V_SDSAT(MTN) - 70 mV; pstack_margin_mv = V(VBP) - V_DSAT(MSP) - 70 mV.
-* Device quantities are read from the schematic.
+* v(GP)/v(A): how far GP follows A, from a 1 mV step of INP around each level (R15; at least 0.8).
+* MTC margin: V_SD(MTC) - V_DSAT(MTC) - 50 mV, and MT's V_SD - V_DSAT (R14): the top source and its
+* cascode saturated. The top source's current less its twin's is what lands on A (R3, R14).
+* Device quantities are read from the schematic (with an extracted core: signoff sim --schematic).
 .include ../../ip/ribvane.sp
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
@@ -28,6 +31,7 @@ set kmax = 0
 set nworst = 1e9
 set pworst = 1e9
 set iabw = 0
+set gpaw = 1e9
 let vs = @vdd[dc]
 foreach vin 0.1 0.3 0.5
   alter vsrc dc = $vin
@@ -65,8 +69,20 @@ foreach vin 0.1 0.3 0.5
     let iabm = abs(iab)
     set iabw = "$&iabm"
   end
+  set va0 = "$&va"
+  set vgp0 = "$&vgp"
+  let vin2 = $vin + 0.001
+  alter vsrc dc = $&vin2
+  op
+  let gpa = (v(xdut.xcore.gp) - $vgp0)/(v(xdut.a) - $va0)
+  echo "OUT $vin V: v(GP)/v(A) $&gpa"
+  if gpa < $gpaw
+    set gpaw = "$&gpa"
+  end
+  alter vsrc dc = $vin
 end
 echo "iab_na = $iabw"
+echo "gpa_min = $gpaw"
 echo "k_min = $kmin"
 echo "k_max = $kmax"
 echo "nstack_margin_mv = $nworst"
