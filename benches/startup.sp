@@ -1,10 +1,15 @@
-* startup: start-up of the self-biased reference, from a supply ramp and from power-down release,
-* and what power-down really does.
+* startup: start-up of the self-biased reference, from a slow and a fast supply ramp and from
+* power-down release, and what power-down really does.
 * The reference current is read as the voltage across the beta multiplier's resistor RB,
 * vrb = V(VDD) - V(xdut.xbias.sp): I*RB is what the loop holds (110 mV at tt, 80 to 150 mV over the
 * corners), so a reference below half of its typical value (55 mV) is dead and its times get no value.
-*   0 .. 10 us      VDD ramps from 0; PD = 0.
-*   40 us           PD rises and is held high for 40 us, well past settling:
+* Two copies of the buffer, each on a supply of its own:
+*   xdut   VDD ramps from 0 in 10 us; PD = 0 until 40 us, then the power-down sequence below.
+*   xdut1  VDD1 ramps from 0 in 1 us; PD = 0 throughout; same source, output load and trim code.
+* supply_us is the later of the two start-up times, each from the end of its own ramp until its vrb
+* stays within 2 % of its final value (read at 39.9 us); it has no value if either final vrb is
+* under 55 mV. supply10_us and supply1_us are the two times themselves.
+*   40 us           PD of xdut rises and is held high for 40 us, well past settling:
 *     45 .. 50 us     idd_pd_ua: supply current (OUT held at 0.3 V through 10 kOhm);
 *     50 .. 60 us     OUT forced to 0 V through 10 kOhm: iout_pd0_ua, the current into OUT;
 *     60 .. 70 us     OUT forced to VDD through 10 kOhm: iout_pdvdd_ua (iout_pd_ua, the larger);
@@ -27,8 +32,14 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
+* The fast ramp's copy: trim at the same code, TRIM5 rising with its own supply.
+Vdd1 vdd1 0 pwl(0 0 1u {vdd})
+Rsrc1 src inp1 10k
+Xdut1 vdd1 0 inp1 out1 out1 0 vdd1 0 0 0 0 0 ribvane
+RL1 src out1 10k
+CL1 out1 0 30p
 .control
-save v(vdd) v(xdut.xbias.sp) i(vdd) i(vforce)
+save v(vdd) v(xdut.xbias.sp) i(vdd) i(vforce) v(vdd1) v(xdut1.xbias.sp)
 tran 10n 120u
 let vrb = v(vdd) - v(xdut.xbias.sp)
 meas tran vrb_run find vrb at=39.9u
@@ -37,6 +48,10 @@ meas tran vrb_pd find vrb at=79.9u
 let esup = abs(vrb - vrb_run)/vrb_run
 let epd = abs(vrb - vrb_end)/vrb_end
 meas tran tsup when esup=0.02 cross=last from=0 to=39.9u
+let vrb1 = v(vdd1) - v(xdut1.xbias.sp)
+meas tran vrb1_run find vrb1 at=39.9u
+let esup1 = abs(vrb1 - vrb1_run)/vrb1_run
+meas tran tsup1 when esup1=0.02 cross=last from=0 to=39.9u
 * tpd stays -1 when vrb never leaves its band after 40 us, as when PD does nothing (may_fail).
 let tpd = -1
 meas tran tpd when epd=0.02 cross=last from=40.1u to=119.9u
@@ -52,20 +67,40 @@ if iout_pdvdd_ua > iout_pd0_ua
 end
 let vrb_mv = vrb_run*1e3
 let vrb_pd_mv = vrb_pd*1e3
-print vrb_mv vrb_pd_mv idd_pd_ua iout_pd0_ua iout_pdvdd_ua iout_pd_ua
-let sup = tsup*1e6 - 10
-if sup < 0
-  let sup = 0
+let vrb1_mv = vrb1_run*1e3
+print vrb_mv vrb1_mv vrb_pd_mv idd_pd_ua iout_pd0_ua iout_pdvdd_ua iout_pd_ua
+* each start-up time from the end of its own ramp (0 if the reference settled before the ramp ended)
+let sup10 = tsup*1e6 - 10
+if sup10 < 0
+  let sup10 = 0
+end
+let sup1 = tsup1*1e6 - 1
+if sup1 < 0
+  let sup1 = 0
+end
+let sup = sup10
+if sup1 > sup10
+  let sup = sup1
 end
 let pdt = tpd*1e6 - 80
 if pdt < 0
   let pdt = 0
 end
-if vrb_run > 0.055
+set supgood = 1
+if vrb_run < 0.055
+  set supgood = 0
+  echo "no start-up time: after the 10 us ramp the reference settled at $&vrb_mv mV across RB, under half its 110 mV design value"
+end
+if vrb1_run < 0.055
+  set supgood = 0
+  echo "no start-up time: after the 1 us ramp the reference settled at $&vrb1_mv mV across RB, under half its 110 mV design value"
+end
+if $supgood = 1
+  echo "supply10_us = $&sup10"
+  echo "supply1_us = $&sup1"
   echo "supply_us = $&sup"
 else
   echo "supply_us = nan"
-  echo "no start-up time: the reference settled at $&vrb_mv mV across RB, under half its 110 mV design value"
 end
 * pd_us only when the power-down did its job and the reference came back
 set pdgood = 1
