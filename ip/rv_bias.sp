@@ -19,24 +19,32 @@
 * for output resistance so the current moves little with VDD.
 XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 * MP2: K = 4 copies of the unit, one instance so that it draws one mismatch of its whole area.
-XMP2 NB PB SP SP sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
+* Its drain reaches NB through the power-down switch MSN2 (below).
+XMP2 ND PB SP SP sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
 * RB: res_high_po (325 ohm/sq), w=1 for matching and a small head share; l=80 gives about 26 kOhm,
-* the value that puts 5 uA through the K = 4 loop at tt, 27 C (I*R about 130 mV: MP1 sits in moderate inversion).
+* the value that puts 5 uA through the K = 4 loop at tt, 27 C (I*R about 110 mV: MP1 sits in moderate inversion).
 XRB VDD SP VSS sky130_fd_pr__res_high_po w=1 l=80
 * MN2: diode of the N unit (w=10 l=2, 0.5 uA/square): NB is its gate; long L as MP1.
 XMN2 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * MN1: mirror of MN2 under MP1, equal size, so both branches carry the same current.
 XMN1 PB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* MSN2: power-down switch in MP2's drain, regular Vt, gate on PDB. With PB at VDD, MP2 (80 um of LVT
+* at V_SG = 0) still leaks from RB into NB, which MND holds at VSS: 0.13 uA at ff, 125 C. Open, it
+* lets ND rise until MP2 has no V_SD, and passes only its own regular-Vt leakage. Running, it is on
+* with V_GS = VDD - V(NB) >= 1 V and drops 9 to 12 mV (bias_op at ss and ff), which MP2, at a V_SD
+* of 1 V or more, does not feel. l=0.5 rather than the minimum keeps its own off-state leakage low
+* when fast and hot (46 pA at ff, 125 C).
+XMSN2 ND PDB NB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- start-up ---
 * XS is high while NB is low (no current): MSS pulls PB down, which starts MP1 and so both branches.
-* Once NB rises, MSD pulls XS to VSS and MSS is off. The pull-up MSU is a long, narrow, high-Vt PMOS:
+* Once NB rises, MSD pulls XS to VSS and MSS is off. The pull-up MSU is a long, narrow, regular-Vt PMOS:
 * it only has to charge MSS's gate, and leaks well under 1 uA into MSD once the core runs.
 * MSE cuts the pull-up in power-down, so the start-up draws nothing then.
 XMSE XE PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MSU is two l=8 halves in series: one l=16 device has no valid bin of the ss model (negative pclm).
 XMSU1 XM VSS XE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSU2 XS VSS XM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MSD: senses NB; w=2 l=1 sinks far more than MSU can source once NB passes about 0.4 V.
+* MSD: senses NB; w=4 l=0.5 LVT sinks far more than MSU can source once NB passes about 0.4 V.
 XMSD XS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MSS: the kick; w=1 l=1 draws tens of uA from PB when XS is at VDD, ample to leave the zero state.
 XMSS PB XS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

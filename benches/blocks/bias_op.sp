@@ -3,7 +3,9 @@
 * supply ramp; PD pulsed from 40 to 60 us.
 * Prints the unit currents (iu_p_ua, iu_n_ua), PB and NB, I*RB (vrb_mv, about 110 mV by design at tt),
 * the start-up node (xs_v, near 0 once running), the bias block's own supply current (idd_bias_ua,
-* both units' currents excluded) and in power-down (idd_pd_ua with the units' gates pulled off).
+* both units' currents excluded) and in power-down (idd_pd_ua, averaged over 50 .. 59.9 us with the
+* units' gates pulled off, the P unit's own leakage excluded; iu_p_pd_ua is that leakage). Averages,
+* not single points: one time point of i(vdd) carries the integrator's capacitive noise (+-20 nA).
 .include ../../ip/rv_bias.sp
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
@@ -19,7 +21,8 @@ tran 10n 80u
 meas tran ip find i(vpu) at=39.9u
 meas tran in find i(vnu) at=39.9u
 meas tran idd find i(vdd) at=39.9u
-meas tran iddpd find i(vdd) at=59.9u
+meas tran iddpd avg i(vdd) from=50u to=59.9u
+meas tran ippd avg i(vpu) from=50u to=59.9u
 meas tran pb_v find v(pb) at=39.9u
 meas tran nb_v find v(nb) at=39.9u
 meas tran xs_v find v(xb.xs) at=39.9u
@@ -28,8 +31,10 @@ meas tran vrb_end find vrb at=39.9u
 let iu_p_ua = abs(ip)*1e6
 let iu_n_ua = abs(in)*1e6
 let idd_bias_ua = (-idd - abs(ip))*1e6
-let idd_pd_ua = -iddpd*1e6
+let idd_pd_ua = (-iddpd - ippd)*1e6
+let iu_p_pd_ua = ippd*1e6
+let xs_mv = xs_v*1e3
 let vrb_mv = vrb_end*1e3
-print iu_p_ua iu_n_ua vrb_mv idd_bias_ua idd_pd_ua
+print iu_p_ua iu_n_ua vrb_mv xs_mv idd_bias_ua idd_pd_ua iu_p_pd_ua
 .endc
 .end
