@@ -45,12 +45,13 @@ let vrb = v(vdd) - v(xdut.xbias.sp)
 meas tran vrb_run find vrb at=39.9u
 meas tran vrb_end find vrb at=119.9u
 meas tran vrb_pd find vrb at=79.9u
-let esup = abs(vrb - vrb_run)/vrb_run
-let epd = abs(vrb - vrb_end)/vrb_end
+* 1 nV in each denominator keeps a dead reference (vrb near 0) from dividing by zero
+let esup = abs(vrb - vrb_run)/(abs(vrb_run) + 1e-9)
+let epd = abs(vrb - vrb_end)/(abs(vrb_end) + 1e-9)
 meas tran tsup when esup=0.02 cross=last from=0 to=39.9u
 let vrb1 = v(vdd1) - v(xdut1.xbias.sp)
 meas tran vrb1_run find vrb1 at=39.9u
-let esup1 = abs(vrb1 - vrb1_run)/vrb1_run
+let esup1 = abs(vrb1 - vrb1_run)/(abs(vrb1_run) + 1e-9)
 meas tran tsup1 when esup1=0.02 cross=last from=0 to=39.9u
 * tpd stays -1 when vrb never leaves its band after 40 us, as when PD does nothing (may_fail).
 let tpd = -1
