@@ -30,7 +30,7 @@ foreach vin 0.1 0.3 0.5
   let vdt = abs(@m.xdut.xinput.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let vd1 = abs(@m.xdut.xinput.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let va = v(xdut.a)
-  let vd3 = v(xdut.xinput.d3)
+  let vd3 = v(xdut.d3)
   let tm = (vs - v(xdut.xinput.s) - vdt - 0.05)*1e3
   let pm = (v(xdut.xinput.s) - v(xdut.xinput.x4) - vd1 - 0.05)*1e3
   let vx = v(xdut.xinput.x4)
