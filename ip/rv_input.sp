@@ -1,32 +1,32 @@
 * rv_input: input stage of Ribvane: pfet_01v8_lvt differential pair, cascoded nfet_01v8_lvt mirror
 * load, and the 6-bit sign-magnitude trim DAC (rv_trimdac) on the load.
 *
-* Ports: VDD VSS INP INN PB NB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A
-*   INP    in   non-inverting input (0.1 to 0.5 V); gate of XM1, which drains into A.
-*   INN    in   inverting input (tied to OUT at the pad); gate of XM2, which drains into D3.
+* Ports: VDD VSS INP INN PB NB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3
+*   INP    in   non-inverting input (0.1 to 0.5 V); gate of XM1, which drains into X4 below A.
+*   INN    in   inverting input (tied to OUT at the pad); gate of XM2, which drains into X3 below D3.
 *   PB     in   gate line of the P unit (rv_bias: pfet_01v8_lvt w=20 l=2, I_U = 5 uA at tt, 27 C).
 *   NB     in   gate line of the N unit; not used by this stage (only a wire load where it passes).
 *   TRIM5..TRIM0 in  trim code, 1.8 V CMOS; 100000 is mid-code (see rv_trimdac).
 *   A      out  first-stage output, the output NMOS gate (GN); V(A) is set by the next stage.
+*   D3     in   the mirror's diode side, fed 10 uA by the class-AB top source's twin in the core (R16).
 * Bias (all from PB): tail 30 uA = 6 P units (scales with I_U: 3.6 uA at ss, -40 C, 6 uA at ff, 125 C),
 *   15 uA each side; cascode gate 1.9 uA; DAC 1.9 uA + 31 LSB units (about 2.1 uA), see rv_trimdac.
-*   gm1 about 215 uS at tt, 27 C (gm/Id about 15); it tracks the constant-gm bias because the pair
-*   runs at the P unit's current density (0.25 uA per square).
-* Job: convert INP - INN into a current at A (A1 = gm1 / g(A), 45 dB at tt, INP = 0.3 V) with low
-*   offset, and carry the trim current that cancels the die's offset. D3 is the load's gate (diode)
-*   node; its V_GS is set near the output NMOS's (weaker inversion than the plan's 0.55 V: W/L = 10.7
-*   tracks an l=0.25 device at 0.2 uA/square to within about 50 mV from ss, -40 C to ff, 125 C),
-*   so V(D3) is close to V(A) and the pair's two V_SD nearly agree (systematic offset dV*gds2/gm1).
+*   gm1 about 200 to 300 uS over the corners (input_op); it tracks the constant-gm bias because the
+*   pair runs at the P unit's current density (0.25 uA per square).
+* Job: convert INP - INN into a current at A with low offset, and carry the trim current that
+*   cancels the die's offset. The fold's cascodes hold X3 = X4, so the mirror is exact whatever
+*   V(A) - V(D3); D3 sits one load V_GS above VSS and A one output-NMOS V_GS.
 * The pair's n-well is tied to VDD: body effect raises |V_TP|, which keeps the pair saturated at
 *   INP = 0.1 V when fast and hot. Matched devices are single instances (nf fingers, never m).
 .include rv_trimdac.sp
 .subckt rv_input VDD VSS INP INN PB NB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3
 * XMT: tail, 6 P units (w=120 = 6 x 20, same l=2 and finger width as the unit on PB): 30 uA.
 XMT S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-* XM1, XM2: the pair, 15 uA each at the P unit's density (W/L = 60), gm/Id about 15. l=3.4 for gds;
-* 694 um2 each: sigma(Vth) about 0.41 mV (10.9 mV*um / sqrt(694 um2)); Cgs about 0.95 pF, the most
-* the 10 kOhm source allows. n-well at VDD (headroom at 0.1 V). Folded: XM1 (INP) drains into X4,
-* the source of the A-side cascode, XM2 (INN) into X3, so the pair sees V(X), about 0.25 V, not V(A).
+* XM1, XM2: the pair, 15 uA each at the P unit's density (W/L = 60), gm/Id about 15. l=2, 240 um2
+* each: sigma(Vth) about 0.70 mV (10.9 mV*um / sqrt(240 um2)); a third of the first cut's gate area,
+* because Cgs behind the DAC's 10 kOhm is a pole in the loop (about 9 deg at ff with l=3.4).
+* Folded: XM1 (INP) drains into X4, the source of the A-side cascode, XM2 (INN) into X3, so the
+* pair sees V(X), about 0.25 V, not V(A).
 XM1 X4 INP S VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 XM2 X3 INN S VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 * XM3 (gate on D3), XM4: nfet_01v8_lvt load of the fold, 25 uA each (15 uA of the pair + 10 uA that

@@ -56,9 +56,52 @@ the repository); every other figure names its bench, corner and commit, from
   into OUT is 0.15 uA at ff (startup, ff, commit a3d9a5b). The power-down supply current at ff is
   still 1.08 uA against the 1 uA of the project's row: it is the subthreshold leakage of about
   400 um of LVT PMOS mirrors whose gates PD pulls to VDD, and it stands in `signoff/pending`.
-- **Still open at the corners:** k spans 0.85 (ss) to 3.41 (ff) against 1.2 to 3 (core_op, commit
-  fa8b88a), because the P loop's mirror ratio moves with DIBL and inversion level; the P stack's
-  margin is 7 mV at ss (core_op, ss).
+- **Still open at the corners (first cut):** k spanned 0.85 (ss) to 3.41 (ff) against 1.2 to 3
+  (core_op, commit fa8b88a), because the P loop's mirror ratio moves with DIBL and inversion level.
+  Revision 2 below answers it in part.
+
+## Revision 2: the fold, the driven GP, the corners
+
+Figures marked "intermediate" were read on working copies between commits that were not kept; the
+others name their run.
+
+- **The pair left saturation at INP = 0.1 V when fast and hot** (pair margin -31 mV at ff, A1 18 dB
+  there, dc_gain 29.3 dB; input_op and ac, ff, commit a3d9a5b). Cause: the pair's drains sat on A
+  and D3, about 0.5 V, which leaves an LVT PMOS at 0.1 V gate too little V_SD. Fix: the pair folded
+  into the sources of the load cascodes (X3, X4 near 0.2 V), the load carrying the pair's current
+  plus the twin's 10 uA; the pair margin is now +184 mV at ff and +142 mV at the fast, hot, 1.62 V
+  crossing, and dc_gain 67.0 dB at ff (input_op and ac, commit d4a4fba).
+- **GP followed A by only half** (R15 of the design review): a floating pair with a 2 : 7 uA split
+  gives v(GP)/v(A) = gm_FN/gm_FP. Fix: an equal split (MFN w=8, MFP w=20 at l=0.6) so v(GP)/v(A) is
+  0.98 to 2.2 over the cases (ac, four corners, commit d4a4fba), and no sink at A, so no sink
+  current lands there.
+- **The split went unequal again after the output PMOS shrank** to w=100 l=0.5 (intermediate:
+  floating P 1.9 uA against N 7.5 uA at tt). Cause: the P loop's ratio follows the output PMOS.
+  Fix: MFP widened from w=8 to w=20 (nf=5), which restores about 4 : 5 uA at tt.
+- **The top source's cascode bias mismatched between corners.** A narrow diode for VCP (w=1) drew
+  a V_GS whose Vth moved with narrow-width effects unlike MTC's (intermediate: MTC margin -20 mV at
+  ff, 125 C). Fix: VCP set by a wide diode (XMCB w=50 l=1) over a res_high_po (XRC, 110 squares) fed
+  from NB, so V(TC) sits a resistor drop plus a matched V_SG below VDD; the MTC margin is now 44 mV
+  worst at ff and 22.5 mV at the fast, hot, high-passives crossing (core_op, commit d4a4fba), and the
+  top source less its twin is 5.6 nA at most into A over the four corners (R14).
+- **GP leaked 0.58 uA in power-down at ff, 125 C** (intermediate): the PMOS that lifted GP to VDD
+  through MFP left MFP's leakage path open. Fix: an nfet_01v8 follower (XSP, gate on PD) lifts GP to
+  VDD - Vth in power-down, which turns the output PMOS off behind its regular-Vt source switch; the
+  power-down supply is 0.78 uA at ff (startup, ff, commit 1765284).
+- **The source pole cost about 9 deg at ff** (intermediate): the first cut's pair (l=3.4, 694 um2
+  a device) put its Cgs behind the DAC's 10 kOhm, and folding raised the UGB at ff. Fix: the pair at
+  w=120 l=2 (240 um2, about a third of the gate area, same W/L = 60), which costs sigma(Vth): about
+  0.70 mV a device (10.9 mV*um over the root of the area) instead of 0.41; phase margin at ff, 50 pF
+  is 59.0 deg (ac, ff, commit d4a4fba) and the untrimmed offset's sigma 1.11 mV (trim, tt, 20 seeds,
+  commit 1765284).
+- **The bias block leaked 0.134 uA in power-down at ff.** MP2's drain stayed tied to its load with
+  PB pulled up, and an LVT PMOS at V_SG = 0 leaks at 125 C. Fix: a regular-Vt switch in MP2's drain;
+  0.0008 uA at ff (bias_op, ff, commit ab4b295).
+- **Still open (plan budgets, not rows; in `signoff/pending`):** k = Rc*gm_out spans 1.74 (ss) to
+  4.99 (ff), 2.9 : 1 against the 2 : 1 budget (core_op, four corners, commit d4a4fba); the P stack's
+  margin is -15 mV at ss and -57 mV at slow, cold, 1.62 V; the load's V_DS - V_DSAT is 32 to 50 mV
+  against the 50 mV that input_op asks (load margin -18 mV at ss); the untrimmed offset's sigma is
+  1.11 mV against 1.0 mV.
 
 ## The whole buffer and its benches
 
