@@ -8,7 +8,7 @@ SEEDS ?= 20
 CONFIG := signoff/ribvane.toml
 PYTHON ?= python3
 
-.PHONY: bench trim test pytest signoff pending bias-bench input-bench core-bench clean
+.PHONY: bench trim test pytest signoff pending bias-bench input-bench core-bench crossings clean
 
 # Gain, phase margin and settling at one process corner and temperature, 10 kOhm and 30 pF.
 bench:
@@ -38,6 +38,13 @@ input-bench:
 	signoff sim $(CONFIG) input_op --corner $(CORNER) $(AT)
 core-bench:
 	signoff sim $(CONFIG) core_op --corner $(CORNER) $(AT)
+
+# The crossings of the ranges (outside CI; see docs/crossings.md): each block's shortest bench at
+# the five crossing corners of crossings/crossings.toml.
+CROSSINGS := ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh
+CROSSING_BENCHES ?= ac step idd startup follow bias_op input_op core_op trimdac
+crossings:
+	for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --corner $(CROSSINGS) -j 2 || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,0 +1,75 @@
+# Crossings
+
+The specification's ranges crossed, run once outside CI with each block's shortest bench, on the
+schematic netlists. The corners are those of `crossings/crossings.toml`, which adds them to the
+sign-off configuration (it is not in signoff/, so `signoff run` in CI does not judge it):
+
+| Corner | Transistors | VDD | Temperature | Resistors and MIM |
+|---|---|---|---|---|
+| ff_hot_lv | ff | 1.62 V | 125 C | low |
+| ff_cold_hv | ff | 1.98 V | -40 C | low |
+| ss_hot_hv | ss | 1.98 V | 125 C | high |
+| ss_cold_plow | ss | 1.62 V | -40 C | low |
+| ff_hot_phigh | ff | 1.98 V | 125 C | high |
+
+Run: `signoff sim crossings/crossings.toml BENCH --corner ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh -j 3`
+(`make crossings`) for BENCH in ac, step, idd, startup, follow, bias_op, core_op at commit 40100d7
+and input_op at commit d4a4fba (its deck read V(D3) at a node that revision 2 moved; the circuit
+files of the two commits are the same). Limits in brackets are the specification's; the block
+benches' margins are the plan's budgets (met when not negative).
+
+## Rows of the specification
+
+| Figure | ff_hot_lv | ff_cold_hv | ss_hot_hv | ss_cold_plow | ff_hot_phigh |
+|---|---|---|---|---|---|
+| DC gain, worst case, dB [≥ 55] | 66.0 | 75.6 | 72.0 | 76.9 | 68.4 |
+| UGB at 30 pF, MHz [≥ 3] | 5.43 | 8.19 | 3.74 | 6.39 | 3.83 |
+| Phase margin at 10 / 30 / 50 pF, deg [≥ 55] | 70.9 / 64.5 / 58.5 | 73.1 / 66.9 / 60.8 | 77.3 / 72.3 / 67.4 | 71.6 / 63.2 / 56.0 | 77.8 / 73.3 / 68.9 |
+| Gain margin, worst case, dB | 11.9 | 12.9 | 14.2 | 11.2 | 15.0 |
+| Settling 0.1 to 0.5 V, ns [≤ 1000] | 117 | 130 | 251 | 177 | 239 |
+| Supply current, uA (row at tt only) [≤ 500] | 473 | 410 | 361 | 229 | 429 |
+| Follower error, untrimmed, uV [≤ 2000] | 100 | 31 | 47 | 49 | 65 |
+| Start-up after the supply ramp (later of 1 us and 10 us), us [≤ 5] | 1.40 | 0.66 | 0.69 | 0.85 | 0.92 |
+| Start-up after PD release, us [≤ 5] | 0.95 | 1.02 | 1.32 | 1.04 | 1.35 |
+| Power-down supply current, uA [≤ 1] | 0.56 | 0.035 | 0.078 | 0.032 | 0.64 |
+| Current into OUT in power-down, uA [≤ 1] | 0.118 | 0.048 | 0.110 | 0.047 | 0.151 |
+
+Every row holds at every crossing. The lowest phase margin is at slow, cold, 1.62 V with the MIM
+low (56.0 deg at 50 pF): a low Cc raises the UGB while the slow, cold output stage carries the
+least Iq (about 140 uA), so p2 sits closest to it. The lowest bandwidth is at slow, hot, 1.98 V with
+the passives high (3.74 MHz), above the locked ss_hot's 3.42 MHz.
+
+## Block benches
+
+| Figure | ff_hot_lv | ff_cold_hv | ss_hot_hv | ss_cold_plow | ff_hot_phigh |
+|---|---|---|---|---|---|
+| bias_op: I_U (P unit), uA | 6.43 | 5.60 | 4.73 | 4.23 | 5.13 |
+| bias_op: I*RB, mV | 137.4 | 102.4 | 126.3 | 85.1 | 136.0 |
+| bias_op: start-up node, mV | 8.3 | 23.6 | 22.7 | 9.4 | 23.5 |
+| bias_op: the bias block's own supply, uA | 12.4 | 11.0 | 9.3 | 8.4 | 10.0 |
+| input_op: tail margin, mV (worst, INP = 0.5 V) | 410 | 563 | 633 | 161 | 748 |
+| input_op: pair margin, mV (worst, INP = 0.1 V) | 142 | 570 | 374 | 683 | 219 |
+| input_op: load V_DS - V_DSAT - 50 mV, mV (worst) | -3.6 | -10.2 | -9.7 | -15.8 | -7.5 |
+| input_op: gm1 at INP = 0.3 V, uS | 229 | 289 | 186 | 225 | 196 |
+| core_op: Iq at OUT = 0.3 V, uA | 337 | 289 | 257 | 137 | 316 |
+| core_op: k = Rc*gm_out, min .. max | 3.03 .. 4.18 | 4.07 .. 6.65 | 3.07 .. 4.37 | 1.61 .. 2.42 | 4.04 .. 5.91 |
+| core_op: v(GP)/v(A), min | 1.10 | 0.93 | 1.00 | 1.22 | 0.92 |
+| core_op: MTC margin, mV (worst) | 46.0 | 337.6 | 194.2 | 508.8 | 22.5 |
+| core_op: top source less twin into A, nA (worst) | 7.6 | 1.3 | 1.6 | 4.2 | 3.4 |
+| core_op: N stack margin, mV | 337 | 576 | 664 | 160 | 744 |
+| core_op: P stack margin, mV | 763 | 629 | 833 | -57 | 1189 |
+
+Budgets that the crossings miss (no row of the specification is missed; each stands in
+`signoff/pending`):
+
+- k's spread: 1.61 (slow, cold, 1.62 V) to 6.65 (fast, cold, 1.98 V), 4.1 : 1 against the plan's
+  2 : 1. Iq does not track I_U across corners, and the TG's conductance follows the replica's V_GS
+  rather than gm_out. The phase margin is met at both ends (the zero stays in the left half-plane,
+  above the UGB).
+- The P translinear stack at slow, cold, 1.62 V: -57 mV against the plan's 70 mV of headroom
+  (-15 mV at the locked ss). The loop still closes there (Iq 137 uA, v(GP)/v(A) 1.22).
+- The load's V_DS - V_DSAT: 34 to 46 mV where input_op asks 50 mV, at every crossing. The gain rows
+  hold with it (66 dB worst).
+
+The trim DAC's crossing (trimdac, 10 seeds a corner) is not run here yet: the DAC is being resized
+for its step (`signoff/pending`, trim_step), and its crossing run follows that change.
