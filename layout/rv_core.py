@@ -1,0 +1,362 @@
+"""rv_core layout: the drawn core of the Ribvane buffer (rv_classab + rv_output + rv_comp).
+
+Writes build/layout/rv_core.gds. Run from the project's root with $PYTHON_EXE (it has klayout.db):
+    $PYTHON_EXE layout/rv_core.py
+Devices come from the kit's Magic generators (one run of magic writes each into its own GDS); this
+script places them and wires them by hand with straight straps and vias:
+  - two rows of devices, each in its own guard ring, face one horizontal channel;
+  - inside a device, via1 and a met2 bar join its sources (bar at the bottom of the fingers) and its
+    drains (bar at the top); a met1 bar joins its gate contacts;
+  - each terminal drops by a straight met3 strap (met4 for the resistor, which lies under the bottom
+    row) to its own net's met2 track in the channel, with a via2 where the two meet;
+  - Cc (four equal MIM units in parallel, 2 x 2) sits at the channel's left end, beside node A, its
+    met3 bottom plate on the OUT track and its joined met4 top plate on the CX track.
+Units are um; the database unit is 1 nm.
+"""
+import os
+import subprocess
+import klayout.db as db
+
+PDK = os.environ["PDK_ROOT"]
+OUT_DIR = "build/layout"
+GDS = f"{OUT_DIR}/rv_core.gds"
+
+# Kit layers (GDS layer, datatype)
+L = dict(diff=(65, 20), poly=(66, 20), li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44),
+         m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44), m4=(71, 20), capm=(89, 44),
+         m2txt=(69, 5), m2pin=(69, 16))
+
+P, PL, N, NL = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt",
+                "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
+
+# Every MOS of the schematics: name: (model, finger w, l, real fingers, dummies each end, d, g, s, bulk).
+# Finger widths follow the schematic unless a note says why; LVS merges parallel fingers and halves.
+MOS = {
+    # rv_output: the output pair, each with one shorted dummy finger at both ends of its diffusion
+    # so that every real finger sees the same poly neighbours.
+    "MN":   (NL, 10, 0.25, 25, 1, "OUT", "A", "VSS", "VSS"),
+    "MP":   (PL, 10, 0.5, 10, 1, "OUT", "GP", "VDDO", "VDD"),
+    "SW":   (P, 10, 0.5, 40, 0, "VDDO", "PD", "VDD", "VDD"),
+    "SN":   (N, 1, 0.15, 1, 0, "A", "PD", "VSS", "VSS"),
+    "SP":   (N, 1, 0.15, 1, 0, "VDD", "PD", "GP", "VSS"),
+    # rv_classab. MT and its twin MT2 (w=140 l=7 each) are drawn as halves of 5 fingers of 14 um
+    # (70 um each), placed ABBA across the channel: the centroid of both is the quad's centre.
+    "MT_a":  (PL, 14, 7, 5, 0, "TC", "PB", "VDD", "VDD"),
+    "MT_b":  (PL, 14, 7, 5, 0, "TC", "PB", "VDD", "VDD"),
+    "MT2_a": (PL, 14, 7, 5, 0, "TC2", "PB", "VDD", "VDD"),
+    "MT2_b": (PL, 14, 7, 5, 0, "TC2", "PB", "VDD", "VDD"),
+    "MTC":  (PL, 10, 1, 10, 0, "GP", "VCP", "TC", "VDD"),
+    "MT2C": (PL, 10, 1, 10, 0, "TW", "VCP", "TC2", "VDD"),
+    "MCP":  (PL, 4, 0.6, 10, 0, "D3", "VBP", "TW", "VDD"),
+    "MFP":  (PL, 4, 0.6, 5, 0, "A", "VBP", "GP", "VDD"),
+    "MFN":  (NL, 4, 0.6, 2, 0, "GP", "VBN", "A", "VSS"),
+    "CBN":  (NL, 5, 2, 2, 0, "VCP", "NB", "VSS", "VSS"),
+    "MCB":  (PL, 10, 1, 5, 0, "VCP", "VCP", "RCB", "VDD"),
+    "MTN":  (PL, 10, 2, 3, 0, "VBN", "PB", "VDD", "VDD"),
+    "MNa":  (NL, 4, 0.6, 2, 0, "VBN", "VBN", "XN", "VSS"),
+    "MNb":  (NL, 10, 0.25, 1, 0, "XN", "XN", "VSS", "VSS"),
+    "MPa":  (PL, 10, 0.5, 1, 0, "YP", "YP", "VDD", "VDD"),
+    "MPb":  (PL, 4, 0.6, 2, 0, "VBP", "VBP", "YP", "VDD"),
+    "MSP":  (NL, 7.5, 2, 2, 0, "VBP", "NB", "VSS", "VSS"),
+    "PDN":  (N, 0.42, 0.15, 1, 0, "VBN", "PD", "VSS", "VSS"),
+    "PDP":  (P, 0.84, 0.15, 1, 0, "VBP", "PDB", "VDD", "VDD"),
+    # rv_comp
+    "MR":   (PL, 10, 2, 4, 0, "VG", "PB", "VDD", "VDD"),
+    "D2":   (NL, 11.4, 0.25, 1, 0, "VG", "VG", "Y1", "VSS"),
+    "D1":   (NL, 11.4, 0.25, 1, 0, "Y1", "Y1", "VSS", "VSS"),
+    "TG":   (NL, 10, 0.25, 19, 0, "A", "VG", "CX", "VSS"),   # XMTN of rv_comp
+    "MTP":  (PL, 0.42, 1, 1, 0, "A", "VSS", "CX", "VDD"),
+    "PDG":  (N, 0.42, 0.15, 1, 0, "VG", "PD", "VSS", "VSS"),
+}
+
+# Rows, left to right. The nets of node A, GP, CX and OUT are kept short: the output pair, the
+# transmission gate, the floating pair and their switches sit next to Cc at the left. The TG's
+# replica diodes D2/D1 stand between the TG and the output NMOS whose density they copy; the
+# translinear replicas MNb (of MN) and MPa (of MP) stand beside the output device they copy, with
+# their loop partners MNa (of MFN) and MPb (of MFP) next in line. The top source quad ends both rows.
+TOP = ["MTP", "MP", "MPa", "MPb", "MFP", "SW", "MCP", "MTC", "MT2C", "PDP", "MTN", "MR", "MCB"]
+BOTTOM = ["TG", "D2", "D1", "MN", "MNb", "MNa", "MFN", "SN", "SP", "PDN", "PDG", "MSP", "CBN"]
+QUAD = (["MT_a", "MT2_a"], ["MT2_b", "MT_b"])   # top row A B over bottom row B A
+
+# Channel tracks, bottom to top (met2): net -> width. VSS and VDD run next to their rows' sources;
+# the wide ones carry the output stage's current.
+TRACKS = [("VSS", 1.6), ("OUT", 1.0), ("A", 0.4), ("CX", 0.4), ("Y1", 0.4), ("VG", 0.4), ("XN", 0.4),
+          ("VBN", 0.4), ("NB", 0.4), ("PD", 0.4), ("PDB", 0.4), ("D3", 0.4), ("TC", 0.4), ("TC2", 0.4),
+          ("TW", 0.4), ("VCP", 0.4), ("RCB", 0.4), ("PB", 0.4), ("VBP", 0.4), ("YP", 0.4), ("GP", 0.4),
+          ("VDDO", 1.0), ("VDD", 1.6)]
+PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB"]
+# Straps that would run beside another net's strap across the channel are moved along their bar.
+NUDGE = {("MP", "d"): -2.0, ("SW", "g"): 1.5, ("MT2_b", "d"): -1.5}
+GAP = 2.5          # between guard rings of neighbouring devices
+STUB = 0.4         # met3/met4 strap width
+CC_UNIT = 25.7     # four units of 25.7 x 25.7 in parallel = one 51.4 x 51.4 Cc
+
+
+def generate():
+    """One magic run writes every device, each from the kit's generator, into its own GDS."""
+    os.makedirs(f"{OUT_DIR}/dev", exist_ok=True)
+    rings = "guard 1 full_metal 1 viagb 100 viagt 100 viagl 100 viagr 100"
+    lines = []
+    for name, (model, w, l, nf, dum, *_) in MOS.items():
+        lines.append((name, f"{model} x w {w} l {l} nf {nf + 2 * dum} {rings}"))
+    lines.append(("CC", f"sky130_fd_pr__cap_mim_m3_1 x w {CC_UNIT} l {CC_UNIT}"))
+    # The kit's generator draws res_high_po only at its fixed widths; XRC (w=1 l=110) is drawn at
+    # 0.69 and widened to 1.0 below.
+    # No guard ring: a poly resistor on field oxide needs none, and its body is VSS through the
+    # substrate, which the NMOS rings tie.
+    lines.append(("XRC", "sky130_fd_pr__res_high_po_0p69 x w 0.69 l 110 guard 0"))
+    with open(f"{OUT_DIR}/dev/gen.tcl", "w") as tcl:
+        for name, args in lines:
+            tcl.write(f"load {name}\nbox 0 0 0 0\nmagic::gencell sky130::{args}\n"
+                      f"select top cell\ngds write {OUT_DIR}/dev/{name}.gds\n")
+        tcl.write("quit -noprompt\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                    f"{PDK}/sky130A/libs.tech/magic/sky130A.magicrc", f"{OUT_DIR}/dev/gen.tcl"],
+                   check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL)
+
+
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("rv_core")
+layer = {k: ly.layer(*v) for k, v in L.items()}
+straps = []     # (layer, x, y1, y2, half width, net) of every vertical strap, checked for spacing
+
+
+def um(v):
+    return int(round(v * 1000))
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def pad(name, x, y, w, h=None):
+    h = w if h is None else h
+    rect(name, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+
+def via(x, y, lo, hi):
+    """A stack of single vias from metal lo to metal hi (1..4) at (x, y), each with its pads."""
+    cut = {1: ("via1", 0.15, 0.32, 0.32), 2: ("via2", 0.2, 0.37, 0.4), 3: ("via3", 0.2, 0.4, 0.4)}
+    for k in range(lo, hi):
+        name, size, below, above = cut[k]
+        pad(name, x, y, size)
+        pad(f"m{k}", x, y, below)
+        pad(f"m{k + 1}", x, y, above)
+
+
+def load(name, stretch=0.0):
+    """The generated device cell, centred on (0, 0), copied into the layout as cell NAME."""
+    src = db.Layout()
+    src.read(f"{OUT_DIR}/dev/{name}.gds")
+    child = [c for c in src.each_cell() if c.name != name][0]
+    cell = ly.create_cell(name)
+    if stretch:   # widen a drawn resistor about x = 0: shapes keep their spacing or gain it
+        s = um(stretch / 2)
+        for li in src.layer_indexes():
+            for shape in child.shapes(li).each():
+                b = shape.bbox()
+                b = db.Box(b.left - s if b.left < 0 else b.left, b.bottom, b.right + s if b.right > 0 else b.right, b.top)
+                cell.shapes(ly.layer(src.get_info(li))).insert(b)
+    else:
+        cell.copy_tree(child)
+    return cell
+
+
+def boxes(cell, key):
+    return [db.DBox(s.bbox().left / 1000, s.bbox().bottom / 1000, s.bbox().right / 1000, s.bbox().top / 1000)
+            for s in cell.shapes(layer[key]).each()] if key in layer else []
+
+
+class Mos:
+    """A placed MOS: its stripes (source/drain met1), gate pads and ring, in layout coordinates."""
+
+    def __init__(self, name):
+        self.name = name
+        self.model, self.w, self.l, self.nf, self.dum, self.d, self.g, self.s, self.b = MOS[name]
+        self.cell = load(name)
+        bb = self.cell.dbbox()
+        self.width, self.height = bb.width(), bb.height()
+        m1 = boxes(self.cell, "m1")
+        diff = boxes(self.cell, "diff")[0]
+        ring = db.DBox()
+        for b in m1:
+            ring += b
+        self.ring0 = ring
+        inner = [b for b in m1 if not (b.left <= ring.left + 1e-3 or b.right >= ring.right - 1e-3
+                                         or b.bottom <= ring.bottom + 1e-3 or b.top >= ring.top - 1e-3)]
+        self.stripes0 = sorted((b for b in inner if b.bottom < diff.top and b.top > diff.bottom), key=lambda b: b.left)
+        self.pads0 = [b for b in inner if b.bottom >= diff.top or b.top <= diff.bottom]
+        self.fingers0 = sorted(b.center().x for b in boxes(self.cell, "poly") if b.height() > self.w * 0.9)
+        self.diff0 = diff
+
+    def place(self, x_left, y_bottom, facing):
+        """Put the ring's lower-left corner at (x_left, y_bottom); facing = +1 (channel above) or -1."""
+        bb = self.cell.dbbox()
+        self.dx, self.dy = x_left - bb.left, y_bottom - bb.bottom
+        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(self.dx, self.dy)))
+        self.facing = facing
+        move = lambda b: b.moved(db.DVector(self.dx, self.dy))
+        self.ring, self.diff = move(self.ring0), move(self.diff0)
+        self.stripes = [move(b) for b in self.stripes0]
+        self.pads = [move(b) for b in self.pads0]
+        self.fingers = [f + self.dx for f in self.fingers0]
+        self.wire()
+
+    def wire(self):
+        n, dum = len(self.stripes), self.dum
+        real = range(dum, n - dum)                        # stripes of the real fingers
+        net = {k: (self.s if (k - dum) % 2 == 0 else self.d) for k in real}
+        for k in range(dum):                              # a dummy's outer stripe takes its neighbour's net
+            net[k], net[n - 1 - k] = net[dum], net[n - 1 - dum]
+        single = self.nf == 1
+        ys = self.diff.bottom + 0.35 if not single else self.diff.center().y
+        yd = self.diff.top - 0.35 if not single else self.diff.center().y
+        terminals = {}
+        for term, y, side in (("s", ys, -1), ("d", yd, +1)):
+            tnet = self.s if term == "s" else self.d
+            xs = [self.stripes[k].center().x for k in net if net[k] == tnet]
+            for x in xs:
+                pad("m1", x, y, 0.29, 0.32)
+                via(x, y, 1, 2)
+            x_strap = ((min(xs) - 0.75) if side < 0 else (max(xs) + 0.75)) + NUDGE.get((self.name, term), 0)
+            x1, x2 = min(xs + [x_strap]), max(xs + [x_strap])
+            if term == "s" and self.s == self.b:          # the ring is tied through the source bar
+                xr = self.ring.left + 0.115
+                via(xr, y, 1, 2)
+                x1 = min(x1, xr)
+            rect("m2", x1 - 0.16, y - 0.16, x2 + 0.16, y + 0.16)
+            via(x_strap, y, 2, 3)
+            terminals[tnet + "#" + term] = (x_strap, y)
+        # Gate: a met1 bar over the real fingers' contacts on each side that has them.
+        fx = [self.fingers[k] for k in range(dum, len(self.fingers) - dum)]
+        xg = sum(fx) / len(fx) + NUDGE.get((self.name, "g"), 0)
+        ends = []
+        for upper in (True, False):
+            gp = [p for p in self.pads if (p.bottom >= self.diff.top) == upper and min(fx) - 0.1 < p.center().x < max(fx) + 0.1]
+            if not gp:
+                continue
+            yb = gp[0].bottom if upper else gp[0].top - 0.32
+            rect("m1", min(p.left for p in gp), yb, max(p.right for p in gp), yb + 0.32)
+            ends.append((yb + 0.16, all(p.bottom >= self.diff.top for p in gp) or all(p.top <= self.diff.bottom for p in gp)))
+        # Where every finger has contacts on both sides, the bar facing the channel is the gate's
+        # terminal; with alternating contacts (l < 0.26) both bars are, joined in met3 by the strap.
+        both = self.l >= 0.26
+        ys = [y for y, _ in ends]
+        yg = max(ys) if self.facing > 0 else min(ys)
+        for y, _ in ends:
+            if y == yg or not both:
+                via(xg, y, 1, 3)
+        if not both:
+            rect("m3", xg - STUB / 2, min(ys) - 0.2, xg + STUB / 2, max(ys) + 0.2)
+            yg = min(ys) if self.facing > 0 else max(ys)
+        terminals[self.g + "#g"] = (xg, yg)
+        # Dummies: gate contact joined in met1 to the dummy's outer stripe, whose net it then takes.
+        for k in list(range(dum)) + list(range(len(self.fingers) - dum, len(self.fingers))):
+            f = self.fingers[k]
+            outer = self.stripes[k] if k < dum else self.stripes[k + 1]
+            p = min((p for p in self.pads if abs(p.center().x - f) < 0.1), key=lambda p: p.bottom)
+            rect("m1", min(outer.left, p.left), p.bottom, max(outer.right, p.right), p.top)
+            rect("m1", outer.left, min(outer.bottom, p.bottom), outer.right, max(outer.top, p.top))
+        if self.s != self.b:                              # the ring's own strap, on a tab left of it
+            xt = self.ring.left - 0.9
+            yt = self.ring.top - 0.115 if self.facing < 0 else self.ring.bottom + 0.115
+            rect("m1", xt - 0.16, yt - 0.115, self.ring.left + 0.2, yt + 0.115)
+            via(xt, yt, 1, 3)
+            terminals[self.b + "#b"] = (xt, yt)
+        self.terminals = terminals
+
+
+def strap(x, y_from, net, lay="m3", width=STUB, who=""):
+    """A straight vertical strap from a terminal (via already there) to its net's track."""
+    yt = track_y[net]
+    lo = 3 if lay == "m3" else 4
+    rect(lay, x - width / 2, min(y_from, yt) - 0.2, x + width / 2, max(y_from, yt) + 0.2)
+    via(x, yt, 2, lo)
+    straps.append((lay, x, min(y_from, yt) - 0.2, max(y_from, yt) + 0.2, width / 2, net, who))
+    if lay == "m4":   # its met3 pad at the track
+        straps.append(("m3", x, yt - 0.2, yt + 0.2, 0.2, net, who))
+    track_x[net] = (min(track_x[net][0], x), max(track_x[net][1], x))
+
+
+def check_straps():
+    """Straps of different nets on one layer must keep the metal's spacing (0.3 um) where they run side by side."""
+    bad = []
+    for i, (la, x, a1, a2, h, n, wa) in enumerate(straps):
+        for lb, xb, b1, b2, hb, nb, wb in straps[i + 1:]:
+            if la == lb and n != nb and a1 < b2 + 0.3 and b1 < a2 + 0.3 and abs(x - xb) < h + hb + 0.3:
+                bad.append(f"straps of {n} ({wa}) and {nb} ({wb}) on {la} collide at x = {x:.2f} / {xb:.2f}")
+    if bad:
+        raise SystemExit("\n".join(bad))
+
+
+if __name__ == "__main__":
+    if os.environ.get("RV_CORE_REUSE") is None:
+        generate()
+    devices = {name: Mos(name) for name in MOS}
+    # Channel: tracks from y = 0 upward.
+    track_y, y = {}, 0.0
+    for net, w in TRACKS:
+        track_y[net] = y + w / 2
+        y += w + 0.5
+    ch_top = y - 0.5
+    track_w = dict(TRACKS)
+    track_x = {net: (1e9, -1e9) for net, _ in TRACKS}
+    # Rows: top row above the channel (straps go down), bottom row below it (straps go up).
+    x0 = 2 * CC_UNIT + 8
+    xt = xb = x0
+    for name in TOP:
+        devices[name].place(xt, ch_top + 1.5, -1)
+        xt += devices[name].width + GAP
+    for name in BOTTOM:
+        d = devices[name]
+        d.place(xb, -1.5 - d.height, +1)
+        xb += d.width + GAP
+    xq = max(xt, xb)
+    for (a, b) in zip(*QUAD):
+        devices[a].place(xq, ch_top + 1.5, -1)
+        devices[b].place(xq, -1.5 - devices[b].height, +1)
+        xq += max(devices[a].width, devices[b].width) + GAP
+    for d in devices.values():
+        for key, (x, y) in d.terminals.items():
+            strap(x, y, key.split("#")[0], who=d.name)
+    # XRC (VDD to RCB) lies on its side under the bottom row; its heads rise in met4 across it.
+    res = load("XRC", stretch=1.0 - 0.69)
+    heads = boxes(res, "m1")
+    y_low = min(d.ring.bottom for d in devices.values()) - 3.0
+    x_res = x0 + 60.0
+    top.insert(db.DCellInstArray(res.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(x_res, y_low))))
+    for head, net in zip(sorted(heads, key=lambda b: b.center().y), ("VDD", "RCB")):
+        x, y = x_res - head.center().y, y_low + head.center().x
+        via(x, y, 1, 4)
+        strap(x, y, net, lay="m4", who="XRC")
+    # Cc: four units of 25.7 x 25.7 in two columns; the left column is mirrored so that both
+    # columns' bottom-plate contacts lie on the outer sides, and one met4 plate joins the four top
+    # plates (CX) while one met3 plate joins the bottom plates (OUT). The rows are 27.2 apart so
+    # that the CX tab passes between the right column's bottom-plate contacts.
+    cc = load("CC")
+    x_tab = x0 - 3.0
+    cxr = x_tab - 1.0 - 13.78
+    cxl, cy = cxr - 28.1, track_y["CX"]
+    for cx, mirror in ((cxl, True), (cxr, False)):
+        for dy in (-13.6, 13.6):
+            top.insert(db.DCellInstArray(cc.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(cx, cy + dy))))
+    rect("m3", cxl - 13.78, cy - 13.6 - 13.05, cxr + 13.78, cy + 13.6 + 13.05)
+    rect("m4", cxl - 11.925, cy - 13.6 - 12.655, cxr + 11.925, cy + 13.6 + 12.655)
+    rect("m4", cxr + 11.0, cy - 0.3, x_tab + 0.2, cy + 0.3)
+    via(x_tab, cy, 2, 4)
+    track_x["CX"] = (x_tab, track_x["CX"][1])
+    via(cxr + 13.28, track_y["OUT"], 2, 3)
+    track_x["OUT"] = (cxr + 13.28, track_x["OUT"][1])
+    check_straps()
+    # Tracks, each from its leftmost to its rightmost strap.
+    for net, w in TRACKS:
+        x1, x2 = track_x[net]
+        rect("m2", x1 - 0.3, track_y[net] - w / 2, x2 + 0.3, track_y[net] + w / 2)
+    # Ports: a label on each port's track, at its left end, in the top cell.
+    for net in PORTS:
+        x = track_x[net][0]
+        pad("m2pin", x, track_y[net], 0.3)
+        top.shapes(layer["m2txt"]).insert(db.Text(net, db.Trans(um(x), um(track_y[net]))))
+    ly.write(GDS)
+    print(f"wrote {GDS}")
