@@ -86,7 +86,7 @@ TRACKS = [("VSS", 1.6), ("OUT", 1.0), ("A", 0.4), ("CX", 0.4), ("Y1", 0.4), ("VG
           ("VDDO", 1.0), ("VDD", 1.6)]
 PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB"]
 # Straps that would run beside another net's strap across the channel are moved along their bar.
-NUDGE = {("MP", "d"): -2.0, ("SW", "g"): 1.5, ("MT2_b", "d"): -1.5}
+NUDGE = {("MP", "d"): -2.0, ("SW", "g"): 1.5, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56}
 GAP = 2.5          # between guard rings of neighbouring devices
 STUB = 0.4         # met3/met4 strap width
 CC_UNIT = 25.7     # four units of 25.7 x 25.7 in parallel = one 51.4 x 51.4 Cc
@@ -95,7 +95,8 @@ CC_UNIT = 25.7     # four units of 25.7 x 25.7 in parallel = one 51.4 x 51.4 Cc
 def generate():
     """One magic run writes every device, each from the kit's generator, into its own GDS."""
     os.makedirs(f"{OUT_DIR}/dev", exist_ok=True)
-    rings = "guard 1 full_metal 1 viagb 100 viagt 100 viagl 100 viagr 100"
+    # Rings in li only: the generator's met1 ring (viagX) puts mcons too close at its corners.
+    rings = "guard 1 full_metal 1"
     lines = []
     for name, (model, w, l, nf, dum, *_) in MOS.items():
         lines.append((name, f"{model} x w {w} l {l} nf {nf + 2 * dum} {rings}"))
@@ -123,7 +124,11 @@ straps = []     # (layer, x, y1, y2, half width, net) of every vertical strap, c
 
 
 def um(v):
-    return int(round(v * 1000))
+    return int(round(v * 200)) * 5       # the kit's 5 nm grid
+
+
+def snap(v):
+    return round(v * 100) / 100          # via and pad centres on 10 nm: their edges fall on 5 nm
 
 
 def rect(name, x1, y1, x2, y2):
@@ -131,18 +136,18 @@ def rect(name, x1, y1, x2, y2):
 
 
 def pad(name, x, y, w, h=None):
-    h = w if h is None else h
+    h, x, y = (w if h is None else h), snap(x), snap(y)
     rect(name, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
 def via(x, y, lo, hi):
     """A stack of single vias from metal lo to metal hi (1..4) at (x, y), each with its pads."""
-    cut = {1: ("via1", 0.15, 0.32, 0.32), 2: ("via2", 0.2, 0.37, 0.4), 3: ("via3", 0.2, 0.4, 0.4)}
+    cut = {1: ("via1", 0.15, 0.32, 0.32), 2: ("via2", 0.2, 0.37, 0.4), 3: ("via3", 0.2, 0.5, 0.4)}
     for k in range(lo, hi):
         name, size, below, above = cut[k]
         pad(name, x, y, size)
         pad(f"m{k}", x, y, below)
-        pad(f"m{k + 1}", x, y, above)
+        pad(f"m{k + 1}", x, y, 0.5 if (k + 1 == 3 and hi > 3) else above)
 
 
 def load(name, stretch=0.0):
@@ -156,7 +161,7 @@ def load(name, stretch=0.0):
         for li in src.layer_indexes():
             for shape in child.shapes(li).each():
                 b = shape.bbox()
-                b = db.Box(b.left - s if b.left < 0 else b.left, b.bottom, b.right + s if b.right > 0 else b.right, b.top)
+                b = db.Box(b.left - s if b.left < 0 else b.left + s, b.bottom, b.right + s if b.right > 0 else b.right - s, b.top)
                 cell.shapes(ly.layer(src.get_info(li))).insert(b)
     else:
         cell.copy_tree(child)
@@ -177,14 +182,11 @@ class Mos:
         self.cell = load(name)
         bb = self.cell.dbbox()
         self.width, self.height = bb.width(), bb.height()
-        m1 = boxes(self.cell, "m1")
+        inner = boxes(self.cell, "m1")
         diff = boxes(self.cell, "diff")[0]
-        ring = db.DBox()
-        for b in m1:
-            ring += b
-        self.ring0 = ring
-        inner = [b for b in m1 if not (b.left <= ring.left + 1e-3 or b.right >= ring.right - 1e-3
-                                         or b.bottom <= ring.bottom + 1e-3 or b.top >= ring.top - 1e-3)]
+        self.ring0 = db.DBox()
+        for b in boxes(self.cell, "li"):
+            self.ring0 += b
         self.stripes0 = sorted((b for b in inner if b.bottom < diff.top and b.top > diff.bottom), key=lambda b: b.left)
         self.pads0 = [b for b in inner if b.bottom >= diff.top or b.top <= diff.bottom]
         self.fingers0 = sorted(b.center().x for b in boxes(self.cell, "poly") if b.height() > self.w * 0.9)
@@ -193,7 +195,7 @@ class Mos:
     def place(self, x_left, y_bottom, facing):
         """Put the ring's lower-left corner at (x_left, y_bottom); facing = +1 (channel above) or -1."""
         bb = self.cell.dbbox()
-        self.dx, self.dy = x_left - bb.left, y_bottom - bb.bottom
+        self.dx, self.dy = snap(x_left - bb.left), snap(y_bottom - bb.bottom)
         top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(self.dx, self.dy)))
         self.facing = facing
         move = lambda b: b.moved(db.DVector(self.dx, self.dy))
@@ -216,21 +218,24 @@ class Mos:
         for term, y, side in (("s", ys, -1), ("d", yd, +1)):
             tnet = self.s if term == "s" else self.d
             xs = [self.stripes[k].center().x for k in net if net[k] == tnet]
+            if single:   # one finger: the via sits beside its stripe, clear of the other's and the gate's
+                x = xs[0] + 0.55 * side
+                rect("m1", min(x, xs[0]), y - 0.145, max(x, xs[0]), y + 0.145)
+                xs = [x]
             for x in xs:
                 pad("m1", x, y, 0.29, 0.32)
                 via(x, y, 1, 2)
-            x_strap = ((min(xs) - 0.75) if side < 0 else (max(xs) + 0.75)) + NUDGE.get((self.name, term), 0)
+            x_strap = snap(xs[0] if single else (min(xs) - 0.75) if side < 0 else (max(xs) + 0.75)) + NUDGE.get((self.name, term), 0)
             x1, x2 = min(xs + [x_strap]), max(xs + [x_strap])
             if term == "s" and self.s == self.b:          # the ring is tied through the source bar
-                xr = self.ring.left + 0.115
-                via(xr, y, 1, 2)
-                x1 = min(x1, xr)
+                x1 = min(x1, self.ring_tab(y, 0.6))
+                via(x1, y, 1, 2)
             rect("m2", x1 - 0.16, y - 0.16, x2 + 0.16, y + 0.16)
             via(x_strap, y, 2, 3)
             terminals[tnet + "#" + term] = (x_strap, y)
         # Gate: a met1 bar over the real fingers' contacts on each side that has them.
         fx = [self.fingers[k] for k in range(dum, len(self.fingers) - dum)]
-        xg = sum(fx) / len(fx) + NUDGE.get((self.name, "g"), 0)
+        xg = snap(sum(fx) / len(fx)) + NUDGE.get((self.name, "g"), 0)
         ends = []
         for upper in (True, False):
             gp = [p for p in self.pads if (p.bottom >= self.diff.top) == upper and min(fx) - 0.1 < p.center().x < max(fx) + 0.1]
@@ -258,24 +263,31 @@ class Mos:
             p = min((p for p in self.pads if abs(p.center().x - f) < 0.1), key=lambda p: p.bottom)
             rect("m1", min(outer.left, p.left), p.bottom, max(outer.right, p.right), p.top)
             rect("m1", outer.left, min(outer.bottom, p.bottom), outer.right, max(outer.top, p.top))
-        if self.s != self.b:                              # the ring's own strap, on a tab left of it
-            xt = self.ring.left - 0.9
-            yt = self.ring.top - 0.115 if self.facing < 0 else self.ring.bottom + 0.115
-            rect("m1", xt - 0.16, yt - 0.115, self.ring.left + 0.2, yt + 0.115)
+        if self.s != self.b:                              # the ring's own strap, near the channel
+            yt = self.ring.bottom + 0.6 if self.facing < 0 else self.ring.top - 0.6
+            xt = self.ring_tab(yt, 0.95)
             via(xt, yt, 1, 3)
             terminals[self.b + "#b"] = (xt, yt)
         self.terminals = terminals
 
+    def ring_tab(self, y, out):
+        """An mcon on the ring's left side at height y and a met1 tab reaching out to x = ring - out."""
+        xr = self.ring.left + 0.085
+        rect("mcon", xr - 0.085, snap(y) - 0.085, xr + 0.085, snap(y) + 0.085)
+        rect("m1", snap(self.ring.left - out) - 0.16, snap(y) - 0.145, xr + 0.115, snap(y) + 0.145)
+        return snap(self.ring.left - out)
+
 
 def strap(x, y_from, net, lay="m3", width=STUB, who=""):
     """A straight vertical strap from a terminal (via already there) to its net's track."""
+    x = snap(x)
     yt = track_y[net]
     lo = 3 if lay == "m3" else 4
     rect(lay, x - width / 2, min(y_from, yt) - 0.2, x + width / 2, max(y_from, yt) + 0.2)
     via(x, yt, 2, lo)
     straps.append((lay, x, min(y_from, yt) - 0.2, max(y_from, yt) + 0.2, width / 2, net, who))
     if lay == "m4":   # its met3 pad at the track
-        straps.append(("m3", x, yt - 0.2, yt + 0.2, 0.2, net, who))
+        straps.append(("m3", x, yt - 0.25, yt + 0.25, 0.25, net, who))
     track_x[net] = (min(track_x[net][0], x), max(track_x[net][1], x))
 
 
@@ -284,7 +296,8 @@ def check_straps():
     bad = []
     for i, (la, x, a1, a2, h, n, wa) in enumerate(straps):
         for lb, xb, b1, b2, hb, nb, wb in straps[i + 1:]:
-            if la == lb and n != nb and a1 < b2 + 0.3 and b1 < a2 + 0.3 and abs(x - xb) < h + hb + 0.3:
+            near = a1 < b2 + 0.3 and b1 < a2 + 0.3 and abs(x - xb) < h + hb + 0.3
+            if la == lb and near and (n != nb or abs(x - xb) > 1e-6):
                 bad.append(f"straps of {n} ({wa}) and {nb} ({wb}) on {la} collide at x = {x:.2f} / {xb:.2f}")
     if bad:
         raise SystemExit("\n".join(bad))
@@ -324,7 +337,7 @@ if __name__ == "__main__":
     res = load("XRC", stretch=1.0 - 0.69)
     heads = boxes(res, "m1")
     y_low = min(d.ring.bottom for d in devices.values()) - 3.0
-    x_res = x0 + 60.0
+    x_res = x0 + 62.5
     top.insert(db.DCellInstArray(res.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(x_res, y_low))))
     for head, net in zip(sorted(heads, key=lambda b: b.center().y), ("VDD", "RCB")):
         x, y = x_res - head.center().y, y_low + head.center().x
@@ -349,6 +362,9 @@ if __name__ == "__main__":
     via(cxr + 13.28, track_y["OUT"], 2, 3)
     track_x["OUT"] = (cxr + 13.28, track_x["OUT"][1])
     check_straps()
+    if os.environ.get("RV_CORE_STRAPS"):
+        for st in sorted(straps, key=lambda t: t[1]):
+            print(*st)
     # Tracks, each from its leftmost to its rightmost strap.
     for net, w in TRACKS:
         x1, x2 = track_x[net]
