@@ -7,8 +7,10 @@ AT := $(if $(TEMP),--at temp=$(TEMP))
 SEEDS ?= 20
 CONFIG := signoff/ribvane.toml
 PYTHON ?= python3
+# The layout script needs the klayout module: the kit tools' Python has it.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: bench trim test pytest signoff pending bias-bench input-bench core-bench crossings clean
+.PHONY: bench trim test pytest layout-gds layout signoff pending bias-bench input-bench core-bench crossings clean
 
 # Gain, phase margin and settling at one process corner and temperature, 10 kOhm and 30 pF.
 bench:
@@ -18,14 +20,27 @@ bench:
 trim:
 	$(PYTHON) -m ribvane.report_trim --config $(CONFIG) --seeds $(SEEDS)
 
-# Everything CI runs: unit tests, the whole sign-off, then the list of what is still open.
-test: pytest signoff pending
+# Everything CI runs: unit tests, the drawn core, the whole sign-off of each configuration in
+# signoff/ (the core's DRC, LVS and extraction, then the buffer with the core extracted), then the
+# list of what is still open.
+test: pytest layout-gds signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run signoff/rv_core.toml
 	signoff run $(CONFIG)
+
+# The drawn core: layout/rv_core.py writes build/layout/rv_core.gds (devices from the kit's Magic
+# generators, placed and wired by the script).
+layout-gds:
+	$(LAYOUT_PYTHON) layout/rv_core.py
+
+# The core's layout, its DRC, LVS and extraction through the sign-off, and its picture in docs/.
+layout: layout-gds
+	signoff run signoff/rv_core.toml
+	$(LAYOUT_PYTHON) layout/rv_core_png.py docs/rv_core_layout.png
 
 pending:
 	@echo "---- signoff/pending: open rows and parts not built yet ----"
@@ -37,14 +52,15 @@ bias-bench:
 input-bench:
 	signoff sim $(CONFIG) input_op --corner $(CORNER) $(AT)
 core-bench:
-	signoff sim $(CONFIG) core_op --corner $(CORNER) $(AT)
+	signoff sim $(CONFIG) core_op --corner $(CORNER) $(AT) --schematic
 
 # The crossings of the ranges (outside CI; see docs/crossings.md): each block's shortest bench at
 # the five crossing corners of crossings/crossings.toml.
 CROSSINGS := ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh
-CROSSING_BENCHES ?= ac step idd startup follow bias_op input_op core_op trimdac
+CROSSING_BENCHES ?= ac step idd startup follow bias_op input_op trimdac trimwake
 crossings:
 	for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --corner $(CROSSINGS) -j 2 || exit 1; done
+	signoff sim crossings/crossings.toml core_op --corner $(CROSSINGS) -j 2 --schematic
 
 clean:
 	rm -rf build

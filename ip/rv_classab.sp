@@ -17,6 +17,8 @@
 *   There is no sink at A: the top source's current is taken by the fold, and only the mismatch of the
 *   top source and its twin lands on A (R3, R16). Both are cascoded, the twin's drain held at a copy of
 *   V(GP) by MCP (R14).
+* Drawn: layout/rv_core.py draws the core; the drawn blocks carry no estimated wire loads, and the
+*   netlist extracted from the layout carries the wiring's capacitance.
 .subckt rv_classab VDD VSS GP GN D3 PB NB PD PDB
 * --- top source and its twin: one current for the fold's two sides ---
 * MT: top source, 10 uA from the PB line. w=140 l=7 (W/L = 20, 980 um2): the same density per square
@@ -63,8 +65,4 @@ XMSP VBP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=2 nf=2 ad=2.175 as=4.35 p
 * --- power-down: floating pair off (both output gates are pulled by rv_output) ---
 XPDN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XPDP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-* --- estimated wire loads (schematic only) ---
-CWVBN VBN VSS 10f
-CWVBP VBP VSS 10f
-CWTW TW VSS 10f
 .ends rv_classab

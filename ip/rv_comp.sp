@@ -11,6 +11,8 @@
 *   its current density, so V(D1) = V(A) and V_GS(MTN) = V_GS(out NMOS): its channel conductance (V_DS = 0)
 *   is a fixed multiple of gm_outN at every corner and k = Rc*(gm_outP + gm_outN) stays in 1.2..3 (R9).
 *   The PMOS half MTP (gate at VSS, well at VDD) is small: it adds at most a quarter when fast and hot.
+* Drawn: layout/rv_core.py draws the core; the drawn blocks carry no estimated wire loads, and the
+*   netlist extracted from the layout carries the wiring's capacitance.
 .subckt rv_comp VDD VSS A OUT PB NB PD
 * MR: 2 P units (w=40 l=2): 10 uA into the replica stack.
 XMR VG PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
@@ -29,7 +31,4 @@ XMTP A VSS CX VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 XCC CX OUT sky130_fd_pr__cap_mim_m3_1 w=51.4 l=51.4
 * Power-down: VG to VSS, the TG's NMOS half and the replica stack off.
 XPDG VG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
-* --- estimated wire loads (schematic only) ---
-CWCX CX VSS 20f
-CWVG VG VSS 15f
 .ends rv_comp

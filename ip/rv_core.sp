@@ -6,6 +6,8 @@
 *   PB, NB  bias gate lines of rv_bias (I_U = 5 uA).   PD, PDB  power-down (1 = off) and its inverse.
 * Currents (tt, 27 C): output Iq about 220 uA, class-AB 40 uA, replica 10 uA.
 * Job: only instances of the three blocks; node A is wired to GN.
+* Drawn: layout/rv_core.py draws the core; the drawn blocks carry no estimated wire loads, and the
+*   netlist extracted from the layout carries the wiring's capacitance.
 .include rv_classab.sp
 .include rv_output.sp
 .include rv_comp.sp

@@ -10,6 +10,8 @@
 *   plus the load current (10 to 50 uA into 10 kOhm). Power-down: leakage only.
 * Job: second gain stage. The NMOS runs in weak inversion (0.22 uA/square, gm/Id about 22 at 27 C,
 *   at least 18 at 125 C) so that it saturates at V_DS of about 4 U_T and keeps gain at OUT = 0.1 V.
+* Drawn: layout/rv_core.py draws the core; the drawn blocks carry no estimated wire loads, and the
+*   netlist extracted from the layout carries the wiring's capacitance.
 .subckt rv_output VDD VSS GP GN OUT PD
 * MN: w=250 l=0.25, 1000 squares: 0.22 uA/square at Iq, weak inversion (R8); V_GS about 0.55 V
 *   at tt, the level of the first stage's load diode; 10 um fingers for layout.
@@ -31,13 +33,4 @@ XSN GN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=
 *   rv_classab (gate and source both at VDD) leaking about 0.6 uA into node A, which SN holds at VSS,
 *   at ff, 125 C. One threshold below VDD turns it off hard and leaves GP near its running level.
 XSP VDD PD GP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- estimated wire loads (schematic only) ---
-* GP: 30 um of metal to the class-AB branch and along the PMOS fingers.
-CWGP GP VSS 30f
-* GN: the gate bus along the NMOS fingers.
-CWGN GN VSS 20f
-* OUT: the drain bus of both devices to the pad side.
-CWOUT OUT VSS 40f
-* VDDO: the source bus between the switch and MP.
-CWVDDO VDDO VSS 20f
 .ends rv_output
