@@ -12,7 +12,7 @@
 * includes none of them.
 .subckt ribvane VDD VSS INP INN OUT PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 Xbias VDD VSS PD PDB PB NB rv_bias
-Xinput VDD VSS INP INN PB NB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 rv_input
+Xinput VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 rv_input
 Xcore VDD VSS A D3 OUT PB NB PD PDB rv_core
 * Estimated wire loads between the blocks (about 0.1 fF/um of metal 1-2 over a ~150 um macro).
 * A runs from the input stage into the drawn core and is the high-impedance node, so it is counted.
