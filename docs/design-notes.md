@@ -19,7 +19,8 @@ the repository); every other figure names its bench, corner and commit, from
 ## rv_input and rv_trimdac
 
 - **A DAC unit fell into a broken model bin.** ngspice chooses the bin by total width, so a unit
-  of w=4 nf=4 l=8 stopped with "Vsat not positive". Fix: every DAC NMOS has fingers of w=7.5 l=4.5.
+  of w=4 nf=4 l=8 stopped with "Vsat not positive". Fix: every DAC NMOS had fingers of w=7.5 l=4.5
+  (the first cut's units; the DAC now uses one cell of nfet_01v8 w=1.5 l=20, see below).
 - **A plain mirror load held A1 to 38 dB.** A long-L nfet_01v8_lvt has gds about Id/17 V at any L,
   and an l=2 pair has gm/gds of only 77 at V_SD = 0.3 V (fixture, tt). Fix: a low-voltage cascode on
   the load (XMC3, XMC4) and the pair at l=3.4. This departs from the plan's plain mirror.
@@ -97,6 +98,30 @@ others name their run.
 - **The bias block leaked 0.134 uA in power-down at ff.** MP2's drain stayed tied to its load with
   PB pulled up, and an LVT PMOS at V_SG = 0 leaks at 125 C. Fix: a regular-Vt switch in MP2's drain;
   0.0008 uA at ff (bias_op, ff, commit ab4b295).
+- **The trim's carry steps missed 400 uV (trim_step), three attempts.** The 15 to 16 carry is 16
+  units against 15, so each unit's mismatch adds up over 31 units, on top of an LSB that sat close to
+  the limit. (1) The first cut, nfet_01v8_lvt units of w=7.5 l=4.5 in weak inversion (about 2.6 %
+  sigma(I)/I a unit), I_LSB = I_tail/432: 455 uV in seed 9 at tt, 2 of 10 seeds over (trimdac, tt,
+  10 seeds, commit 5a3e4fb). (2) The same DAC behind revision 2's smaller pair (less gm1, so a larger
+  LSB, 0.35 to 0.37 mV): 493 uV worst, 11 of 40 seed-corner cases over (trimdac, four corners,
+  10 seeds, commit 1765284). (3) Met: one unit cell for every bit and for the diode, two nfet_01v8
+  w=1.5 l=20 in series in moderate inversion (about 0.7 % a unit for 60 um2), each unit its own
+  instance, and the reference MR a pfet_01v8_lvt at l=20 on PB, whose share of I_U falls from ss to
+  ff as the pair's I/gm1 rises, so the LSB holds near 0.33 mV at every process: step 327 to 350 uV,
+  range 9.94 to 10.37 mV (trimdac, tt, ss and ff, 10 seeds each, on the circuit of commit 3db162f
+  with the core's schematic).
+- **The new DAC woke up in 15 us.** Its gate line GD carries the units' gates (about 25 pF with a
+  16-unit diode), which MR's 1.07 uA alone charged in about 15 us after a power-down release: OUT
+  was 2.8 mV off 5 us after the release at full-scale code (a scratch deck, tt). Tries: a source
+  follower from VDD as a kick stopped a threshold short of GD at 1.62 V; a sense device of l=20
+  tripped late (its channel takes about 0.4 us to answer) and GD ran 150 to 200 mV past its level;
+  and any error left after the kick decays with GD's own time constant C/gm of the diode, 1.1 us
+  with 16 diode units. Fix: 48 diode units (MR 3.2 uA; the time constant (31 + N)/N x C/gm of a
+  unit, 0.6 us), and a PMOS kick from VDD that four sense units turn off when they carry half of
+  their share of MR. The project row trim_wake (OUT within 0.2 mV of its final value at code +31)
+  reads 3.04 to 4.29 us over the four corners against 5 us (trimwake, commit 3db162f, core
+  schematic). Cost: MR's 3080 um2 of gate on PB slows the bias start-up, 3.11 us at ff after a 1 us
+  supply ramp (was 1.05 us) and 2.35 us at ss after a power-down release (startup, commit 3db162f).
 - **Still open (plan budgets, not rows; in `signoff/pending`):** k = Rc*gm_out spans 1.74 (ss) to
   4.99 (ff), 2.9 : 1 against the 2 : 1 budget (core_op, four corners, commit d4a4fba); the P stack's
   margin is -15 mV at ss and -57 mV at slow, cold, 1.62 V; the load's V_DS - V_DSAT is 32 to 50 mV
