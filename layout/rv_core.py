@@ -5,6 +5,13 @@ Writes build/layout/rv_core.gds. Run from the project's root with $PYTHON_EXE (i
 Devices come from the kit's Magic generators (one run of magic writes each into its own GDS); this
 script places them and wires them by hand with straight straps and vias:
   - two rows of devices, each in its own guard ring, face one horizontal channel;
+  - each replica stands common-centroid with the device it tracks, in the same row and orientation:
+    MPa between MP's two halves; MNb between MN's halves, with TG's halves around those and the TG's
+    replica diodes D2, D1 on either side of MNb; the top source MT and its twin MT2 form an ABBA quad
+    across the channel. MN (12 + 13 fingers) and TG (9 + 10) have odd counts: the smaller half
+    stands further out, and both centroids fall on MNb's to within the 10 nm placement grid (1 and
+    2 nm); D2 and D1 each lie one device pitch (4.6 um) off that centre, their pair on it, as the
+    TG's V_GS needs. The script prints each group's centroid offsets;
   - inside a device, via1 and a met2 bar join its sources (bar at the bottom of the fingers) and its
     drains (bar at the top); a met1 bar joins its gate contacts;
   - each terminal drops by a straight met3 strap (met4 for the resistor, which lies under the bottom
@@ -32,10 +39,13 @@ P, PL, N, NL = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt",
 # Every MOS of the schematics: name: (model, finger w, l, real fingers, dummies each end, d, g, s, bulk).
 # Finger widths follow the schematic unless a note says why; LVS merges parallel fingers and halves.
 MOS = {
-    # rv_output: the output pair, each with one shorted dummy finger at both ends of its diffusion
-    # so that every real finger sees the same poly neighbours.
-    "MN":   (NL, 10, 0.25, 25, 1, "OUT", "A", "VSS", "VSS"),
-    "MP":   (PL, 10, 0.5, 10, 1, "OUT", "GP", "VDDO", "VDD"),
+    # rv_output: the output pair, each drawn as two halves about its replica (see the rows below),
+    # 12 + 13 fingers for MN and 5 + 5 for MP; each half has one shorted dummy finger at both ends of
+    # its diffusion so that every real finger sees the same poly neighbours.
+    "MN_a": (NL, 10, 0.25, 12, 1, "OUT", "A", "VSS", "VSS"),
+    "MN_b": (NL, 10, 0.25, 13, 1, "OUT", "A", "VSS", "VSS"),
+    "MP_a": (PL, 10, 0.5, 5, 1, "OUT", "GP", "VDDO", "VDD"),
+    "MP_b": (PL, 10, 0.5, 5, 1, "OUT", "GP", "VDDO", "VDD"),
     "SW":   (P, 10, 0.5, 40, 0, "VDDO", "PD", "VDD", "VDD"),
     "SN":   (N, 1, 0.15, 1, 0, "A", "PD", "VSS", "VSS"),
     "SP":   (N, 1, 0.15, 1, 0, "VDD", "PD", "GP", "VSS"),
@@ -64,18 +74,25 @@ MOS = {
     "MR":   (PL, 10, 2, 4, 0, "VG", "PB", "VDD", "VDD"),
     "D2":   (NL, 11.4, 0.25, 1, 0, "VG", "VG", "Y1", "VSS"),
     "D1":   (NL, 11.4, 0.25, 1, 0, "Y1", "Y1", "VSS", "VSS"),
-    "TG":   (NL, 10, 0.25, 19, 0, "A", "VG", "CX", "VSS"),   # XMTN of rv_comp
+    "TG_a": (NL, 10, 0.25, 9, 0, "A", "VG", "CX", "VSS"),    # XMTN of rv_comp (19 fingers), in
+    "TG_b": (NL, 10, 0.25, 10, 0, "A", "VG", "CX", "VSS"),   # two halves as MN
     "MTP":  (PL, 0.42, 1, 1, 0, "A", "VSS", "CX", "VDD"),
     "PDG":  (N, 0.42, 0.15, 1, 0, "VG", "PD", "VSS", "VSS"),
 }
 
 # Rows, left to right. The nets of node A, GP, CX and OUT are kept short: the output pair, the
-# transmission gate, the floating pair and their switches sit next to Cc at the left. The TG's
-# replica diodes D2/D1 stand between the TG and the output NMOS whose density they copy; the
-# translinear replicas MNb (of MN) and MPa (of MP) stand beside the output device they copy, with
-# their loop partners MNa (of MFN) and MPb (of MFP) next in line. The top source quad ends both rows.
-TOP = ["MTP", "MP", "MPa", "MPb", "MFP", "SW", "MCP", "MTC", "MT2C", "PDP", "MTN", "MR", "MCB"]
-BOTTOM = ["TG", "D2", "D1", "MN", "MNb", "MNa", "MFN", "SN", "SP", "PDN", "PDG", "MSP", "CBN"]
+# transmission gate, the floating pair and their switches sit next to Cc at the left. A tuple is a
+# common-centroid group (middle devices, then pairs of halves placed around them, inner pair first):
+#  - MPa, the replica of MP in the P translinear loop, stands between MP's two halves of 5 fingers;
+#  - MNb, the replica of MN in the N loop, stands between MN's halves; around them TG's halves. The
+#    TG's V_GS is V_GS(D1) + V_GS(D2) - V_GS(MN), so a linear gradient cancels when the pair D2, D1
+#    has the centroid of MN and TG: D2 and D1 flank MNb, and MN's and TG's centroids fall on MNb's.
+#    MN (25) and TG (19) have odd finger counts, so their halves differ by one finger: the half with
+#    fewer fingers stands further out (centred() below), which puts the centroid on the middle's to
+#    within the 10 nm placement grid. Each of D2, D1 alone is one device pitch from the centre.
+# The loop partners MNa (of MFN) and MPb (of MFP) come next. The top source quad ends both rows.
+TOP = ["MTP", (["MPa"], ("MP_a", "MP_b")), "MPb", "MFP", "SW", "MCP", "MTC", "MT2C", "PDP", "MTN", "MR", "MCB"]
+BOTTOM = [(["D2", "MNb", "D1"], ("MN_a", "MN_b"), ("TG_a", "TG_b")), "MNa", "MFN", "SN", "SP", "PDN", "PDG", "MSP", "CBN"]
 QUAD = (["MT_a", "MT2_a"], ["MT2_b", "MT_b"])   # top row A B over bottom row B A
 
 # Channel tracks, bottom to top (met2): net -> width. VSS and VDD run next to their rows' sources;
@@ -86,7 +103,7 @@ TRACKS = [("VSS", 1.6), ("OUT", 1.0), ("A", 0.4), ("CX", 0.4), ("Y1", 0.4), ("VG
           ("VDDO", 1.0), ("VDD", 1.6)]
 PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB"]
 # Straps that would run beside another net's strap across the channel are moved along their bar.
-NUDGE = {("MP", "d"): -2.0, ("SW", "g"): 1.5, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56}
+NUDGE = {("TG_a", "g"): 0.6, ("SW", "d"): -1.0, ("SW", "g"): 1.5, ("MTC", "s"): 0.6, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56}
 GAP = 2.5          # between guard rings of neighbouring devices
 STUB = 0.4         # met3/met4 strap width
 CC_UNIT = 25.7     # four units of 25.7 x 25.7 in parallel = one 51.4 x 51.4 Cc
@@ -191,6 +208,9 @@ class Mos:
         self.pads0 = [b for b in inner if b.bottom >= diff.top or b.top <= diff.bottom]
         self.fingers0 = sorted(b.center().x for b in boxes(self.cell, "poly") if b.height() > self.w * 0.9)
         self.diff0 = diff
+        real = self.fingers0[self.dum:len(self.fingers0) - self.dum]
+        self.cx0 = sum(real) / len(real) - bb.left       # real fingers' centroid from the ring's left
+        self.dc0 = diff.center().y - bb.bottom          # diffusion's centre above the ring's bottom
 
     def place(self, x_left, y_bottom, facing):
         """Put the ring's lower-left corner at (x_left, y_bottom); facing = +1 (channel above) or -1."""
@@ -278,6 +298,54 @@ class Mos:
         return snap(self.ring.left - out)
 
 
+def centroid(names):
+    """Centroid (x) of the placed real fingers of devices NAMES, each finger weighted by its width."""
+    f = [(x, devices[n].w) for n in names for x in devices[n].fingers[devices[n].dum:len(devices[n].fingers) - devices[n].dum]]
+    return sum(x * w for x, w in f) / sum(w for _, w in f)
+
+
+def centred(group):
+    """Left edges (from the group's left) and width of a row item: one device, or a common-centroid
+    group (middle devices side by side, then each pair of halves around them; the half with fewer
+    fingers is pushed out until the pair's finger centroid falls on the middle's)."""
+    mid, *halves = group
+    xs, x = {}, 0.0
+    for name in mid:
+        xs[name] = x
+        x += devices[name].width + GAP
+    lo, hi = 0.0, x - GAP
+    weight = lambda ns: sum(devices[n].w * devices[n].nf for n in ns)
+    cen = lambda ns: sum(devices[n].w * devices[n].nf * (xs[n] + devices[n].cx0) for n in ns) / weight(ns)
+    c = cen(mid)
+    for a, b in halves:
+        xs[a], xs[b] = lo - GAP - devices[a].width, hi + GAP
+        err = cen([a, b]) - c
+        if err > 0:
+            xs[a] -= err * weight([a, b]) / weight([a])
+        else:
+            xs[b] -= err * weight([a, b]) / weight([b])
+        lo, hi = xs[a], xs[b] + devices[b].width
+    return {n: snap(v - lo) for n, v in xs.items()}, hi - lo
+
+
+def place_row(items, y_edge, facing, x):
+    """Place a row from x; its rings' edges nearest the channel at y_edge, a group's diffusions on one
+    centre line. Returns the row's right end."""
+    for item in items:
+        group = item if isinstance(item, tuple) else ([item],)
+        xs, width = centred(group)
+        ds = [devices[n] for n in xs]
+        yc = y_edge + max(d.dc0 for d in ds) if facing < 0 else y_edge - max(d.height - d.dc0 for d in ds)
+        for n, dx in xs.items():
+            devices[n].place(x + dx, yc - devices[n].dc0, facing)
+        if len(group) > 1:   # each member's (or pair's) centroid from the middle's, for the record
+            c = centroid(group[0])
+            print("centroid offsets from the middle, um:", ", ".join(
+                f"{'+'.join(m)} {centroid(m) - c:+.3f}" for m in [[n] for n in group[0]] + [list(h) for h in group[1:]]))
+        x += width + GAP
+    return x
+
+
 def strap(x, y_from, net, lay="m3", width=STUB, who=""):
     """A straight vertical strap from a terminal (via already there) to its net's track."""
     x = snap(x)
@@ -317,14 +385,8 @@ if __name__ == "__main__":
     track_x = {net: (1e9, -1e9) for net, _ in TRACKS}
     # Rows: top row above the channel (straps go down), bottom row below it (straps go up).
     x0 = 2 * CC_UNIT + 8
-    xt = xb = x0
-    for name in TOP:
-        devices[name].place(xt, ch_top + 1.5, -1)
-        xt += devices[name].width + GAP
-    for name in BOTTOM:
-        d = devices[name]
-        d.place(xb, -1.5 - d.height, +1)
-        xb += d.width + GAP
+    xt = place_row(TOP, ch_top + 1.5, -1, x0)
+    xb = place_row(BOTTOM, -1.5, +1, x0)
     xq = max(xt, xb)
     for (a, b) in zip(*QUAD):
         devices[a].place(xq, ch_top + 1.5, -1)
