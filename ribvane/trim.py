@@ -34,6 +34,7 @@ MAGNITUDE = 0b011111  # TRIM4..0
 MID_CODE = SIGN  # sign set, magnitude 0: no correction
 FULL_SCALE = 31
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8  # trim conditions
+RUNNING_RB = 0.055  # V across rv_bias's RB: half its 110 mV design value
 
 
 class MeasureError(RuntimeError):
@@ -174,8 +175,9 @@ DECK = """\
 .include {netlist}
 .include {top}
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
-* supply ramped over 10 us so the self-biased reference leaves its zero-current state
-VSUP vdd 0 pwl(0 0 10u {vdd})
+* each measurement is an operating point; the bias's start-up branch leaves it no zero-current
+* state, and each one is checked for a running reference all the same (I*RB over 55 mV)
+VSUP vdd 0 {vdd}
 VPD pd 0 0
 VIN src 0 0.3
 RIN src inp 10k
@@ -237,20 +239,23 @@ class Die:
         return text
 
     def conditions(self, vdd, temp):
-        """Supply (ramped from 0 over 10 us) and temperature for the next measurements."""
+        """Supply and temperature for the next measurements."""
         self.vdd = float(vdd)
-        self.run(f"alter @VSUP[pwl] = [ 0 0 10u {self.vdd} ]\noption temp={float(temp)}")
+        self.run(f"alter VSUP dc = {self.vdd}\noption temp={float(temp)}")
 
     def measure(self, code):
-        """Signed OUT - INP (volts) at a code, at the end of a 30 us transient from the ramp."""
+        """Signed OUT - INP (volts) at a code, from the operating point; raises unless the bias's
+        reference runs there (I*RB, V(VDD) - V(SP) of rv_bias, over RUNNING_RB volts)."""
         split(code)
         levels = [self.vdd if code >> b & 1 else 0.0 for b in range(6)]
         name = f"vos_{self.count + 1}"
         text = self.run("\n".join(
             [f"alter VTRIM{b} dc = {levels[b]}" for b in range(6)]
-            + ["save out inp", "tran 100n 30u",
-               f"let {name} = v(out)[length(time)-1] - v(inp)[length(time)-1]",
-               f"print {name}", "destroy all"]))
+            + ["op", f"let {name} = v(out) - v(inp)", f"let {name}_rb = v(vdd) - v(xdut.xbias.sp)",
+               f"print {name} {name}_rb", "destroy all"]))
+        rb = parse_value(f"{name}_rb", text)
+        if rb < RUNNING_RB:
+            raise MeasureError(f"the reference was not running at code {code}: I*RB = {rb * 1e3:.1f} mV")
         return parse_value(name, text)
 
     def close(self):

@@ -142,25 +142,33 @@ def test_garbled_ngspice_result_raises():
 
 FAKE_NGSPICE = r'''#!{python}
 import sys
-# Answers `echo` lines; for `print NAME` prints {reply!r} (with NAME put in for {{name}}).
+# Answers `echo` lines; for `print NAME NAME_rb` prints {reply!r} (with NAME put in for {{name}})
+# and NAME_rb = {rb!r} (the reference's I*RB), as ngspice prints one line a scalar.
 for line in sys.stdin:
     words = line.split()
     if words[:1] == ["echo"]:
         print(" ".join(words[1:]), flush=True)
     elif words[:1] == ["print"] and {reply!r}:
         print({reply!r}.format(name=words[1]), flush=True)
+        if len(words) > 2:
+            print(words[2] + " = " + {rb!r}, flush=True)
     elif words[:1] == ["quit"]:
         break
 '''
 
 
-@pytest.mark.parametrize("reply, value", [("{name} = -1.25e-04", -1.25e-4), ("", None),
-                                          ("{name} = garbage", None), ("Error: no such vector", None)])
-def test_die_reads_ngspice_through_the_pipe(tmp_path, monkeypatch, reply, value):
-    """The pipe path, with a stand-in ngspice: a value is read, a missing or garbled one raises."""
+@pytest.mark.parametrize("reply, rb, value", [("{name} = -1.25e-04", "1.1e-01", -1.25e-4),
+                                              ("", "1.1e-01", None),
+                                              ("{name} = garbage", "1.1e-01", None),
+                                              ("Error: no such vector", "1.1e-01", None),
+                                              ("{name} = -1.25e-04", "2.0e-03", None),
+                                              ("{name} = -1.25e-04", "garbage", None)])
+def test_die_reads_ngspice_through_the_pipe(tmp_path, monkeypatch, reply, rb, value):
+    """The pipe path, with a stand-in ngspice: a value is read; a missing or garbled one, or a
+    reference that is not running (I*RB of 2 mV) or not read, raises."""
     exe = tmp_path / "bin" / "ngspice"
     exe.parent.mkdir()
-    exe.write_text(FAKE_NGSPICE.format(python=sys.executable, reply=reply))
+    exe.write_text(FAKE_NGSPICE.format(python=sys.executable, reply=reply, rb=rb))
     exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{exe.parent}{os.pathsep}{os.environ['PATH']}")
     for f in ("header.spice", "cells.spice", "ribvane.sp"):

@@ -122,6 +122,13 @@ others name their run.
   reads 3.04 to 4.29 us over the four corners against 5 us (trimwake, commit 3db162f, core
   schematic). Cost: MR's 3080 um2 of gate on PB slows the bias start-up, 3.11 us at ff after a 1 us
   supply ramp (was 1.05 us) and 2.35 us at ss after a power-down release (startup, commit 3db162f).
+- **The trim bench took 5 minutes a die with the new DAC.** Each code was measured at the end of a
+  30 us transient from a supply ramp; with 83 unit cells of two long devices each, one such transient
+  took 2300 time points and 22 s (one die at tt, on the circuit of commit 0c622ca), and the 80 dice
+  of the offset rows would have taken about 50 minutes of CI on 8 cores. Fix: each code is an
+  operating point, checked for a running reference (I*RB over 55 mV, as the trimdac bench does), in
+  21 s a die; on seeds 1 to 9 at tt the codes are the same and the offsets agree within 0.01 uV with
+  the transient's (trim, tt, both on the circuit of commit 0c622ca).
 - **Still open (plan budgets, not rows; in `signoff/pending`):** k = Rc*gm_out spans 1.74 (ss) to
   4.99 (ff), 2.9 : 1 against the 2 : 1 budget (core_op, four corners, commit d4a4fba); the P stack's
   margin is -15 mV at ss and -57 mV at slow, cold, 1.62 V; the load's V_DS - V_DSAT is 32 to 50 mV
