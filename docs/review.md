@@ -2,30 +2,32 @@
 
 One line for each finding of the design review of the plan (R1 to R12), of the review of the first
 cut (S1, S2) and of the second round of the design review (R13 to R17): the bench, row or test that
-answers it, and its status now. Unless a line says otherwise, figures are from
-`signoff sim signoff/ribvane.toml BENCH --corner tt,ss,ss_hot,ff` on the schematic netlists at
-commit d4a4fba (revision 2 of the input stage and the core); "crossing" figures are from
-`signoff sim crossings/crossings.toml BENCH` on the same circuit (see "Crossings", its tables);
-"pending" means the item stands in `signoff/pending` with its figure.
+answers it, and its status now. Figures marked "extracted" are from
+`signoff sim signoff/ribvane.toml BENCH --corner tt,ss,ss_hot,ff` with the core's extracted netlist
+at commit 6b32eda (the trim at commit 545be3a); the others are from the same command on the
+schematic netlists at commit d4a4fba (revision 2 of the input stage and the core), or name their
+run. "Crossing" figures are from `signoff sim crossings/crossings.toml BENCH` (docs/crossings.md,
+which says for each table which circuit it ran). "Pending" means the item stands in
+`signoff/pending` with its figure.
 
 | Finding | Answered by | Status |
 |---|---|---|
 | R1 input pair headroom at 0.1 V input | input_op (pair_margin_mv, tail_margin_mv); ac and follow at 0.1 V | fixed by the fold: pair margin +184 mV at ff, +142 mV at the fast, hot, 1.62 V crossing (first cut -31 mV at ff); tail margin +188 mV worst (ss), +161 mV at slow, cold, 1.62 V |
 | R2 V(A) against V(D3), systematic offset | input_op (V(A), V(D3)); follow (untrimmed, every corner) | met: the fold's cascodes hold the mirror's two V_DS equal; follow error 100 uV worst over the four corners and the crossings (first cut 4.06 mV at ff) |
 | R3 class-AB branch current on node A | core_op (iab_na: the top source less its twin) | met: 5.6 nA worst over the four corners, 7.6 nA at the fast, hot, 1.62 V crossing (budget 50 nA; first cut 224 nA at ff) |
-| R4 trim DAC with its own diode, units steered | trimdac (range_mv, step_uv), ac at both full-scale codes | range met on every seed; step missed on 11 of 40 seed-corner cases, 493 uV worst (trimdac, four corners, 10 seeds, commit 1765284; pending, trim_step); the model's law: not built yet (pending, model) |
-| R5 phase-margin budget | ac at 10, 30 and 50 pF at every corner | met: 59.0 deg worst (ff, 50 pF) against 55; 56.0 deg at slow, cold, 1.62 V with the passives low (crossing); the model's pole list: not built yet |
-| R6 ss_hot as the lowest-bandwidth corner | the locked corner ss_hot, ac | met: 3.42 MHz at ss_hot, the lowest of the four; 3.74 MHz at slow, hot, 1.98 V with the passives high (crossing) |
+| R4 trim DAC with its own diode, units steered | trimdac (range_mv, step_uv), ac at both full-scale codes; trimwake | met: step 327 to 350 uV and range 9.94 to 10.37 mV over 10 seeds at each of tt, ss and ff (trimdac, commit 3db162f, schematic), after two missed attempts (455 and 493 uV; design notes); the units' wake-up after power-down, 4.32 us worst (trimwake, extracted, project row trim_wake); the model's law: not built yet (pending, model) |
+| R5 phase-margin budget | ac at 10, 30 and 50 pF at every corner | met, extracted: 60.9 deg worst (ff, 50 pF) against 55; 57.2 deg at slow, cold, 1.62 V with the passives low (crossing, extracted); the model's pole list: not built yet |
+| R6 ss_hot as the lowest-bandwidth corner | the locked corner ss_hot, ac | met, extracted: 3.27 MHz at ss_hot, the lowest of the four; 3.59 MHz at slow, hot, 1.98 V with the passives high (crossing, extracted) |
 | R7 trim sign, search ends, reltol | tests/test_trim.py; faults inverted_trim_sign, doubled_lsb, missing_result, worst_corner_order; trim bench | met: each fault is caught by its test (sign-off run); trimmed offset 160 uV worst at tt (trim, commit 1765284) |
-| R8 gain at OUT = 0.1 V | ac (gain at 0.1 V, second-stage gain per case) | met: 67.0 dB worst (ff), 66.0 dB at the fast, hot, 1.62 V crossing; A2 12.1 dB worst (ff, 0.1 V) |
+| R8 gain at OUT = 0.1 V | ac (gain at 0.1 V, second-stage gain per case) | met, extracted: 67.4 dB worst (ff), 66.4 dB at the fast, hot, 1.62 V crossing |
 | R9 TG PMOS half, k = Rc gm_out | core_op (k_min, k_max) | k 1.74 (ss) to 4.99 (ff), 1.61 to 6.65 over the crossings: above the 1.5 floor everywhere, but the spread is 2.9 : 1 against the 2 : 1 budget (pending, budget_k) |
 | R10 trim step in signed order | trimdac (step_uv); the step test of tests/test_trim.py | met: the step is taken between neighbours in signed order, never sorted |
-| R11 start-up figure of a dead reference | startup (no value under 55 mV across RB, half the typical 110 mV; 1 us and 10 us ramps); fault startup_cut | supply_us 1.40 us worst (fast, hot, 1.62 V crossing, 1 us ramp); the start-up kick wired to NB in a patched copy leaves the reference dead and gives no time (fault startup_cut, fails startup_supply) |
-| R12 kind models judges no drawing | signoff/rv_core.toml of kind analog | not built yet (pending, layout and layout_fault) |
-| S1 a power-down pin that does nothing passes every row | startup (PD held 40 us; supply current and current into OUT at 0 V and VDD; pd_us only when both are under 1 uA); rows power_down_supply and power_down_out_leakage; fault pd_without_effect | fixed: the slip is caught; power-down supply 0.64 uA worst (fast, hot, high passives crossing), current into OUT 0.15 uA worst |
+| R11 start-up figure of a dead reference | startup (no value under 55 mV across RB, half the typical 110 mV; 1 us and 10 us ramps); fault startup_cut | supply_us 3.20 us worst over the four corners (ff, 1 us ramp) and 4.32 us at the fast, hot, 1.62 V crossing (10 us ramp), both extracted: the trim DAC's reference loads PB (design notes); the start-up kick wired to NB in a patched copy leaves the reference dead and gives no time (fault startup_cut, fails startup_supply) |
+| R12 kind models judges no drawing | signoff/rv_core.toml of kind analog: DRC (KLayout and Magic), LVS, extraction, the core's row core_quiescent, the layout fault cc_top_plate_via | built: `make layout` ends SIGNOFF PASS (commit 0c622ca); core_quiescent 195 to 411 uA against 150 .. 450 (core_alone, extracted, commit 6b32eda) |
+| S1 a power-down pin that does nothing passes every row | startup (PD held 40 us; supply current and current into OUT at 0 V and VDD; pd_us only when both are under 1 uA); rows power_down_supply and power_down_out_leakage; fault pd_without_effect | fixed: the slip is caught; power-down supply 0.74 uA worst (ff, extracted) and 0.73 uA at the fast, hot, high-passives crossing; current into OUT 0.16 uA worst (crossing) |
 | S2 the ac bench left out the 10 kOhm source at INP | ac feeds INP through 10 kOhm | fixed: the source pole is in every ac run; the pair's gate area was cut to a third for it (design notes, revision 2) |
-| R13 phase-margin sum at ff, 50 pF with k ≤ 3 | ac at 10, 30 and 50 pF; gain margin (gm_db) per case; core_op k | met on the schematic: 59.0 deg at ff, 50 pF (70.9 at 10 pF); gain margin 12.3 dB worst (ff, 50 pF), 18.7 dB at tt, 10 pF; k 1.74 to 4.99 (the zero above the UGB, LHP); p3 = 1/(2 pi Rc C_A) is not printed by a bench (the model will carry it) |
+| R13 phase-margin sum at ff, 50 pF with k ≤ 3 | ac at 10, 30 and 50 pF; gain margin (gm_db) per case; core_op k | met, extracted: 60.9 deg at ff, 50 pF (72.0 at 10 pF); gain margin 12.9 dB worst (ff, 50 pF); k 1.74 to 4.99 (core_op, schematic: the zero above the UGB, LHP); p3 = 1/(2 pi Rc C_A) is not printed by a bench (the model will carry it) |
 | R14 top source's cascode saturated when fast and hot; twin matched | core_op (MTC margin, MT V_SD - V_DSAT, top - twin) at ff and at the crossings | met: MTC margin 43.7 mV worst at ff, 46.0 mV at fast, hot, 1.62 V and 22.5 mV at fast, hot, 1.98 V with the passives high (above 0 = 50 mV over V_DSAT); top less twin 7.6 nA worst |
-| R15 GP must follow A | core_op (gpa_min, from a 1 mV step at DC); ac (v(GP)/v(A) per case) | met: v(GP)/v(A) 0.98 worst over the four corners (budget 0.8), 0.87 at the fast, hot, high-passives crossing |
+| R15 GP must follow A | core_op (gpa_min, from a 1 mV step at DC); ac (v(GP)/v(A) per case) | met: v(GP)/v(A) 0.98 worst over the four corners (core_op, schematic; budget 0.8), 0.87 at the fast, hot, high-passives crossing; 0.998 worst in the ac bench, extracted |
 | R16 D3 a port | every bench at tt runs (the circuit works at all); rv_input, rv_classab and rv_core carry D3 | met: D3 is wired in the top netlist with its wire load; every bench runs at every corner |
 | R17 offset budget with the trim's drift | trim at every corner, 20 seeds; the untrimmed sigma from the mid-code measurements | trimmed offset 578 uV worst over the corners (limit 2000) and 160 uV at tt (limit 600); untrimmed sigma 1.11 mV at tt against the 1.0 mV budget (pending, budget_offset_sigma) (trim, commit 1765284) |
