@@ -52,8 +52,8 @@ other blocks as schematics; "schematic" means every block as schematic.
 
 | Row | Limit | Worst figure (corner) | Netlist | Bench |
 |---|---|---|---|---|
-| Offset after trim, 20 seeds, tt | ≤ 600 uV | TRIM_TT | extracted | trim |
-| Offset at every corner, same codes, 20 seeds | ≤ 2000 uV | TRIM_CORNERS | extracted | trim |
+| Offset after trim, 20 seeds, tt | ≤ 600 uV | 165 uV (tt) | extracted | trim |
+| Offset at every corner, same codes, 20 seeds | ≤ 2000 uV | 751 uV (ss_hot) | extracted | trim |
 | Trim range (smaller side), 10 seeds a process | ≥ 9 mV | 9.94 mV (tt) | schematic | trimdac |
 | Largest trim step in signed order, 10 seeds a process | ≤ 400 uV | 350 uV (ss) | schematic | trimdac |
 | Unity-gain bandwidth, 30 pF | ≥ 3 MHz | 3.27 MHz (ss_hot) | extracted | ac |
@@ -72,7 +72,8 @@ other blocks as schematics; "schematic" means every block as schematic.
 | Trim wake-up: OUT within 0.2 mV after PD release, code +31 (project row) | ≤ 5 us | 4.32 us (ss_hot) | extracted | trimwake |
 | Core alone: quiescent current at OUT = 0.3 V (signoff/rv_core.toml) | 150 .. 450 uA | 195 .. 411 uA (ss .. ff) | extracted | core_alone |
 
-The trim DAC's figures are from `signoff sim signoff/ribvane.toml trimdac --corner tt,ss,ff` on the
+The offset rows are from the same command at commit 545be3a (the trim procedure of that commit; the
+core drawn as at commit 6b32eda). The trim DAC's figures are from `signoff sim signoff/ribvane.toml trimdac --corner tt,ss,ff` on the
 circuit of commit 3db162f with the core's schematic (the DAC is not in the core; the extracted core
 changes only its load). The crossings of the ranges (fast and hot at 1.62 V, and so on) are in
 docs/crossings.md. The drawn core passes the KLayout and Magic DRC decks and LVS (netgen); its

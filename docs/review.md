@@ -18,7 +18,7 @@ which says for each table which circuit it ran). "Pending" means the item stands
 | R4 trim DAC with its own diode, units steered | trimdac (range_mv, step_uv), ac at both full-scale codes; trimwake | met: step 327 to 350 uV and range 9.94 to 10.37 mV over 10 seeds at each of tt, ss and ff (trimdac, commit 3db162f, schematic), after two missed attempts (455 and 493 uV; design notes); the units' wake-up after power-down, 4.32 us worst (trimwake, extracted, project row trim_wake); the model's law: not built yet (pending, model) |
 | R5 phase-margin budget | ac at 10, 30 and 50 pF at every corner | met, extracted: 60.9 deg worst (ff, 50 pF) against 55; 57.2 deg at slow, cold, 1.62 V with the passives low (crossing, extracted); the model's pole list: not built yet |
 | R6 ss_hot as the lowest-bandwidth corner | the locked corner ss_hot, ac | met, extracted: 3.27 MHz at ss_hot, the lowest of the four; 3.59 MHz at slow, hot, 1.98 V with the passives high (crossing, extracted) |
-| R7 trim sign, search ends, reltol | tests/test_trim.py; faults inverted_trim_sign, doubled_lsb, missing_result, worst_corner_order; trim bench | met: each fault is caught by its test (sign-off run); trimmed offset 160 uV worst at tt (trim, commit 1765284) |
+| R7 trim sign, search ends, reltol | tests/test_trim.py; faults inverted_trim_sign, doubled_lsb, missing_result, worst_corner_order; trim bench | met: each fault is caught by its test (sign-off run); trimmed offset 165 uV worst at tt, 20 seeds (trim, extracted, commit 545be3a); each code is an operating point checked for a running reference (design notes) |
 | R8 gain at OUT = 0.1 V | ac (gain at 0.1 V, second-stage gain per case) | met, extracted: 67.4 dB worst (ff), 66.4 dB at the fast, hot, 1.62 V crossing |
 | R9 TG PMOS half, k = Rc gm_out | core_op (k_min, k_max) | k 1.74 (ss) to 4.99 (ff), 1.61 to 6.65 over the crossings: above the 1.5 floor everywhere, but the spread is 2.9 : 1 against the 2 : 1 budget (pending, budget_k) |
 | R10 trim step in signed order | trimdac (step_uv); the step test of tests/test_trim.py | met: the step is taken between neighbours in signed order, never sorted |
@@ -30,4 +30,4 @@ which says for each table which circuit it ran). "Pending" means the item stands
 | R14 top source's cascode saturated when fast and hot; twin matched | core_op (MTC margin, MT V_SD - V_DSAT, top - twin) at ff and at the crossings | met: MTC margin 43.7 mV worst at ff, 46.0 mV at fast, hot, 1.62 V and 22.5 mV at fast, hot, 1.98 V with the passives high (above 0 = 50 mV over V_DSAT); top less twin 7.6 nA worst |
 | R15 GP must follow A | core_op (gpa_min, from a 1 mV step at DC); ac (v(GP)/v(A) per case) | met: v(GP)/v(A) 0.98 worst over the four corners (core_op, schematic; budget 0.8), 0.87 at the fast, hot, high-passives crossing; 0.998 worst in the ac bench, extracted |
 | R16 D3 a port | every bench at tt runs (the circuit works at all); rv_input, rv_classab and rv_core carry D3 | met: D3 is wired in the top netlist with its wire load; every bench runs at every corner |
-| R17 offset budget with the trim's drift | trim at every corner, 20 seeds; the untrimmed sigma from the mid-code measurements | trimmed offset 578 uV worst over the corners (limit 2000) and 160 uV at tt (limit 600); untrimmed sigma 1.11 mV at tt against the 1.0 mV budget (pending, budget_offset_sigma) (trim, commit 1765284) |
+| R17 offset budget with the trim's drift | trim at every corner, 20 seeds; the untrimmed sigma from the mid-code measurements | trimmed offset 751 uV worst over the corners (ss_hot; limit 2000) and 165 uV at tt (limit 600); untrimmed sigma 1.30 mV at tt against the 1.0 mV budget (pending, budget_offset_sigma) (trim, extracted, commit 545be3a) |
