@@ -18,8 +18,8 @@
 *   threshold moves less with the process than the short tail's), which cancels that: the LSB holds
 *   its value at every process instead of spreading ss to ff by 10 %.
 * Unit cell rv_trimunit: two nfet_01v8 w=1.5 l=20 in series (one device of l=40, W/L = 1/27):
-*   moderate inversion (gm/Id about 13), sigma(I)/I about 0.7 % for 60 um2, against 2 to 2.5 % for a
-*   weak-inversion LVT finger of 34 um2. Every unit of every bit and of the diode is the same cell, a
+*   moderate inversion (gm/Id about 13), sigma(I)/I about 0.7 % for 60 um2 by estimate, against 2 to
+*   2.5 % for a weak-inversion LVT finger of 34 um2. Every unit of every bit and of the diode is the same cell, a
 *   separate instance: the kit's width terms of the threshold act alike on all, so the 15 -> 16 carry
 *   (16 units against 15, sigma about sqrt(31) x 0.7 % = 4 % of an LSB) has no systematic part.
 *   Units always conduct (steered to A, to D3 or dumped), so the DAC's diode never sees its own
@@ -32,12 +32,12 @@
 *   point is C/gm of the diode, (31 + N)/N x C_unit/gm_unit with N diode units: 1.1 us with N = 16,
 *   0.6 us with N = 48, whose MR carries 3.2 uA. From a power-down GD starts at VSS: a kick MK (a
 *   PMOS from VDD, gate KB = X inverted) charges it while four sense units MS carry less than MRS, a
-*   copy of half of 4/48 of MR: X falls when the units reach half of their current, some 30 mV below
-*   GD's working level at every corner (MS is the unit itself, MRS a fixed part of MR), MK turns off,
-*   and the diode settles the rest with its 0.6 us. Running, X sits near VSS, KB at VDD, MK off.
+*   copy of half of 4/48 of MR: X falls when the units reach half of their current, below GD's
+*   working level at every corner (MS is the unit itself, MRS a fixed part of MR), MK turns off, and
+*   the diode settles the rest with its 0.6 us (trimwake: 3.0 to 4.3 us to 0.2 mV at code +31). Running, X sits near VSS, KB at VDD, MK off.
 .subckt rv_trimunit D G VSS
-* the DAC's unit cell: nfet_01v8 (its threshold matches 1.6 times better per area than the LVT's),
-* l=20 the longest of the kit's model, stacked twice for l=40; w=1.5 sets moderate inversion at 67 nA.
+* the DAC's unit cell: nfet_01v8, w=1.5 l=20 stacked twice for l=40 (60 um2 of gate for matching);
+* w=1.5 sets moderate inversion at 67 nA.
 XMA D G M VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends rv_trimunit
