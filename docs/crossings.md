@@ -77,10 +77,10 @@ drawn and before the trim DAC was redesigned.
 ## With the core extracted and the new trim DAC
 
 Run: `signoff sim crossings/crossings.toml BENCH --corner ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh -j 5`
-for BENCH in startup, trimwake and ac, at commit 6b32eda (the core's extracted netlist from
-layout/rv_core.py of that commit, the other blocks as schematics). The other benches' crossings are
-not run again yet, nor the trim DAC's (trimdac, 10 seeds a corner): both stand in `signoff/pending`
-(crossings_extracted, crossings_trimdac).
+for BENCH in startup, trimwake and ac at commit 6b32eda (the core's extracted netlist from
+layout/rv_core.py of that commit, the other blocks as schematics), and for step, idd, follow,
+bias_op, input_op, core_op (with `--schematic`: it reads device quantities) and trimdac at commit
+533cc00 (the core drawn with its replicas common-centroid).
 
 | Figure | ff_hot_lv | ff_cold_hv | ss_hot_hv | ss_cold_plow | ff_hot_phigh |
 |---|---|---|---|---|---|
@@ -93,9 +93,18 @@ not run again yet, nor the trim DAC's (trimdac, 10 seeds a corner): both stand i
 | Power-down supply current, uA [≤ 1] | 0.65 | 0.095 | 0.17 | 0.092 | 0.73 |
 | Current into OUT in power-down, uA [≤ 1] | 0.126 | 0.051 | 0.119 | 0.050 | 0.161 |
 | Trim wake-up at code +31, us [≤ 5, project row] | 2.37 | 3.10 | 4.36 | 3.26 | 4.21 |
+| Settling 0.1 to 0.5 V, ns [≤ 1000] | 131 | 143 | 267 | 191 | 255 |
+| Supply current, uA (row at tt only) [≤ 500] | 478 | 417 | 358 | 226 | 434 |
+| Follower error, untrimmed, uV [≤ 2000] | 100 | 32 | 46 | 50 | 65 |
+| Trim range, smaller side, 10 seeds, at 27 C and 1.8 V, mV [≥ 9] | 9.97 | 9.97 | 10.12 | 10.55 | 9.44 |
+| Largest trim step in signed order, 10 seeds, at 27 C and 1.8 V, uV [≤ 400] | 345 | 345 | 350 | 363 | 328 |
 
-Every row holds at every crossing. The new DAC's reference MR
+Every row holds at every crossing. The trim rows are measured at 27 C and 1.8 V on each corner's
+process and passives (so ff_hot_lv and ff_cold_hv are the same runs): the range is least with the
+fast transistors and the resistors high (9.44 mV, 5 % over its limit; the bias's RB sets I_U, and so
+the LSB), the step largest with the slow transistors and the passives low (363 uV). The new DAC's reference MR
 (3080 um2 of gate on PB) slows the bias start-up: 4.32 us at fast, hot, 1.62 V after the 10 us
 ramp, against 1.40 us before it, the least margin of any row at the crossings (13 % under the
-5 us limit).
+5 us limit). The block benches (bias_op, input_op, core_op) give the figures of the tables above
+within their last digit: those blocks did not change.
 
