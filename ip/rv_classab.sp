@@ -23,7 +23,8 @@
 * --- top source and its twin: one current for the fold's two sides ---
 * MT: top source, 10 uA from the PB line. w=140 l=7 (W/L = 20, 980 um2): the same density per square
 *   as the P unit, and about ten times the first plan's area, so that sigma(dI)/gm1 of MT against MT2
-*   stays near 0.3 mV (R17). 14 fingers of 10 um.
+*   stays near 0.3 mV (R17). 14 fingers of 10 um here; drawn as two halves of five 14 um fingers,
+*   an ABBA quad with MT2 (the same W and L).
 XMT TC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=7 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
 * MTC: cascode of MT, w=100 l=1, deep weak inversion (0.1 uA/square) for a small V_SD: without it
 *   MT's gds reaches node A through the floating pair.

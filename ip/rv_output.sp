@@ -16,7 +16,7 @@
 * MN: w=250 l=0.25, 1000 squares: 0.22 uA/square at Iq, weak inversion (R8); V_GS about 0.55 V
 *   at tt, the level of the first stage's load diode; 10 um fingers for layout.
 XMN OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.25 nf=25 ad=37.7 as=37.7 pd=275.08 ps=275.08
-* MP: w=300 l=0.5: gm/Id about 12 at Iq, gm_outP about 3 mS at tt; l=0.5 rather than the
+* MP: w=100 l=0.5, ten 10 um fingers, ten times its replica MPa in rv_classab; l=0.5 rather than the
 *   minimum 0.35: less DIBL (Iq moves less with OUT, lower gds for A2) and V_SG stays above 0.25 V when fast
 *   and hot, which the top source's cascode in rv_classab needs. 10 um fingers.
 XMP OUT GP VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48

@@ -32,9 +32,11 @@
 *   point is C/gm of the diode, (31 + N)/N x C_unit/gm_unit with N diode units: 1.1 us with N = 16,
 *   0.6 us with N = 48, whose MR carries 3.2 uA. From a power-down GD starts at VSS: a kick MK (a
 *   PMOS from VDD, gate KB = X inverted) charges it while four sense units MS carry less than MRS, a
-*   copy of half of 4/48 of MR: X falls when the units reach half of their current, below GD's
-*   working level at every corner (MS is the unit itself, MRS a fixed part of MR), MK turns off, and
-*   the diode settles the rest with its 0.6 us (trimwake: 3.0 to 4.3 us to 0.2 mV at code +31). Running, X sits near VSS, KB at VDD, MK off.
+*   copy of half of 4/48 of MR: X is set to fall when the units reach half of their current, below
+*   GD's working level at every corner (MS is the unit itself, MRS a fixed part of MR). The l=40 sense
+*   units answer late, so GD runs some 60 mV past its level before X falls and MK turns off (ss_hot,
+*   from trimwake's waveform; OUT 8 mV high for a moment); the diode settles the rest with its 0.6 us
+*   (trimwake: 3.0 to 4.3 us to 0.2 mV at code +31). Running, X sits near VSS, KB at VDD, MK off.
 .subckt rv_trimunit D G VSS
 * the DAC's unit cell: nfet_01v8, w=1.5 l=20 stacked twice for l=40 (60 um2 of gate for matching);
 * w=1.5 sets moderate inversion at 67 nA.

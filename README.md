@@ -33,7 +33,7 @@ every open item with its figure: the offset-versus-code model and the datasheet 
 | rv_trimdac | ip/rv_trimdac.sp | one moderate-inversion unit cell for every bit and its 48-unit diode, an l=20 reference on PB, units steered to A, D3 or a dump node, a wake-up kick for the units' gate line |
 | rv_classab | ip/rv_classab.sp | Monticelli floating class-AB control, two translinear loops |
 | rv_output | ip/rv_output.sp | common-source push-pull (Iq about 240 uA), power-down switches |
-| rv_comp | ip/rv_comp.sp | Cc = 6 pF MIM in series with a transmission gate whose replica bias makes Rc track 1/(gm_outP + gm_outN) |
+| rv_comp | ip/rv_comp.sp | Cc (MIM, about 5.3 pF of plate) in series with a transmission gate whose replica bias makes Rc track 1/(gm_outP + gm_outN) |
 | rv_core | ip/rv_core.sp, layout/rv_core.py | rv_classab + rv_output + rv_comp; drawn (klayout.db script, the kit's Magic device generators) |
 | ribvane | ip/ribvane.sp | the top: the blocks and the estimated wire loads between them |
 
