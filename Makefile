@@ -10,7 +10,7 @@ PYTHON ?= python3
 # The layout script needs the klayout module: the kit tools' Python has it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: bench trim test pytest layout-gds layout signoff pending bias-bench input-bench core-bench crossings clean
+.PHONY: bench trim model offset-record test pytest layout-gds layout signoff pending bias-bench input-bench core-bench crossings clean
 
 # Gain, phase margin and settling at one process corner and temperature, 10 kOhm and 30 pF.
 bench:
@@ -19,6 +19,18 @@ bench:
 # The tester procedure on SEEDS mismatch samples at typical: each seed's code and offset left.
 trim:
 	$(PYTHON) -m ribvane.report_trim --config $(CONFIG) --seeds $(SEEDS)
+
+# The offset-versus-code model (ribvane/model.py) at one corner: its parameters from the block
+# simulations, then the table of codes, model and transistors and err_uv.
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT)
+
+# Record by the model, outside CI: the trimmed offset of 1,000 dice a corner (ribvane/offset_record.py),
+# from the law's parameters at each corner and the 20 dice a corner of the last sign-off run's trim
+# bench (build/signoff/ribvane); writes build/records/trimmed_offset.json.
+offset-record:
+	signoff sim $(CONFIG) offset_record --corner tt,ss,ss_hot,ff -j 2
+	$(PYTHON) -m ribvane.offset_record collect build/signoff/ribvane.sim.offset_record build/signoff/ribvane build/records/trimmed_offset.json
 
 # Everything CI runs: unit tests, the drawn core, the whole sign-off of each configuration in
 # signoff/ (the core's DRC, LVS and extraction, then the buffer with the core extracted), then the
