@@ -10,7 +10,7 @@ PYTHON ?= python3
 # The layout script needs the klayout module: the kit tools' Python has it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: bench trim test pytest layout-gds layout signoff pending bias-bench input-bench core-bench crossings clean
+.PHONY: bench trim test pytest layout-gds layout signoff pending bias-bench input-bench core-bench crossings pm-record clean
 
 # Gain, phase margin and settling at one process corner and temperature, 10 kOhm and 30 pF.
 bench:
@@ -61,6 +61,23 @@ CROSSING_BENCHES ?= ac step idd startup follow bias_op input_op trimdac trimwake
 crossings:
 	for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --corner $(CROSSINGS) -j 2 || exit 1; done
 	signoff sim crossings/crossings.toml core_op --corner $(CROSSINGS) -j 2 --schematic
+
+# A record by the model (outside CI): phase margin and UGB against load, 10 to 50 pF in 1 pF steps, at
+# tt, ss, ss_hot and ff, each at its own temperature and at -40, 27 and 125 C. Each run of the pm_record
+# bench simulates the follower's operating point and the transistors' loop gain at 10, 30 and 50 pF;
+# the collector keeps each run's pm_record.json (signoff sim empties its folder on the next run) and
+# writes build/records/pm_vs_load.json.
+PM_RUNS := build/signoff/ribvane.sim.pm_record/spec/pm_record
+PM_KEEP := build/records/pm_record
+PM_OUT := build/records/pm_vs_load.json
+pm-record:
+	rm -rf $(PM_KEEP) $(PM_OUT)
+	signoff sim $(CONFIG) pm_record --corner tt,ss,ss_hot,ff -j 3
+	$(PYTHON) -m ribvane.smallsignal collect $(PM_RUNS) $(PM_KEEP) $(PM_OUT)
+	for t in -40 27 125; do \
+	  signoff sim $(CONFIG) pm_record --corner tt,ss,ss_hot,ff -j 3 --at temp=$$t || exit 1; \
+	  $(PYTHON) -m ribvane.smallsignal collect $(PM_RUNS) $(PM_KEEP) $(PM_OUT) || exit 1; \
+	done
 
 clean:
 	rm -rf build

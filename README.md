@@ -93,7 +93,10 @@ left. `make bias-bench`, `make input-bench` and `make core-bench` run each block
 it runs on the core's schematic (`--schematic`). `make layout` writes build/layout/rv_core.gds with
 `layout/rv_core.py`, runs `signoff run signoff/rv_core.toml` on it (DRC, LVS, extraction, the core's
 own row and its planted layout fault) and writes docs/rv_core_layout.png. `make crossings` runs the
-blocks' benches at the five crossing corners (outside CI; docs/crossings.md). `make model` and
+blocks' benches at the five crossing corners (outside CI; docs/crossings.md). `make pm-record`
+(outside CI) writes build/records/pm_vs_load.json: the small-signal model's phase margin and UGB from
+10 to 50 pF at tt, ss, ss_hot and ff, each at -40, 27 and 125 C, with the transistors' loop gain at
+10, 30 and 50 pF beside it (the `pm_record` bench of signoff/ribvane.toml). `make model` and
 `make datasheet` are not built yet.
 
 ## Sign-off
@@ -113,7 +116,12 @@ items stand in `signoff/pending` the buffer's run ends SIGNOFF OPEN.
 - `layout/`: `rv_core.py`, the klayout.db script that draws the core; `rv_core_png.py`, its picture.
 - `benches/`: plain ngspice decks, one per figure family; `benches/blocks/`: each block's own bench.
 - `ribvane/trim.py`: the tester's trim procedure (product code); `ribvane/report_trim.py`: `make trim`.
-- `tests/`: unit tests of the trim procedure; `tests/faults/`: deliberate test bugs, applied to a
+- `ribvane/smallsignal.py`: the two-stage small-signal model of the follower loop (A0, GBW, p2, the
+  nulling resistor's zero and pole, the class-AB, mirror, fold and source poles), its parameters from
+  the operating point that it simulates at the corner, the transistors' loop gain beside it, and the
+  record of phase margin against load (`make pm-record`).
+- `tests/`: unit tests of the trim procedure and of the small-signal model; `tests/cases/`: the
+  inputs that the project wrote for them; `tests/faults/`: deliberate test bugs, applied to a
   copy by the sign-off's fault check.
 - `signoff/`: the configurations (the buffer; the drawn core), the locked limits (an equal copy) and
   the list of open items. `crossings/`: the crossing corners, a configuration outside CI.
