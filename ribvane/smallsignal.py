@@ -37,8 +37,11 @@ above the others); the Miller multiplication of the output PMOS's C_gd at GP (OU
 GP near the UGB), and the couplings of A and GP to the nodes that move with them; INP's capacitance
 to nodes other than the pair's source; the tail node S; the gds of the top source's cascode at GP;
 the frequency dependence of the fold's cascodes looking into node A (they are taken as sources of
-1/g_C); every non-quasi-static effect. These are second-order at the UGB: expect the model within
-about 10 to 20 % on the UGB and a few degrees on the phase margin.
+1/g_C); every non-quasi-static effect. These are second-order at the UGB. Against the
+transistors, core extracted, at tt, ss and ff (ss_hot is ss at 125 C), each at -40, 27 and
+125 C, with 10, 30 and 50 pF, the model's UGB came out 1.0 to 2.2 % high and its phase margin
+1.4 to 3.3 deg low (make pm-record at commit 80364db): its lumped poles take a little more phase
+than the transistors lose.
 """
 
 import json
@@ -643,7 +646,7 @@ class Follower:
                         f"print {' '.join(probes)}\ndestroy all")
         got = read_prints(text, probes)
         f, t = read_wrdata(path)
-        if f[0] != F_LOW:
+        if abs(f[0] / F_LOW - 1) > 1e-6:
             raise MeasureError(f"{path}: the sweep starts at {f[0]} Hz, not {F_LOW} Hz")
         self.loops[cload_pf] = (f, t, {v: complex(got[f"{v}[0]"]) for v in self.probes})
         return self.loops[cload_pf]
@@ -785,7 +788,8 @@ def describe(model):
         f" Cc {p.cc_f * 1e12:.3f} pF + C_AO {p.c_ao_f * 1e15:.1f} fF",
         f"* gm_out = gm_outN + a_GP*gm_outP = {p.gm_outn_s * 1e3:.3f} + {p.a_gp:.3f}*{p.gm_outp_s * 1e3:.3f}"
         f" = {m.gm_out * 1e3:.3f} mS (a_GP terminal {p.a_gp_ac:.3f}); Rc {p.rc_ohm:.0f} Ohm, k = {m.k:.2f}",
-        f"* p1 = {m.hz(m.p1):.4g} Hz; p2 = {m.hz(m.p2) / 1e6:.3f} MHz (gm_out/CL {m.gm_out / m.cload / 2 / math.pi / 1e6:.3f} MHz)",
+        f"* p1 = {m.hz(m.p1):.4g} Hz; p2 = {m.hz(m.p2) / 1e6:.3f} MHz"
+        f" (gm_out/CL {m.gm_out / (2 * math.pi * m.cload) / 1e6:.3f} MHz)",
         f"* z = {'-' if m.z < 0 else '+'}{m.hz(m.z) / 1e6:.3f} MHz ({'left' if m.z < 0 else 'right'} half-plane);"
         f" p3 (nulling resistor, C1 {p.c_a_f * 1e15:.0f} fF) = {m.hz(m.p3) / 1e6:.1f} MHz",
         f"* class-AB pole at GP = {m.hz(m.p_gp) / 1e6:.1f} MHz (C_GP {p.c_gp_f * 1e15:.0f} fF);"
@@ -850,9 +854,8 @@ def record(header, netlist, workdir, vdd, temp, corner):
 
 
 def _signoff_env():
-    env = os.environ
     try:
-        return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], env["SIGNOFF_CORNER"]
+        return tuple(os.environ[f"SIGNOFF_{k}"] for k in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP", "CORNER"))
     except KeyError as e:
         raise MeasureError(f"not run by the sign-off: {e} is not set") from None
 
@@ -901,7 +904,8 @@ def collect(runs, keep, out):
         "simulated": "one operating point of the follower (OUT 0.3 V, mid-code, 10 kOhm; core extracted) at each of: "
                      + ", ".join(f"{c} {t:g} C {v:g} V" for c, t, v in simulated)
                      + "; the model's parameters come from it, and the transistors' loop gain was simulated there at"
-                       " 10, 30 and 50 pF (checks). ss at 125 C is ss_hot's conditions and ss_hot at -40 C is ss's.",
+                       " 10, 30 and 50 pF (checks). ss and ss_hot differ only in temperature: at one temperature"
+                       " they are the same conditions, simulated twice.",
         "extrapolated": "every point of the sweep in 1 pF steps is the model's (marked model): its parameters are"
                         " the operating point's, only CL changes; between and beyond the checks nothing is simulated",
         "run": {"command": RECORD_COMMAND, "commit": commit_id()},

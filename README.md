@@ -76,7 +76,13 @@ The offset rows are from the same command at commit 545be3a (the trim procedure 
 core drawn as at commit 6b32eda). The trim DAC's figures are from `signoff sim signoff/ribvane.toml trimdac --corner tt,ss,ff` on the
 circuit of commit 3db162f with the core's schematic (the DAC is not in the core; the extracted core
 changes only its load). The crossings of the ranges (fast and hot at 1.62 V, and so on) are in
-docs/crossings.md. The drawn core passes the KLayout and Magic DRC decks and LVS (netgen); its
+docs/crossings.md. The small-signal model (ribvane/smallsignal.py; no row of the specification)
+against the transistors' own loop gain, both at OUT = 0.3 V, mid-code, 10 kOhm and 30 pF, core
+extracted: UGB 5.48 against 5.40 MHz and PM 69.7 against 71.9 deg at tt; 3.78 against 3.73 MHz and
+71.0 against 73.4 deg at ss_hot; 7.14 against 7.01 MHz and 64.4 against 67.2 deg at ff. Over the 27
+distinct checks (tt, ss and ff at -40, 27 and 125 C, 10, 30 and 50 pF; ss_hot is ss at 125 C) the
+model's UGB is 1.0 to 2.2 % high and its PM 1.4 to 3.3 deg low (`make pm-record` at commit 80364db, build/records/pm_vs_load.json).
+The drawn core passes the KLayout and Magic DRC decks and LVS (netgen); its
 picture is docs/rv_core_layout.png (written by `make layout`).
 
 ## Use
