@@ -76,7 +76,13 @@ The offset rows are from the same command at commit 545be3a (the trim procedure 
 core drawn as at commit 6b32eda). The trim DAC's figures are from `signoff sim signoff/ribvane.toml trimdac --corner tt,ss,ff` on the
 circuit of commit 3db162f with the core's schematic (the DAC is not in the core; the extracted core
 changes only its load). The crossings of the ranges (fast and hot at 1.62 V, and so on) are in
-docs/crossings.md. The drawn core passes the KLayout and Magic DRC decks and LVS (netgen); its
+docs/crossings.md. The small-signal model (ribvane/smallsignal.py; no row of the specification)
+against the transistors' own loop gain, both at OUT = 0.3 V, mid-code, 10 kOhm and 30 pF, core
+extracted: UGB 5.48 against 5.40 MHz and PM 69.7 against 71.9 deg at tt; 3.78 against 3.73 MHz and
+71.0 against 73.4 deg at ss_hot; 7.14 against 7.01 MHz and 64.4 against 67.2 deg at ff. Over the 27
+distinct checks (tt, ss and ff at -40, 27 and 125 C, 10, 30 and 50 pF; ss_hot is ss at 125 C) the
+model's UGB is 1.0 to 2.2 % high and its PM 1.4 to 3.3 deg low (`make pm-record` at commit 80364db, build/records/pm_vs_load.json).
+The drawn core passes the KLayout and Magic DRC decks and LVS (netgen); its
 picture is docs/rv_core_layout.png (written by `make layout`).
 
 ## Use
@@ -93,7 +99,10 @@ left. `make bias-bench`, `make input-bench` and `make core-bench` run each block
 it runs on the core's schematic (`--schematic`). `make layout` writes build/layout/rv_core.gds with
 `layout/rv_core.py`, runs `signoff run signoff/rv_core.toml` on it (DRC, LVS, extraction, the core's
 own row and its planted layout fault) and writes docs/rv_core_layout.png. `make crossings` runs the
-blocks' benches at the five crossing corners (outside CI; docs/crossings.md). `make model` and
+blocks' benches at the five crossing corners (outside CI; docs/crossings.md). `make pm-record`
+(outside CI) writes build/records/pm_vs_load.json: the small-signal model's phase margin and UGB from
+10 to 50 pF at tt, ss, ss_hot and ff, each at -40, 27 and 125 C, with the transistors' loop gain at
+10, 30 and 50 pF beside it (the `pm_record` bench of signoff/ribvane.toml). `make model` and
 `make datasheet` are not built yet.
 
 ## Sign-off
@@ -113,7 +122,12 @@ items stand in `signoff/pending` the buffer's run ends SIGNOFF OPEN.
 - `layout/`: `rv_core.py`, the klayout.db script that draws the core; `rv_core_png.py`, its picture.
 - `benches/`: plain ngspice decks, one per figure family; `benches/blocks/`: each block's own bench.
 - `ribvane/trim.py`: the tester's trim procedure (product code); `ribvane/report_trim.py`: `make trim`.
-- `tests/`: unit tests of the trim procedure; `tests/faults/`: deliberate test bugs, applied to a
+- `ribvane/smallsignal.py`: the two-stage small-signal model of the follower loop (A0, GBW, p2, the
+  nulling resistor's zero and pole, the class-AB, mirror, fold and source poles), its parameters from
+  the operating point that it simulates at the corner, the transistors' loop gain beside it, and the
+  record of phase margin against load (`make pm-record`).
+- `tests/`: unit tests of the trim procedure and of the small-signal model; `tests/cases/`: the
+  inputs that the project wrote for them; `tests/faults/`: deliberate test bugs, applied to a
   copy by the sign-off's fault check.
 - `signoff/`: the configurations (the buffer; the drawn core), the locked limits (an equal copy) and
   the list of open items. `crossings/`: the crossing corners, a configuration outside CI.
