@@ -44,9 +44,11 @@ XMC4 A NC X4 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41
 * The load's current is not set by a bias line: XM3 carries what flows into D3 and X3 (the twin's
 * 10 uA from the core and XM2's 15 uA), and XM4 mirrors it.
 * Cascode gate NC: XMRC (7.5/20 of a P unit, 1.875 uA) into the diode XMB, a narrow long nfet_01v8_lvt
-* in strong inversion (W/L = 0.18), V_GS about 0.2 V above the cascodes', so X sits near 0.25 V.
+* in strong inversion (W/L = 0.15), V_GS 0.16 to 0.34 V above the cascodes' (ss to ff), so X sits there.
+* w=1.5: the load's V_DS - V_DSAT >= 50 mV at ss needs X up, the cascodes' own >= 50 mV at ff caps it;
+* w=1.8 left the load 18 mV short at ss, w=1.4 the cascodes 7 mV short at ff (input_op).
 XMRC NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMB NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=10 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMB NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * trim DAC: its own diode fed from PB; units steered to A (TRIM5 = 1) or D3 (TRIM5 = 0).
 XDAC VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rv_trimdac
 * --- estimated wire loads (schematic only) ---

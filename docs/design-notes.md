@@ -131,9 +131,17 @@ others name their run.
   the transient's (trim, tt, both on the circuit of commit 0c622ca).
 - **Still open (plan budgets, not rows; in `signoff/pending`):** k = Rc*gm_out spans 1.74 (ss) to
   4.99 (ff), 2.9 : 1 against the 2 : 1 budget (core_op, four corners, commit d4a4fba); the P stack's
-  margin is -15 mV at ss and -57 mV at slow, cold, 1.62 V; the load's V_DS - V_DSAT is 32 to 50 mV
-  against the 50 mV that input_op asks (load margin -18 mV at ss); the untrimmed offset's sigma is
-  1.11 mV against 1.0 mV.
+  margin is -15 mV at ss and -57 mV at slow, cold, 1.62 V; the untrimmed offset's sigma is
+  1.11 mV against 1.0 mV. (The load's headroom was here too; it is met now, see below.)
+- **The fold's load had 32 mV of V_DS - V_DSAT at ss against 50** (input_op load margin -18 mV at
+  ss, -10 mV at tt; `signoff sim signoff/ribvane.toml input_op --corner tt,ss,ss_hot,ff`, commit
+  ddc52f9). Cause: X sits at V_GS(XMB) - V_GS(cascode), 0.145 V at ss against 0.298 V at ff, and the
+  cascodes' own margin at ff (47.6 mV) leaves little room to lift it. Tries: XMB w=1.8 -> 1.4 lifted X
+  by 28 mV at ss and 54 mV at ff: load margin +9.7 mV at ss, but the cascodes' margin -7.2 mV at ff
+  (same command, a working copy). Fix: XMB w=1.5 (W/L 0.15): load margin +1.6 mV worst (ss), cascode
+  margin +8.6 mV worst (ff) at the four corners, and +7.1 / +15.6 mV at the five crossings (input_op
+  with crossings/crossings.toml; both on the circuit of the commit that makes XMB w=1.5). The
+  margins are thin because XMB's V_GS does not track the load's V_DSAT; a replica of the load would.
 
 ## The whole buffer and its benches
 
@@ -166,3 +174,25 @@ others name their run.
   redirects output. Fix: plain `if` blocks set a flag.
 - **A failed measure voided the whole startup run** when PD had no effect (the reference never left
   its band). Fix: that measure (tpd) is allowed to fail and starts at -1, and pd_us then has no value.
+
+## The offset model
+
+- **What the law leaves out, measured.** offset(code) = Vos0 + s * sum_i bit_i * 2**i * I_u[s] / gm1,
+  with I_u[s] one unit as node A sees it and gm1 from the block fixture (rv_input fed by rv_bias,
+  loaded by rv_core, A held at the follower's level), agrees with the transistor follower within
+  43.6 uV over the 64 codes at tt; the worst is code -31 (model -10143.7 uV, transistors -10100.1 uV):
+  the units' current falls a little as the trim moves node D3 and the pair's operating point
+  (`signoff sim signoff/ribvane.toml model --corner tt`, commit ddc52f9).
+- **The bit weights are the design's, not measured bit by bit.** A law fitted bit by bit would follow
+  a slip in one bit's units and could not see it. The law takes 2**i units per bit, so a bit drawn
+  one unit short (the planted fault bit3_unit_short) moves err_uv from 43.6 to 367.8 uV (the same
+  command in a copy with the patch applied, commit ddc52f9).
+- **The follower's 64 codes cost 2.7 s each.** One DC sweep of the six trim pins (driven from one
+  swept source) takes about 3 minutes with the sign-off's ngspice start-up file; neither looser
+  tolerances (vntol 1e-8, abstol 1e-13: 5 %) nor more iterations helped (scratch decks, tt). The
+  bench runs once in the sign-off (the row is at typical), and once more for the planted fault.
+- **Holding each die's random offset fixed from 27 C to the corner is the trimmed-offset record's
+  weakest term.** The record (`make offset-record`) sets the law beside the 20 measured dice a corner:
+  the codes agree on 19 or 20 of 20, but the offset left at the corner differs by up to some hundreds
+  of uV at the cold corner (the current-factor part of a die's mismatch moves with temperature); the
+  record carries that check beside its 1,000 dice.
