@@ -38,6 +38,7 @@ import subprocess
 import sys
 from dataclasses import asdict, dataclass
 
+from ribvane import smallsignal
 from ribvane.trim import (ERROR, MID_CODE, MeasureError, checked, parse_value, position,
                           signed_value, split)
 
@@ -327,6 +328,11 @@ def bench():
     with open(os.path.join(workdir, "model.json"), "w") as f:
         json.dump(record, f, indent=1)
     print(f"err_uv = {abs(d) * 1e6:.2f}")
+    # The two-stage small-signal model at the same corner, beside the transistors' loop gain (no row).
+    for line in smallsignal.bench_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                        os.path.join(workdir, "smallsignal"), float(env["SIGNOFF_VDD"]),
+                                        float(env["SIGNOFF_TEMP"])):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -57,7 +57,7 @@ from dataclasses import asdict, dataclass, fields
 
 import numpy as np
 
-from ribvane.trim import RUNNING_RB, MeasureError
+from ribvane.trim import RUNNING_RB, MeasureError, checked
 
 VIN = 0.3  # V: the follower's input, the offset and trim point
 R_SOURCE = 10e3  # Ohm: the DAC in front of INP
@@ -102,15 +102,6 @@ set num_threads=1
 
 
 # ---- checked numbers ------------------------------------------------------------------------
-
-def checked(value, what):
-    """A simulated value as a finite float, or MeasureError (never a zero or a default)."""
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise MeasureError(f"{what} is not a number: {value!r}")
-    if not math.isfinite(value):
-        raise MeasureError(f"{what} is not finite: {value!r}")
-    return float(value)
-
 
 def positive(value, what):
     if checked(value, what) <= 0:

@@ -140,7 +140,7 @@ others name their run.
   by 28 mV at ss and 54 mV at ff: load margin +9.7 mV at ss, but the cascodes' margin -7.2 mV at ff
   (same command, a working copy). Fix: XMB w=1.5 (W/L 0.15): load margin +1.6 mV worst (ss), cascode
   margin +8.6 mV worst (ff) at the four corners, and +7.1 / +15.6 mV at the five crossings (input_op
-  with crossings/crossings.toml; both on the circuit of the commit that makes XMB w=1.5). The
+  with crossings/crossings.toml; both on the circuit of commit 28d2ed2). The
   margins are thin because XMB's V_GS does not track the load's V_DSAT; a replica of the load would.
 
 ## The whole buffer and its benches
