@@ -49,15 +49,13 @@ import math
 import numbers
 import os
 import re
-import select
 import subprocess
 import sys
-import time
 from dataclasses import asdict, dataclass, fields
 
 import numpy as np
 
-from ribvane.trim import RUNNING_RB, MeasureError, checked
+from ribvane.trim import RUNNING_RB, MeasureError, Session, checked
 
 VIN = 0.3  # V: the follower's input, the offset and trim point
 R_SOURCE = 10e3  # Ohm: the DAC in front of INP
@@ -544,7 +542,7 @@ def worst(points, key):
 
 # ---- ngspice: one process for one operating point -------------------------------------------
 
-class Follower:
+class Follower(Session):
     """The follower deck in one interactive ngspice process, at one supply and temperature."""
 
     def __init__(self, header, netlist, workdir, vdd, temp, top=TOP, timeout=600):
@@ -561,30 +559,14 @@ class Follower:
             f.write(DECK.format(header=os.path.abspath(header), netlist=os.path.abspath(netlist),
                                 top=os.path.abspath(top), vdd=self.vdd, vin=VIN, rsrc=R_SOURCE, rl=RL,
                                 cload=f"{MAIN_CLOAD_PF}p"))
-        self.log = open(os.path.join(self.workdir, "smallsignal_ngspice.log"), "w")
-        self.proc = subprocess.Popen(["ngspice", "-p", deck], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, cwd=self.workdir,
-                                     env={**os.environ, "OMP_NUM_THREADS": "1"})
+        self.start(deck, self.workdir, "smallsignal_ngspice.log")
         self.run("echo loaded")
         self.run(f"option temp={self.temp}")
         self.op, self.loops, self.probes = None, {}, [f"v({A})", f"v({INN})", f"v({INP})"]
 
     def run(self, commands):
         """Send commands; return what ngspice printed up to a marker echoed after them. Error lines raise."""
-        self.count += 1
-        marker = f"@@end{self.count}@@"
-        self.proc.stdin.write(f"{commands}\necho {marker}\n".encode())
-        self.proc.stdin.flush()
-        out, deadline = b"", time.monotonic() + self.timeout
-        while marker.encode() + b"\n" not in out:
-            left = deadline - time.monotonic()
-            if left <= 0 or not select.select([self.proc.stdout], [], [], left)[0]:
-                raise MeasureError(f"ngspice gave no answer within {self.timeout} s")
-            chunk = os.read(self.proc.stdout.fileno(), 1 << 16)
-            if not chunk:
-                raise MeasureError(f"ngspice exited; its last lines: {out.decode(errors='replace')[-300:]!r}")
-            out += chunk
-        text = out.decode(errors="replace")
+        text = self.exchange(commands)
         # the listing's model cards are long and say nothing here: the log keeps the element lines
         self.log.write("\n".join(line[:160] for line in text.splitlines() if ".model" not in line) + "\n")
         self.log.flush()
@@ -642,22 +624,6 @@ class Follower:
         self.loops[cload_pf] = (f, t, {v: complex(got[f"{v}[0]"]) for v in self.probes})
         return self.loops[cload_pf]
 
-    def close(self):
-        if self.proc.poll() is None:
-            try:
-                self.proc.stdin.write(b"quit\n")
-                self.proc.stdin.close()
-                self.proc.wait(timeout=10)
-            except (OSError, subprocess.TimeoutExpired):
-                self.proc.kill()
-                self.proc.wait()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
 
 
 def _sum(values, devices, q):

@@ -192,7 +192,53 @@ set num_threads=1
 """
 
 
-class Die:
+class Session:
+    """An interactive ngspice process (self.proc) with its log (self.log), closed on leaving a `with`.
+    A subclass sets self.timeout (seconds, a guard that fails) and self.count before start()."""
+
+    def start(self, deck, workdir, log_name):
+        self.log = open(os.path.join(workdir, log_name), "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", deck], stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                     cwd=workdir, env={**os.environ, "OMP_NUM_THREADS": "1"})
+
+    def exchange(self, commands):
+        """Send commands; return what ngspice printed up to a marker echoed after them."""
+        self.count += 1
+        marker = f"@@end{self.count}@@"
+        self.proc.stdin.write(f"{commands}\necho {marker}\n".encode())
+        self.proc.stdin.flush()
+        out, deadline = b"", time.monotonic() + self.timeout
+        while marker.encode() + b"\n" not in out:
+            left = deadline - time.monotonic()
+            if left <= 0 or not select.select([self.proc.stdout], [], [], left)[0]:
+                raise MeasureError(f"ngspice gave no answer within {self.timeout} s")
+            chunk = os.read(self.proc.stdout.fileno(), 65536)
+            if not chunk:
+                self.log.write(out.decode(errors="replace"))
+                raise MeasureError(f"ngspice exited; its last lines: {out.decode(errors='replace')[-300:]!r}")
+            out += chunk
+        return out.decode(errors="replace")
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write(b"quit\n")
+                self.proc.stdin.close()
+                self.proc.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+class Die(Session):
     """One die (the header's process and seed) in one interactive ngspice process.
 
     Its mismatch is drawn once, when the deck is read; codes, supply and temperature change by
@@ -208,29 +254,12 @@ class Die:
         with open(deck, "w") as f:
             f.write(DECK.format(header=os.path.abspath(header), netlist=os.path.abspath(netlist),
                                 top=os.path.abspath(top), vdd=self.vdd, trim_sources=sources))
-        self.log = open(os.path.join(workdir, "trim_ngspice.log"), "w")
-        self.proc = subprocess.Popen(["ngspice", "-p", deck], stdin=subprocess.PIPE,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                     cwd=workdir, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        self.start(deck, workdir, "trim_ngspice.log")
         self.run("echo loaded")  # raises on errors while the deck is read
 
     def run(self, commands):
         """Send commands, return what ngspice printed up to a marker echoed after them."""
-        self.count += 1
-        marker = f"@@end{self.count}@@"
-        self.proc.stdin.write(f"{commands}\necho {marker}\n".encode())
-        self.proc.stdin.flush()
-        out, deadline = b"", time.monotonic() + self.timeout
-        while marker.encode() + b"\n" not in out:
-            left = deadline - time.monotonic()
-            if left <= 0 or not select.select([self.proc.stdout], [], [], left)[0]:
-                raise MeasureError(f"ngspice gave no answer within {self.timeout} s")
-            chunk = os.read(self.proc.stdout.fileno(), 65536)
-            if not chunk:
-                self.log.write(out.decode(errors="replace"))
-                raise MeasureError(f"ngspice exited; its last lines: {out.decode(errors='replace')[-300:]!r}")
-            out += chunk
-        text = out.decode(errors="replace")
+        text = self.exchange(commands)
         self.log.write(text)
         self.log.flush()
         bad = [line for line in text.splitlines() if ERROR.search(line)]
@@ -258,22 +287,6 @@ class Die:
             raise MeasureError(f"the reference was not running at code {code}: I*RB = {rb * 1e3:.1f} mV")
         return parse_value(name, text)
 
-    def close(self):
-        if self.proc.poll() is None:
-            try:
-                self.proc.stdin.write(b"quit\n")
-                self.proc.stdin.close()
-                self.proc.wait(timeout=10)
-            except (OSError, subprocess.TimeoutExpired):
-                self.proc.kill()
-                self.proc.wait()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
 
 
 def bench():
