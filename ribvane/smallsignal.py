@@ -46,7 +46,6 @@ than the transistors lose.
 
 import json
 import math
-import numbers
 import os
 import re
 import subprocess
