@@ -175,6 +175,21 @@ others name their run.
 - **A failed measure voided the whole startup run** when PD had no effect (the reference never left
   its band). Fix: that measure (tpd) is allowed to fail and starts at -1, and pd_us then has no value.
 
+- **The untrimmed offset's sigma stays over the plan's 1.0 mV (1.30 mV at tt), three attempts.**
+  By hand, with the pair's 0.70 mV a device and the load's 0.6 mV referred by gm3/gm1 (about 1), the
+  pair gives 0.98 mV^2 and the load 0.67 mV^2 of the 1.65: both must shrink, and each costs the loop.
+  Each attempt in a working copy of commit 28d2ed2, `signoff sim signoff/ribvane.toml ac --corner ff`
+  (worst phase margin, 50 pF; 61.6 deg as committed) and `trim --corner tt` (sigma of the 20 seeds'
+  mid-code offsets). (1) The load at W/L 1.25 (w=10 l=8, the same area): gm3 falls to a third, but
+  its V_DSAT rises so far that the load leaves saturation (input_op load margin -276 mV at ff):
+  rejected before the loop was run. (2) The pair at twice the gate area (w=168 l=2.8) and the load at
+  1.4 times (w=24 l=4.8): sigma 0.97 mV, met, but the phase margin falls to 54.3 deg at ff, under the
+  row's 55 (the pair's Cgs behind the DAC's 10 kOhm and the load's gates on D3). (3) The pair alone at
+  twice the area: sigma 1.03 mV, the phase margin 56.7 deg at ff, and the input noise at ss_hot 36.4
+  against 37.1 nV/rtHz (`noise --corner ss_hot`). With the first cut's pair (694 um2, the source pole
+  9 deg at ff, above), every way to the 1.0 mV takes the margin that the phase-margin row needs; both
+  offset rows are met with the trim. The committed circuit keeps the pair and load of commit 28d2ed2.
+
 ## The offset model
 
 - **What the law leaves out, measured.** offset(code) = Vos0 + s * sum_i bit_i * 2**i * I_u[s] / gm1,
