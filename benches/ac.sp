@@ -7,6 +7,9 @@
 * of T there). Each case's line also gives the second stage's DC gain, v(out)/v(A) (R8), how far GP
 * follows A at DC, v(GP)/v(A) (R15), and the gain margin, -|T| in dB where the phase of T reaches
 * -180 deg (none below 1 GHz is printed as such; R13); gm_db is the smallest over the cases.
+* The mid-code case at 0.3 V also writes its loop gain, |T| in dB and the phase of T in degrees
+* against frequency, to loopgain.dat in the run's folder, for the datasheet's curves; the figures do
+* not read it.
 .include ../ip/ribvane.sp
 .param cload=30p
 Vdd vdd 0 {vdd}
@@ -79,6 +82,13 @@ foreach code 0 1 2
     let fumhz = fu/1e6
     let pm = 180 + phu
     echo "case $code vin=$vin: gain $&g0 dB (second stage $&a2 dB, v(GP)/v(A) $&gpa), ugb $&fumhz MHz, pm $&pm deg, gain margin in dB (none: phase above -180 deg to 1 GHz) $gmtext"
+    if $code = 0
+      if $vin = 0.3
+        set wr_singlescale
+        set wr_vecnames
+        wrdata loopgain.dat tdb tph
+      end
+    end
     if g0 < $gworst
       set gworst = "$&g0"
     end

@@ -2,6 +2,8 @@
 * DAC's 10 kOhm, onto 10 kOhm || 30 pF. settle_ns is the time from the input's rising edge until OUT
 * stays within 0.1 % of the 0.4 V step (0.4 mV) of its own final value; settle_fall_ns is the same
 * for the falling edge (printed, no row). The buffer starts from a 10 us supply ramp.
+* After the figures are printed, v(out) and v(inp) from 39.5 us to the end (both edges) are written
+* to step.dat in the run's folder, for the datasheet's curve; the figures do not read it.
 .include ../ip/ribvane.sp
 .param cload=30p
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -31,5 +33,16 @@ meas tran tfall when efall=0.4m cross=last from=50u to=59.99u
 let settle_ns = (trise - 40u)*1e9
 let settle_fall_ns = (tfall - 50u)*1e9
 print settle_ns settle_fall_ns
+let early = time lt 39.5u
+let n0 = mean(early)*length(early)
+let nend = length(time) - 1
+let tw = time[n0,nend]
+let outw = v(out)[n0,nend]
+let inpw = v(inp)[n0,nend]
+setscale tw
+set wr_singlescale
+set wr_vecnames
+set numdgt=7
+wrdata step.dat outw inpw
 .endc
 .end
