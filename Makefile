@@ -10,7 +10,7 @@ PYTHON ?= python3
 # The layout script needs the klayout module: the kit tools' Python has it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: bench trim test pytest layout-gds layout signoff pending bias-bench input-bench core-bench crossings clean
+.PHONY: bench trim test pytest layout-gds layout signoff pending datasheet bias-bench input-bench core-bench crossings clean
 
 # Gain, phase margin and settling at one process corner and temperature, 10 kOhm and 30 pF.
 bench:
@@ -41,6 +41,19 @@ layout-gds:
 layout: layout-gds
 	signoff run signoff/rv_core.toml
 	$(LAYOUT_PYTHON) layout/rv_core_png.py docs/rv_core_layout.png
+
+# The datasheet, from the last whole sign-off run (not part of `make test`). ribvane/datasheet.py reads
+# RUN (build/signoff/ribvane, left by `signoff run signoff/ribvane.toml`): report.json, spec/table.md,
+# spec/values.csv and the benches' run folders (cells.spice; ac's loopgain.dat and step's step.dat at
+# tt, ss_hot and ff; the trim bench's codes; the model bench's spec/model/tt*/model.json); the core's
+# run build/signoff/rv_core; the model's records build/records/trimmed_offset.json and pm_vs_load.json;
+# and the configurations, signoff/pending, ip/ribvane.sp's pins and ribvane/trim.py's procedure. It
+# writes docs/datasheet.md, docs/loop_gain.png, docs/step.png, docs/offset_vs_code.png,
+# docs/trimmed_offset.png and the README's generated results section; a missing or garbled input fails
+# it, naming the file, and nothing is written.
+RUN ?= build/signoff/ribvane
+datasheet:
+	$(PYTHON) -m ribvane.datasheet $(RUN) --core build/signoff/rv_core --records build/records --out docs --readme README.md
 
 pending:
 	@echo "---- signoff/pending: open rows and parts not built yet ----"

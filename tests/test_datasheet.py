@@ -1,0 +1,344 @@
+"""Tests of the datasheet's generator (ribvane/datasheet.py): its readers on small known tables and
+records in tests/cases/datasheet, a missing or garbled input of each kind, the worst figure with
+unequal values in both orders, and a whole datasheet from a small run made up here."""
+
+import hashlib
+import json
+import math
+import pathlib
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from ribvane import datasheet as ds
+from ribvane.datasheet import DatasheetError
+
+CASES = pathlib.Path(__file__).parent / "cases" / "datasheet"
+CORNERS = ["tt", "ss", "ss_hot", "ff"]
+
+
+def config():
+    return ds.read_config(CASES / "config.toml")
+
+
+def figures(table=CASES / "table.md", values=CASES / "values.csv"):
+    return {f.spec.name: f for f in ds.join_rows(config(), ds.read_table(table), ds.read_values(values), CASES, True)}
+
+
+def edited(tmp_path, name, change):
+    """A copy of a case file with change(text) applied."""
+    path = tmp_path / name
+    path.write_text(change((CASES / name).read_text()))
+    return path
+
+
+# ---- the sign-off's tables: known answers ----
+
+def test_table_known_answer():
+    rows = ds.read_table(CASES / "table.md")
+    assert [row.status for row in rows] == ["met on the schematic", "met on the schematic", "met",
+                                            "missed on the schematic (stretch)", "not measured"]
+    gain = rows[0]
+    assert (gain.limit, gain.worst, gain.unit, gain.where, gain.least, gain.greatest) == \
+        ("at least 55", "61.2", "dB", "ff", "61.2", "80.023")
+    assert ds.parse_limit("at least 150, at most 450", "case") == (150.0, 450.0)
+    assert ds.parse_limit("at most 600", "case") == (None, 600.0)
+    assert not rows[4].measured and rows[2].met and not rows[3].met
+
+
+def test_rows_joined_with_values():
+    f = figures()
+    assert (f["dc_gain"].worst.value, f["dc_gain"].worst.where) == (61.2, "ff")
+    assert f["dc_gain"].at("tt").value == pytest.approx(80.0234)
+    assert (f["offset_trimmed_tt"].worst.value, f["offset_trimmed_tt"].worst.where) == (480.25, "tt sample 2")
+    assert f["offset_trimmed_tt"].at("tt").condition == "sample 2"
+    assert (f["core_quiescent"].worst.value, f["core_quiescent"].worst.where) == (160.0, "ss_hot")
+    assert f["input_noise"].worst.value == 41.7 and f["input_noise"].spec.stretch
+    assert not f["model_agreement"].measured and f["model_agreement"].worst is None
+    assert f["dc_gain"].spec.limit_text == "≥ 55 dB" and f["core_quiescent"].spec.limit_text == "≥ 150 and ≤ 450 uA"
+
+
+# ---- the worst figure, values in both orders ----
+
+@pytest.mark.parametrize("name, values, expected", [
+    ("dc_gain", [("tt", 80.0), ("ff", 61.2), ("ss_hot", 70.5)], "ff"),  # a lower limit: the least
+    ("offset_trimmed_tt", [("tt sample 1", 120.5), ("tt sample 2", 480.25)], "tt sample 2"),  # an upper limit: the greatest
+    ("core_quiescent", [("ss_hot", 160.0), ("ff", 430.0), ("tt", 300.0)], "ss_hot"),  # a window: nearest either edge
+    ("core_quiescent", [("ss_hot", 170.0), ("ff", 440.0)], "ff"),
+])
+def test_worst_in_either_order(name, values, expected):
+    spec = next(row for row in config().rows if row.name == name)
+    given = [ds.Value(name, where, value, spec.unit, "schematic") for where, value in values]
+    assert ds.worst(spec, given).where == expected, "worst wrong with the values in the given order"
+    assert ds.worst(spec, given[::-1]).where == expected, "worst wrong with the values in reverse order"
+
+
+def test_values_file_in_reverse_order_gives_the_same(tmp_path):
+    text = (CASES / "values.csv").read_text().splitlines()
+    reverse = tmp_path / "values.csv"
+    reverse.write_text("\n".join([text[0], *text[:0:-1]]) + "\n")
+    forward, backward = figures(), figures(values=reverse)
+    for name in forward:
+        assert (forward[name].worst == backward[name].worst), f"{name}: worst differs with the lines reversed"
+
+
+# ---- missing or garbled tables ----
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(DatasheetError, match="no such table"):
+        ds.read_table(tmp_path / "table.md")
+    with pytest.raises(DatasheetError, match="no such values file"):
+        ds.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda t: t.replace("| Greatest ", ""), "header"),  # a column missing
+    (lambda t: t.replace("| 61.2 | dB |", "| dB |", 1), "cells, not 8"),  # a cell missing
+    (lambda t: t.replace("| 61.2 | dB |", "| 6l.2 | dB |", 1), "not a number"),
+    (lambda t: t.replace("met |\n", "passed |\n", 1), "status"),
+    (lambda t: t.replace("at least 55", "over 55", 1), "limit"),
+    (lambda t: t.replace("|---|", "|===|", 1), "rule"),
+    (lambda t: "", "empty"),
+])
+def test_garbled_table_raises(tmp_path, change, says):
+    with pytest.raises(DatasheetError, match=says):
+        ds.read_table(edited(tmp_path, "table.md", change))
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda t: t.replace("row,where,value,unit,netlist", "row,where,value,unit"), "header"),  # a column missing
+    (lambda t: t.replace("dc_gain,tt,80.0234,dB,schematic", "dc_gain,tt,,dB,schematic"), "not a number"),
+    (lambda t: t.replace("dc_gain,tt,80.0234,dB,schematic", "dc_gain,tt,nan,dB,schematic"), "not a finite number"),
+    (lambda t: t.replace("dc_gain,tt,80.0234,dB,schematic", "dc_gain,tt,80.0234,dB"), "fields"),
+    (lambda t: t.replace("dc_gain,tt,80.0234,dB,schematic", "dc_gain,tt,80.0234,dB,drawn"), "netlist"),
+])
+def test_garbled_values_raise(tmp_path, change, says):
+    with pytest.raises(DatasheetError, match=says):
+        ds.read_values(edited(tmp_path, "values.csv", change))
+
+
+@pytest.mark.parametrize("name, change, says", [
+    ("table.md", lambda t: t.replace("| 61.2 | dB | ff |", "| 70.5 | dB | ss_hot |"), "values.csv gives 61.2 at ff"),
+    ("values.csv", lambda t: t.replace("dc_gain,ff,61.2", "dc_gain,ff,62.2"), "values.csv gives"),
+    ("values.csv", lambda t: t.replace("core_quiescent,tt,300", "core_qiescent,tt,300"), "rows that the configuration does not"),
+    ("values.csv", lambda t: t.replace("dc_gain,ff,61.2", "dc_gain,ff_cold,61.2"), "no corner of the configuration"),
+    ("values.csv", lambda t: "\n".join(line for line in t.splitlines() if not line.startswith("input_noise")), "none in values.csv"),
+    ("table.md", lambda t: "\n".join(t.splitlines()[:-1]), "model_agreement .* is not in table.md"),
+    ("table.md", lambda t: t.replace("| met |", "| missed |"), "the table says 'missed'"),
+    ("table.md", lambda t: t.replace("at least 150, at most 450", "at least 150, at most 500"), "not the configuration's"),
+])
+def test_tables_that_disagree_raise(tmp_path, name, change, says):
+    table = edited(tmp_path, "table.md", change) if name == "table.md" else CASES / "table.md"
+    values = edited(tmp_path, "values.csv", change) if name == "values.csv" else CASES / "values.csv"
+    with pytest.raises(DatasheetError, match=says):
+        figures(table, values)
+
+
+# ---- the model's records ----
+
+def test_records_known_answer():
+    model = ds.read_model(CASES / "model.json")
+    assert model["worst_code"] == 48 and ds.signed_code(48) == "+16" and model["err_uv"] == 42.5
+    trimmed = ds.read_trimmed_offset(CASES / "trimmed_offset.json", CORNERS)
+    assert trimmed["dice"] == 40 and set(trimmed["corners"]) == set(CORNERS)
+    assert ds.read_pm_vs_load(CASES / "pm_vs_load.json", CORNERS)["points"][0]["pm_deg"] == 73.5
+
+
+def test_missing_record_raises(tmp_path):
+    for reader in (ds.read_model, lambda p: ds.read_trimmed_offset(p, CORNERS), lambda p: ds.read_pm_vs_load(p, CORNERS)):
+        with pytest.raises(DatasheetError, match="no such"):
+            reader(tmp_path / "record.json")
+    with pytest.raises(DatasheetError, match="0 files tt.*model.json"):
+        ds.find_model_json(tmp_path)
+
+
+def rewrite(tmp_path, name, change):
+    record = json.loads((CASES / name).read_text())
+    change(record)
+    path = tmp_path / name
+    path.write_text(json.dumps(record))
+    return path
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda r: r["transistor_uv"].pop(), "transistor_uv"),
+    (lambda r: r.update(err_uv=21.0), "err_uv"),
+    (lambda r: r.update(worst_code=47), "err_uv"),
+    (lambda r: r["signed"].reverse(), "signed"),
+    (lambda r: r.update(mark="transistors"), "mark"),
+    (lambda r: r["params"].pop("gm1_us"), "gm1_us"),
+    (lambda r: r["model_uv"].__setitem__(3, "12"), "model_uv"),
+])
+def test_garbled_model_record_raises(tmp_path, change, says):
+    with pytest.raises(DatasheetError, match=says):
+        ds.read_model(rewrite(tmp_path, "model.json", change))
+    (tmp_path / "bad.json").write_text("{\"codes\": [0, 1,")
+    with pytest.raises(DatasheetError, match="not JSON"):
+        ds.read_model(tmp_path / "bad.json")
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda r: r["corners"].pop("ss_hot"), "no corner"),
+    (lambda r: r["corners"]["ff"]["vos_uv"].pop(), "vos_uv"),
+    (lambda r: r["corners"]["tt"].update(worst_uv=1.0), "worst_uv"),
+    (lambda r: r["run"].pop("commit"), "commit"),
+    (lambda r: r.pop("extrapolated"), "extrapolated"),
+])
+def test_garbled_trimmed_offset_raises(tmp_path, change, says):
+    with pytest.raises(DatasheetError, match=says):
+        ds.read_trimmed_offset(rewrite(tmp_path, "trimmed_offset.json", change), CORNERS)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda r: r["points"][2].pop("mark"), "mark"),
+    (lambda r: r["points"][0].update(pm_deg=None), "pm_deg"),
+    (lambda r: r["points"][0].update(corner="sf"), "corner"),
+    (lambda r: r["points"].append(dict(r["points"][0])), "second point"),
+])
+def test_garbled_pm_record_raises(tmp_path, change, says):
+    with pytest.raises(DatasheetError, match=says):
+        ds.read_pm_vs_load(rewrite(tmp_path, "pm_vs_load.json", change), CORNERS)
+
+
+# ---- the project's own files ----
+
+def test_pins_trim_steps_and_pending():
+    pins = dict(ds.read_pins("ip/ribvane.sp"))
+    assert set(pins) == {"VDD, VSS", "INP", "INN", "OUT", "PD", "TRIM5..0"}
+    steps = ds.trim_steps()
+    assert steps[0].startswith("measure at mid-code") and len(steps) == 4
+    assert all(key and reason for key, reason in ds.read_pending("signoff/pending"))
+
+
+def test_pins_not_described_raise(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text("* top\n* Pins: VDD VSS OUT\n*   VDD, VSS   supply\n.subckt ribvane VDD VSS OUT\n.ends\n")
+    with pytest.raises(DatasheetError, match="subcircuit's ports"):
+        ds.read_pins(path)
+
+
+# ---- a whole datasheet from a small made-up run ----
+
+CELLS = """* The cells of bench {bench}
+* rv_core, extracted by Magic
+.subckt rv_core VDD VSS A D3 OUT PB NB PD PDB
+.ends rv_core
+* rv_bias
+.subckt rv_bias VDD VSS PD PDB PB NB
+.ends rv_bias
+* rv_input
+.subckt rv_trimdac VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.ends rv_trimdac
+.subckt rv_input VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3
+.ends rv_input
+"""
+
+
+def tables(spec_rows, values, netlist="schematic"):
+    """table.md and values.csv as the sign-off writes them, for rows [(SpecRow, [(where, value)])]."""
+    lines = ["| " + " | ".join(ds.TABLE_HEADER) + " |", "|---" * 8 + "|"]
+    csv = ["row,where,value,unit,netlist"]
+    for spec, points in zip(spec_rows, values):
+        chosen = min(points, key=lambda p: (spec.margin(p[1]), p[0]))
+        numbers = [value for _, value in points]
+        limit = ", ".join(f"at {w} {b:g}" for w, b in (("least", spec.min), ("most", spec.max)) if b is not None)
+        word = "met" if spec.margin(chosen[1]) >= 0 else "missed"
+        word += " on the schematic" * (netlist == "schematic")
+        lines.append(f"| {spec.title} | {limit} | {chosen[1]:.5g} | {spec.unit} | {chosen[0]} | {min(numbers):.5g} | {max(numbers):.5g} | {word} |")
+        csv += [f"{spec.name},{where},{value},{spec.unit},{netlist}" for where, value in points]
+    return "\n".join(lines) + "\n", "\n".join(csv) + "\n"
+
+
+def made_up_run(tmp_path):
+    """A `signoff sim` folder of the buffer with the rows settling and phase_margin at tt, ss_hot and ff,
+    their curves, and the model bench's record; the core's run; the records; a README."""
+    rows = {row.name: row for row in ds.read_config("signoff/ribvane.toml").rows}
+    run = tmp_path / "ribvane.sim.ac+step+model"
+    settle = {"tt": 211.5, "ss_hot": 330.2, "ff": 180.4}
+    pm = {"tt": 71.1, "ss_hot": 74.0, "ff": 66.3}
+    table, values = tables([rows["settling"], rows["phase_margin"]],
+                           [list(settle.items()), [(f"{c} cload=30p", v) for c, v in pm.items()]])
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "table.md").write_text(table)
+    (run / "spec" / "values.csv").write_text(values)
+    f = np.logspace(-1, 9, 401)
+    for corner in settle:
+        ac = run / "spec" / "ac" / f"{corner}_cload_30p"
+        step = run / "spec" / "step" / corner
+        for folder, bench in ((ac, "ac"), (step, "step")):
+            folder.mkdir(parents=True)
+            (folder / "cells.spice").write_text(CELLS.format(bench=bench))
+        (ac / "run.sp").write_text("* run\n.param cload=30p\n.param cload=30p\n")
+        (ac / "run.log").write_text(f"case 0 vin=0.3: gain 86.8 dB (second stage 28.5 dB, v(GP)/v(A) 1.57), "
+                                    f"ugb 5.4 MHz, pm {pm[corner]} deg, gain margin in dB 17.1\n")
+        t = 2e9 / ((1 + 1j * f / 1.0) * (1 + 1j * f / 15e6))
+        rows_ac = [f"{a:.6e} {20 * math.log10(abs(b)):.6e} {math.degrees(np.angle(b)):.6e}" for a, b in zip(f, t)]
+        (ac / "loopgain.dat").write_text(" frequency tdb tph\n" + "\n".join(rows_ac) + "\n")
+        time = np.linspace(39.5e-6, 60e-6, 4101)
+        inp = np.where((time >= 40e-6) & (time < 50e-6), 0.5, 0.1)
+        out = 0.1 + 0.4 * np.clip(1 - np.exp(-(time - 40e-6) / 30e-9), 0, 1) * (time < 50e-6) \
+            + 0.4 * np.exp(-np.clip(time - 50e-6, 0, None) / 30e-9) * (time >= 50e-6)
+        (step / "step.dat").write_text(" tw outw inpw\n" + "\n".join(f"{a:.7e} {b:.7e} {c:.7e}" for a, b, c in zip(time, out, inp)) + "\n")
+    (run / "spec" / "model" / "tt").mkdir(parents=True)
+    shutil.copy(CASES / "model.json", run / "spec" / "model" / "tt" / "model.json")
+    core = tmp_path / "rv_core"
+    core_row = ds.read_config("signoff/rv_core.toml").rows[0]
+    table, values = tables([core_row], [[("tt", 300.2), ("ss", 194.5), ("ss_hot", 250.0), ("ff", 411.1)]], "layout")
+    (core / "spec").mkdir(parents=True)
+    (core / "spec" / "table.md").write_text(table)
+    (core / "spec" / "values.csv").write_text(values)
+    item = [{"name": "rv_core", "status": "pass", "text": "no violation"}]
+    (core / "report.json").write_text(json.dumps({
+        "verdict": "PASS", "figures": {"rv_core.area_um2": 19384.5},
+        "checks": {name: {"status": "pass", "items": item} for name in ("drc", "lvs", "pex", "faults", "spec")},
+        "inputs": {"ip/rv_core.sp": hashlib.sha256(pathlib.Path("ip/rv_core.sp").read_bytes()).hexdigest(),
+                   "build/layout/rv_core.gds": "0" * 64}}))
+    records = tmp_path / "records"
+    records.mkdir()
+    for name in ("trimmed_offset.json", "pm_vs_load.json"):
+        shutil.copy(CASES / name, records / name)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Ribvane\n\nBefore.\n\n{ds.README_BEGIN}\nold table\n{ds.README_END}\n\nAfter.\n")
+    return run, core, records, readme
+
+
+def test_whole_datasheet_from_a_small_run(tmp_path):
+    run, core, records, readme = made_up_run(tmp_path)
+    out = tmp_path / "docs"
+    written = ds.generate(run, core, records, out, readme)
+    sheet = (out / "datasheet.md").read_text()
+    assert "**Not a sign-off**" in sheet and "not in this run" in sheet
+    assert re.search(r"\| Follower step .* \| 330\.2 ns \(ss_hot\) \| met \| binding \| schematic \+ extracted core \|", sheet)
+    assert "rv_bias, rv_input (with rv_trimdac) as schematics; rv_core extracted by Magic" in sheet
+    assert "Ribvane has no logic" in sheet and "`ribvane:spec:model_agreement`" in sheet
+    assert "at code +16" in sheet
+    for name in ("loop_gain.png", "step.png", "offset_vs_code.png", "trimmed_offset.png"):
+        data = (out / name).read_bytes()
+        assert data.startswith(b"\x89PNG") and len(data) < 60_000, f"{name}: {len(data)} bytes"
+        assert b"Generated by make datasheet" in data, f"{name} does not say what generated it"
+    text = readme.read_text()
+    assert text.startswith("# Ribvane\n\nBefore.") and text.endswith("\n\nAfter.\n") and "old table" not in text
+    assert "| Follower step 0.1 to 0.5 V, to 0.1 % | ≤ 1000 ns | 330.2 ns (ss_hot) | schematic + extracted core | step |" in text
+    assert len(written) == 6
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda run, core, records: (records / "pm_vs_load.json").unlink(), "pm_vs_load.json: no such"),
+    (lambda run, core, records: (run / "spec" / "model" / "tt" / "model.json").unlink(), "model.json, not one"),
+    (lambda run, core, records: (run / "spec" / "ac" / "ss_hot_cload_30p" / "loopgain.dat").unlink(), "loopgain.dat: no such"),
+    (lambda run, core, records: (run / "spec" / "ac" / "ff_cload_30p" / "run.sp").write_text(".param cload=50p\n"), "not 30pF"),
+    (lambda run, core, records: (run / "spec" / "step" / "tt" / "cells.spice").unlink(), "cells.spice: no such"),
+    (lambda run, core, records: (run / "spec" / "step" / "ff" / "step.dat").write_text(" tw outw\n1 2\n"), "header"),
+    (lambda run, core, records: (core / "report.json").unlink(), "report.json: no such"),
+    (lambda run, core, records: (core / "report.json").write_text(
+        (core / "report.json").read_text().replace('"ip/rv_core.sp": "', '"ip/rv_core.sp": "1')), "other versions of ip/rv_core.sp"),
+])
+def test_missing_or_garbled_run_writes_nothing(tmp_path, damage, says):
+    run, core, records, readme = made_up_run(tmp_path)
+    before = readme.read_text()
+    damage(run, core, records)
+    with pytest.raises(DatasheetError, match=says):
+        ds.generate(run, core, records, tmp_path / "docs", readme)
+    assert readme.read_text() == before and not (tmp_path / "docs").exists()
