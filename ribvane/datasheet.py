@@ -495,10 +495,16 @@ def git(*args, root="."):
     return done.stdout
 
 
+OUTPUTS = ("README.md", "docs/datasheet.md", "docs/loop_gain.png", "docs/step.png", "docs/offset_vs_code.png",
+           "docs/trimmed_offset.png")
+
+
 def head_commit(root="."):
-    """(commit, note): HEAD, with -dirty when tracked files differ from it."""
+    """(commit, dirty): HEAD, with -dirty when tracked files other than the datasheet's own outputs
+    differ from it."""
     commit = git("rev-parse", "--short=12", "HEAD", root=root).strip()
-    dirty = bool(git("status", "--porcelain", "--untracked-files=no", root=root).strip())
+    dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", ".",
+                     *(f":(exclude){path}" for path in OUTPUTS), root=root).strip())
     return commit + "-dirty" * dirty, dirty
 
 
@@ -510,11 +516,13 @@ def read_run(folder, config_path, root="."):
         fail(folder, "no spec/ folder: this is not a sign-off run's folder (run `signoff run` first)")
     commit, dirty = head_commit(root)
     said = ("the sign-off records no commit, so `make datasheet` recorded `git rev-parse HEAD` when it read the run"
-            + ("; the worktree had uncommitted changes to tracked files (-dirty)" if dirty else ""))
+            + ("; the worktree had uncommitted changes to tracked files (-dirty)" if dirty else "")
+            + " (the datasheet's own outputs, the README among them, are not counted)")
     if ".sim." in folder.name:
-        benches = folder.name.split(".sim.", 1)[1]
-        return Run(folder, f"signoff sim {config_path} {benches.replace('+', ' ')} (not a sign-off)", "",
-                   commit, said + "; a `signoff sim` folder records no inputs, so the run's files were not compared with the worktree's", {})
+        benches = " ".join(sorted(one.name for one in (folder / "spec").iterdir() if one.is_dir()))
+        return Run(folder, f"signoff sim {config_path} {benches}", "", commit,
+                   said + "; a `signoff sim` folder records neither its command line (the benches are those of its "
+                   "folders) nor its inputs, so the run's files were not compared with the worktree's", {})
     report = read_json(folder / "report.json", "sign-off report")
     for key in ("verdict", "checks", "inputs"):
         if key not in report:
@@ -876,32 +884,32 @@ def loop_gain_png(curves, description):
 
 
 def step_png(steps, settle, description):
-    """steps: {corner: (t, out, inp)}; settle: {corner: settle_ns figure}."""
+    """steps: {corner: (t, out, inp, mark)}; settle: {corner: settle_ns figure}. The waveforms are
+    interpolated onto a 2 ns grid around the rising edge at 40 us (decimated for the picture)."""
     import numpy as np
     plt = pyplot()
     fig, (left, right) = plt.subplots(1, 2, figsize=(8.5, 3.6))
+    edge = 40e-6
+    grid = np.linspace(edge - 0.1e-6, edge + 1.2e-6, 651)
     for corner, (t, out, inp, _) in steps.items():
-        t, out, inp = map(np.asarray, (t, out, inp))
-        grid = np.linspace(t[0], t[-1], 2000)  # decimated for the picture
-        left.plot(grid * 1e6, np.interp(grid, t, out), color=COLOURS.get(corner), lw=1.0, label=f"OUT, {corner}")
-        final = np.interp(49.99e-6, t, out)
-        zoom = np.linspace(39.9e-6, 41.2e-6, 651)
-        right.plot((zoom - 40e-6) * 1e9, (np.interp(zoom, t, out) - final) * 1e3, color=COLOURS.get(corner), lw=1.0,
+        t, out = np.asarray(t), np.asarray(out)
+        final = np.interp(49.99e-6, t, out)  # where the bench takes OUT's final value
+        left.plot((grid - edge) * 1e9, np.interp(grid, t, out), color=COLOURS.get(corner), lw=1.0, label=f"OUT, {corner}")
+        right.plot((grid - edge) * 1e9, (np.interp(grid, t, out) - final) * 1e3, color=COLOURS.get(corner), lw=1.0,
                    label=f"{corner}: settles in {settle[corner]:.3g} ns")
     t, _, inp, _ = next(iter(steps.values()))
-    grid = np.linspace(t[0], t[-1], 2000)
-    left.plot(grid * 1e6, np.interp(grid, np.asarray(t), np.asarray(inp)), color="0.5", lw=0.8, ls="--", label="INP")
-    left.set_xlabel("time (us)")
+    left.plot((grid - edge) * 1e9, np.interp(grid, np.asarray(t), np.asarray(inp)), color="0.5", lw=0.8, ls="--", label="INP")
+    left.set_xlabel("time after the source's rising edge (ns)")
     left.set_ylabel("V")
-    left.legend(fontsize=7)
-    left.set_title("Follower step 0.1 to 0.5 V and back", fontsize=9)
+    left.legend(fontsize=7, loc="lower right")
+    left.set_title("Follower step 0.1 to 0.5 V, 10 kOhm || 30 pF", fontsize=9)
     for bound in (0.4, -0.4):
         right.axhline(bound, color="k", lw=0.6, ls=":")
     right.set_ylim(-2, 2)
-    right.set_xlabel("time after the rising edge (ns)")
+    right.set_xlabel("time after the source's rising edge (ns)")
     right.set_ylabel("OUT - final value (mV)")
     right.legend(fontsize=7)
-    right.set_title("Settling to 0.1 % (0.4 mV)", fontsize=9)
+    right.set_title("Settling to 0.1 % of the step (0.4 mV)", fontsize=9)
     for axis in (left, right):
         axis.grid(True, lw=0.4)
     fig.tight_layout()
@@ -923,7 +931,7 @@ def offset_png(model, limit_uv, description):
     for bound in (limit_uv, -limit_uv):
         bottom.axhline(bound, color="k", lw=0.6, ls=":")
     bottom.set_ylabel("model - transistors (uV)")
-    ticks = [0, 7, 15, 23, 31, 32, 40, 48, 56, 63]
+    ticks = [0, 7, 15, 23, 32, 40, 48, 56, 63]  # -31 .. -8, then +0 .. +31 (-0 sits beside +0)
     bottom.set_xticks(ticks, [signed_code(trimproc.code_at(p)) for p in ticks])
     bottom.set_xlabel("trim code in signed order")
     for axis in (top, bottom):
@@ -954,7 +962,7 @@ def histogram_png(record, description):
 # ---- the datasheet -------------------------------------------------------------------------
 
 def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines = ["| " + " | ".join(cell.replace("|", r"\|") for cell in header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell).replace("|", r"\|") for cell in row) + " |" for row in rows]
     return "\n".join(lines)
 
@@ -1089,12 +1097,16 @@ def runs_table(sources):
 
 
 def mark_words(kinds, subs):
-    """What a mark means, from one run's cells: 'rv_bias, rv_input (with rv_trimdac) as schematics; rv_core extracted by Magic'."""
+    """What a mark means, from one run's cells: 'rv_bias and rv_input (with rv_trimdac) as schematics and rv_core
+    extracted by Magic'."""
     def name(cell):
         return cell + (f" (with {', '.join(subs[cell])})" if subs.get(cell) else "")
+    def listed(words):
+        return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else words[0]
     plain = [name(cell) for cell, kind in sorted(kinds.items()) if kind == "schematic"]
     drawn = [f"{name(cell)} {kind}" for cell, kind in sorted(kinds.items()) if kind != "schematic"]
-    return "; ".join(([", ".join(plain) + (" as schematics" if len(plain) > 1 else " as a schematic")] if plain else []) + drawn)
+    parts = ([listed(plain) + (" as schematics" if len(plain) > 1 else " as a schematic")] if plain else []) + drawn
+    return listed(parts)
 
 
 def legend_text(legend):
@@ -1265,10 +1277,10 @@ def write_readme(sources, text):
     rows = []
     for f in s.figures:
         rows.append([f.spec.label + (" (stretch)" if f.spec.stretch else ""), f.spec.limit_text,
-                     figure_text(f, f.worst) if f.measured else f"{status_text(f)}", f.mark, f.spec.bench])
+                     figure_text(f, f.worst) if f.measured else "", status_text(f), f.mark, f.spec.bench])
     for f in s.core_figures:
-        rows.append([f.spec.label + f" ({s.core_config.path})", f.spec.limit_text, figure_text(f, f.worst) if f.measured else status_text(f),
-                     f.mark, f.spec.bench])
+        rows.append([f.spec.label + f" ({s.core_config.path})", f.spec.limit_text, figure_text(f, f.worst) if f.measured else "",
+                     status_text(f), f.mark, f.spec.bench])
     lines = [README_BEGIN, "",
              f"Each figure is the worst over the corners, conditions and seeds of its row, from `{s.run.command}` at commit "
              f"{s.run.commit} ({'SIGNOFF ' + s.run.verdict if s.run.verdict else 'not a sign-off'}), and the core's row from "
@@ -1277,7 +1289,7 @@ def write_readme(sources, text):
              + "'extracted' is the drawn core alone, from its extracted netlist; 'model' is a figure of the offset-versus-code "
              "model. The datasheet (Ribvane datasheet, sections Specification table and Power-down and start-up) gives the "
              "typical figures, each corner and the curves.", "",
-             table(["Row", "Limit", "Worst figure (where)", "Mark", "Bench"], rows), "", README_END]
+             table(["Row", "Limit", "Worst figure (where)", "Status", "Mark", "Bench"], rows), "", README_END]
     return text[:text.index(README_BEGIN)] + "\n".join(lines) + text[text.index(README_END) + len(README_END):]
 
 

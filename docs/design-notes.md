@@ -164,5 +164,10 @@ others name their run.
   first point.
 - **A `let` with comparisons wrote a file.** In ngspice's control language `>` in a `let`
   redirects output. Fix: plain `if` blocks set a flag.
+- **The step's waveform would not write as a window.** A slice of a vector, v(out)[n0,n1], keeps
+  the plot's whole time scale, so `wrdata` with one scale column refuses it ("different lengths").
+  Fix: the sliced time vector becomes the plot's scale (`setscale`) after the figures are printed;
+  step.dat holds 39.5 to 60 us, about 10 300 points and 0.5 MB, where the whole run has 30 200
+  (step, tt, commit f36b951, settle_ns unchanged at 211.46).
 - **A failed measure voided the whole startup run** when PD had no effect (the reference never left
   its band). Fix: that measure (tpd) is allowed to fail and starts at -1, and pd_us then has no value.
