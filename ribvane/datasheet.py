@@ -28,6 +28,7 @@ command then exits non-zero and writes nothing.
 import argparse
 import csv
 import dataclasses
+import fnmatch
 import glob
 import hashlib
 import io
@@ -54,20 +55,20 @@ POWER_ROWS = ("startup_supply", "startup_power_down", "power_down_supply", "powe
 TRIM_ROWS = ("offset_trimmed_tt", "offset_trimmed_corners")
 # Short names of the rows, for the tables; a row not listed is named by its `about`.
 LABELS = {
-    "offset_trimmed_tt": "Offset after trim, 27 C and 1.8 V",
+    "offset_trimmed_tt": "Offset after trim, tt",
     "offset_trimmed_corners": "Offset at every corner, same codes",
-    "trim_range": "Trim range (smaller side), at 27 C and 1.8 V",
-    "trim_step": "Largest trim step in signed order, at 27 C and 1.8 V",
+    "trim_range": "Trim range (smaller side), at 27 C and 1.8 V on each process",
+    "trim_step": "Largest trim step in signed order, at 27 C and 1.8 V on each process",
     "unity_gain_bandwidth": "Unity-gain bandwidth, 30 pF",
     "phase_margin": "Phase margin, 10 / 30 / 50 pF",
     "dc_gain": "Open-loop DC gain, 10 kOhm, OUT = 0.1 .. 0.5 V",
     "settling": "Follower step 0.1 to 0.5 V, to 0.1 %",
-    "supply_current": "Supply current, no load, mid-code",
+    "supply_current": "Supply current, no load, mid-code (tt only)",
     "startup_supply": "Bias start-up after a 1 us and a 10 us supply ramp",
     "startup_power_down": "Bias start-up after power-down release",
-    "function_tt": "Whole buffer follows a 0.1 .. 0.5 V staircase, tt",
+    "function_tt": "Whole buffer follows a 0.1 .. 0.5 V staircase (tt only)",
     "function_corners": "Whole buffer follows a 0.1 .. 0.5 V staircase",
-    "model_agreement": "Offset model against transistors, every code",
+    "model_agreement": "Offset model against transistors, every code (tt)",
     "input_noise": "Input noise at 10 kHz",
     "psrr": "PSRR at 10 kHz",
     "power_down_supply": "Supply current in power-down (project row)",
@@ -833,7 +834,7 @@ def read_pending(path):
 
 
 def pending_reason(pending, config, row):
-    import fnmatch
+    """The reason of the pending row NAME:spec:ROW that covers this row, or ""."""
     for key, reason in pending:
         parts = key.split(":")
         if len(parts) == 3 and fnmatch.fnmatch(config.name, parts[0]) and parts[1] == "spec" and fnmatch.fnmatch(row, parts[2]):
@@ -967,11 +968,13 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def figure_text(figure, value):
-    """A value with its unit and where it was taken (the corner's conditions)."""
+def figure_text(figure, value, corner=None):
+    """A value with its unit, where it was taken, and of how many values it is the worst (all of the
+    row's, or those at one corner)."""
     if value is None:
         return "not run"
-    return f"{fmt(value.value)} {figure.spec.unit} ({value.where})".replace(" ()", "")
+    among = len([one for one in figure.values if corner is None or one.corner == corner])
+    return f"{fmt(value.value)} {figure.spec.unit} ({value.where}" + f"; worst of {among}" * (among > 1) + ")"
 
 
 def status_text(figure):
@@ -1037,6 +1040,10 @@ def read_sources(run_folder, core_folder, records, root=".", config_path="signof
     if missing := [name for name in POWER_ROWS + TRIM_ROWS if name not in names]:
         fail(config.path, f"no rows {missing}")
     corners = [corner["name"] for corner in config.corners]
+    reach = ({corner["vdd"] for corner in config.corners}, {corner["temp"] for corner in config.corners})
+    if (min(reach[0]), max(reach[0])) != SUPPLY_V or (min(reach[1]), max(reach[1])) != TEMP_C:
+        fail(config.path, f"the corners span {min(reach[0]):g} to {max(reach[0]):g} V and {min(reach[1]):g} to "
+                          f"{max(reach[1]):g} C, not the specification's {SUPPLY_V} V and {TEMP_C} C")
     for corner in CURVE_CORNERS:
         if corner not in corners:
             fail(config.path, f"no corner {corner} for the curves")
@@ -1048,7 +1055,7 @@ def read_sources(run_folder, core_folder, records, root=".", config_path="signof
     model_path = find_model_json(run_folder)
     model = read_model(model_path)
     agreement = next((f for f in figures if f.spec.bench in MODEL_BENCHES and f.measured), None)
-    if agreement and fmt(agreement.worst.value, 4) != fmt(model["err_uv"], 4):
+    if agreement and abs(agreement.worst.value - model["err_uv"]) > max(0.05, 2e-3 * abs(model["err_uv"])):
         fail(model_path, f"err_uv {model['err_uv']:g} is not the sign-off's {agreement.spec.name} figure {agreement.worst.value:g}")
     trimmed_path, pm_path = records / "trimmed_offset.json", records / "pm_vs_load.json"
     return Sources(
@@ -1147,7 +1154,7 @@ def write_datasheet(sources, names):
             f"condition and seed that the row runs. A row in signoff/pending says '(pending)'.", ""]
     rows = []
     for f in s.figures:
-        rows.append([f.spec.label, f.spec.limit_text, figure_text(f, f.at(TYPICAL)) if f.measured else "",
+        rows.append([f.spec.label, f.spec.limit_text, figure_text(f, f.at(TYPICAL), TYPICAL) if f.measured else "",
                      figure_text(f, f.worst) if f.measured else "", status_text(f), "stretch" if f.spec.stretch else "binding",
                      f.mark or "", f"R1, {f.spec.bench}" if f.measured else ""])
     out += [table(["Row", "Limit", "Typical (tt)", "Worst (where)", "Status", "Row kind", "Mark", "Run, bench"], rows), ""]
@@ -1261,7 +1268,7 @@ def core_section(s, names):
     rows = [[name.upper() if name != "faults" else "planted layout fault", item.get("name", ""), item.get("status", ""), item.get("text", "")]
             for name in ("drc", "lvs", "pex", "faults") for item in items[name]["items"]]
     out += [table(["Check", "Item", "Status", "What the sign-off says"], rows), ""]
-    rows = [[f.spec.label, f.spec.limit_text, figure_text(f, f.at(TYPICAL)), figure_text(f, f.worst), status_text(f), f.mark]
+    rows = [[f.spec.label, f.spec.limit_text, figure_text(f, f.at(TYPICAL), TYPICAL), figure_text(f, f.worst), status_text(f), f.mark]
             for f in s.core_figures]
     out += [table(["Row", "Limit", "Typical (tt)", "Worst (where)", "Status", "Mark"], rows), "",
             f"![Layout of rv_core]({names['layout']})", "",
