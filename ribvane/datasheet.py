@@ -1058,12 +1058,18 @@ def read_sources(run_folder, core_folder, records, root=".", config_path="signof
     if agreement and abs(agreement.worst.value - model["err_uv"]) > max(0.05, 2e-3 * abs(model["err_uv"])):
         fail(model_path, f"err_uv {model['err_uv']:g} is not the sign-off's {agreement.spec.name} figure {agreement.worst.value:g}")
     trimmed_path, pm_path = records / "trimmed_offset.json", records / "pm_vs_load.json"
+    trimmed = read_trimmed_offset(trimmed_path, corners)
+    bars = {f.spec.name: f.spec.max for f in figures if f.spec.name in TRIM_ROWS}
+    for corner, one in trimmed["corners"].items():
+        bar = min(bars.values()) if corner == TYPICAL else bars["offset_trimmed_corners"]
+        if one["limit_uv"] != bar:
+            fail(trimmed_path, f"corner {corner}: limit_uv {one['limit_uv']:g} is not the configuration's {bar:g}")
     return Sources(
         config, run, figures, legend, core_config, core_run, core_items, core_area, core_figures,
         read_pins(root / "ip" / "ribvane.sp"), pending, trim_steps(), trim_runs,
         {corner: read_loop_gain(run_folder, corner, cells) for corner in CURVE_CORNERS},
         {corner: read_step(run_folder, corner, cells) for corner in CURVE_CORNERS},
-        model, model_path, read_trimmed_offset(trimmed_path, corners), trimmed_path, read_pm_vs_load(pm_path, corners), pm_path)
+        model, model_path, trimmed, trimmed_path, read_pm_vs_load(pm_path, corners), pm_path)
 
 
 def read_config_cells(path):

@@ -333,6 +333,8 @@ def test_whole_datasheet_from_a_small_run(tmp_path):
     (lambda run, core, records: (run / "spec" / "step" / "tt" / "cells.spice").unlink(), "cells.spice: no such"),
     (lambda run, core, records: (run / "spec" / "step" / "ff" / "step.dat").write_text(" tw outw\n1 2\n"), "header"),
     (lambda run, core, records: (core / "report.json").unlink(), "report.json: no such"),
+    (lambda run, core, records: (records / "trimmed_offset.json").write_text(
+        (records / "trimmed_offset.json").read_text().replace('"limit_uv": 600', '"limit_uv": 2000')), "limit_uv 2000 is not"),
     (lambda run, core, records: (core / "report.json").write_text(
         (core / "report.json").read_text().replace('"ip/rv_core.sp": "', '"ip/rv_core.sp": "1')), "other versions of ip/rv_core.sp"),
 ])
