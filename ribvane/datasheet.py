@@ -713,7 +713,6 @@ def read_trimmed_offset(path, corners):
     dice = need(record, "dice", path, int)
     if dice < 2:
         fail(path, f"'dice' is {dice}")
-    need(record, "sigma_untrimmed_uv", path, float)
     got = need(record, "corners", path, dict)
     if missing := [name for name in corners if name not in got]:
         fail(path, f"no corner {missing}")
@@ -724,6 +723,13 @@ def read_trimmed_offset(path, corners):
         vos = numbers(one.get("vos_uv") if isinstance(one, dict) else None, where, "vos_uv", dice)
         worst_uv = need(one, "worst_uv", where, float)
         need(one, "limit_uv", where, float)
+        need(one, "sigma_untrimmed_uv", where, float)
+        check = need(one, "check_20_dice", where, dict)
+        n = len(numbers(check.get("left_transistors_uv"), where, "left_transistors_uv"))
+        numbers(check.get("left_model_uv"), where, "left_model_uv", n)
+        for key in ("codes_transistors", "codes_model"):
+            if not isinstance(check.get(key), list) or len(check[key]) != n:
+                fail(where, f"check_20_dice has no {key!r} of {n} codes")
         if abs(max(map(abs, vos)) - worst_uv) > 0.01 * max(1.0, worst_uv):
             fail(where, f"worst_uv {worst_uv:g} is not the largest |vos_uv| ({max(map(abs, vos)):g})")
     if need(record, "mark", path, str) != "model":
@@ -1248,19 +1254,29 @@ def model_section(s, names):
         out += [f"### {title} (model)", "", f"From {path} (R{n}: `{record['run']['command']}`, commit {record['run']['commit']}).", "",
                 f"- What: {record['what']}", f"- Simulated: {record['simulated']}", f"- Extrapolated: {record['extrapolated']}", ""]
         if record is t:
-            rows = [[c, fmt(one["worst_uv"]), f"{one['limit_uv']:g}", "met" if one["worst_uv"] <= one["limit_uv"] else "missed"]
-                    for c, one in t["corners"].items()]
-            out += [f"{t['dice']} dice; the untrimmed offset's sigma is {fmt(t['sigma_untrimmed_uv'])} uV.", "",
-                    table(["Corner", "Worst |offset| after trim (uV)", "Limit (uV)", "Status"], rows), "",
+            rows = []
+            for c, one in t["corners"].items():
+                chk = one["check_20_dice"]
+                same = sum(a == b for a, b in zip(chk["codes_model"], chk["codes_transistors"]))
+                gap = max(abs(a - b) for a, b in zip(chk["left_model_uv"], chk["left_transistors_uv"]))
+                rows.append([c, fmt(one["sigma_untrimmed_uv"]), fmt(one["worst_uv"]), f"{one['limit_uv']:g}",
+                             "met" if one["worst_uv"] <= one["limit_uv"] else "missed",
+                             f"{same} of {len(chk['codes_model'])}", fmt(gap)])
+            out += [f"{t['dice']} dice a corner (mark: model). The check beside them: the same law applied to the "
+                    f"measured dice of the sign-off's trim bench, against the transistors' codes and offset left.", "",
+                    table(["Corner", "Untrimmed sigma, measured (uV)", "Worst |offset| after trim (uV)", "Limit (uV)",
+                           "Status", "Codes equal (measured dice)", "Largest |model - transistors| of the offset left (uV)"],
+                          rows), "",
                     f"![Trimmed-offset histogram]({names['histogram']})", ""]
         else:
-            loads = sorted({point["cload_pf"] for point in p["points"]})
+            loads = [load for load in sorted({point["cload_pf"] for point in p["points"]}) if load % 10 == 0]
             places = list(dict.fromkeys((point["corner"], point["temp"]) for point in p["points"]))
             at = {(point["corner"], point["temp"], point["cload_pf"]): point for point in p["points"]}
             rows = [[corner, f"{temp:g}"] + [f"{fmt(at[(corner, temp, load)]['pm_deg'], 3)} / {fmt(at[(corner, temp, load)]['ugb_mhz'], 3)}"
                                               if (corner, temp, load) in at else "not in the record" for load in loads]
                     for corner, temp in places]
-            out += ["Phase margin (deg) / UGB (MHz), each point marked model:", "",
+            out += ["Phase margin (deg) / UGB (MHz) at every 10 pF of the record (its points run in 1 pF steps), "
+                    "each point marked model:", "",
                     table(["Corner", "Temperature (C)", *[f"{load:g} pF" for load in loads]], rows), ""]
     return out
 

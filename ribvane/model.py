@@ -313,13 +313,14 @@ def bench():
     code, t, m, d = worst
     print(f"* worst code {code} ({signed_value(code):+d}): model {m * 1e6:+.1f} uV, "
           f"transistors {t * 1e6:+.1f} uV")
+    by_code = sorted(rows)  # the record lists the codes 0 .. 63 in order; the table above is in signed order
     record = {
         "mark": "model",
         "corner": env.get("SIGNOFF_CORNER"),
-        "codes": [r[0] for r in rows],
-        "signed": [signed_value(r[0]) for r in rows],
-        "transistor_uv": [r[1] * 1e6 for r in rows],
-        "model_uv": [r[2] * 1e6 for r in rows],
+        "codes": [r[0] for r in by_code],
+        "signed": [signed_value(r[0]) for r in by_code],
+        "transistor_uv": [r[1] * 1e6 for r in by_code],
+        "model_uv": [r[2] * 1e6 for r in by_code],
         "err_uv": abs(d) * 1e6,
         "worst_code": code,
         "params": {"vos0_uv": p.vos0 * 1e6, "gm1_us": p.gm1 * 1e6,
