@@ -15,8 +15,8 @@ which says for each table which circuit it ran). "Pending" means the item stands
 | R1 input pair headroom at 0.1 V input | input_op (pair_margin_mv, tail_margin_mv); ac and follow at 0.1 V | fixed by the fold: pair margin +184 mV at ff, +142 mV at the fast, hot, 1.62 V crossing (first cut -31 mV at ff); tail margin +188 mV worst (ss), +161 mV at slow, cold, 1.62 V |
 | R2 V(A) against V(D3), systematic offset | input_op (V(A), V(D3)); follow (untrimmed, every corner) | met: the fold's cascodes hold the mirror's two V_DS equal; follow error 100 uV worst over the four corners and the crossings (first cut 4.06 mV at ff) |
 | R3 class-AB branch current on node A | core_op (iab_na: the top source less its twin) | met: 5.6 nA worst over the four corners, 7.6 nA at the fast, hot, 1.62 V crossing (budget 50 nA; first cut 224 nA at ff) |
-| R4 trim DAC with its own diode, units steered | trimdac (range_mv, step_uv), ac at both full-scale codes; trimwake | met: step 327 to 350 uV and range 9.94 to 10.37 mV over 10 seeds at each of tt, ss and ff (trimdac, commit 3db162f, schematic), after two missed attempts (455 and 493 uV; design notes); the units' wake-up after power-down, 4.32 us worst (trimwake, extracted, project row trim_wake); the model's law: not built yet (pending, model) |
-| R5 phase-margin budget | ac at 10, 30 and 50 pF at every corner | met, extracted: 60.9 deg worst (ff, 50 pF) against 55; 57.2 deg at slow, cold, 1.62 V with the passives low (crossing, extracted); the model's pole list: not built yet |
+| R4 trim DAC with its own diode, units steered | trimdac (range_mv, step_uv), ac at both full-scale codes; trimwake | met: step 327 to 350 uV and range 9.94 to 10.37 mV over 10 seeds at each of tt, ss and ff (trimdac, commit 3db162f, schematic), after two missed attempts (455 and 493 uV; design notes); the units' wake-up after power-down, 4.32 us worst (trimwake, extracted, project row trim_wake); the model's law: offset(code) agrees with the transistors within 43.6 uV over the 64 codes at tt (model, commit ddc52f9; row model_agreement, limit 150), and the planted fault bit3_unit_short (bit 3 one unit short) moves it to 367.8 uV |
+| R5 phase-margin budget | ac at 10, 30 and 50 pF at every corner | met, extracted: 60.9 deg worst (ff, 50 pF) against 55; 57.2 deg at slow, cold, 1.62 V with the passives low (crossing, extracted); the model's pole list (ribvane/smallsignal.py) puts the phase margin 1.4 to 3.3 deg under the transistors' over tt, ss and ff at -40, 27 and 125 C and 10 to 50 pF (make pm-record, commit 80364db) |
 | R6 ss_hot as the lowest-bandwidth corner | the locked corner ss_hot, ac | met, extracted: 3.27 MHz at ss_hot, the lowest of the four; 3.59 MHz at slow, hot, 1.98 V with the passives high (crossing, extracted) |
 | R7 trim sign, search ends, reltol | tests/test_trim.py; faults inverted_trim_sign, doubled_lsb, missing_result, worst_corner_order; trim bench | met: each fault is caught by its test (sign-off run); trimmed offset 165 uV worst at tt, 20 seeds (trim, extracted, commit 545be3a); each code is an operating point checked for a running reference (design notes) |
 | R8 gain at OUT = 0.1 V | ac (gain at 0.1 V, second-stage gain per case) | met, extracted: 67.4 dB worst (ff), 66.4 dB at the fast, hot, 1.62 V crossing |
@@ -26,8 +26,8 @@ which says for each table which circuit it ran). "Pending" means the item stands
 | R12 kind models judges no drawing | signoff/rv_core.toml of kind analog: DRC (KLayout and Magic), LVS, extraction, the core's row core_quiescent, the layout fault cc_top_plate_via | built: `make layout` ends SIGNOFF PASS (commit 0c622ca); core_quiescent 195 to 411 uA against 150 .. 450 (core_alone, extracted, commit 6b32eda) |
 | S1 a power-down pin that does nothing passes every row | startup (PD held 40 us; supply current and current into OUT at 0 V and VDD; pd_us only when both are under 1 uA); rows power_down_supply and power_down_out_leakage; fault pd_without_effect | fixed: the slip is caught; power-down supply 0.74 uA worst (ff, extracted) and 0.73 uA at the fast, hot, high-passives crossing; current into OUT 0.16 uA worst (crossing) |
 | S2 the ac bench left out the 10 kOhm source at INP | ac feeds INP through 10 kOhm | fixed: the source pole is in every ac run; the pair's gate area was cut to a third for it (design notes, revision 2) |
-| R13 phase-margin sum at ff, 50 pF with k ≤ 3 | ac at 10, 30 and 50 pF; gain margin (gm_db) per case; core_op k | met, extracted: 60.9 deg at ff, 50 pF (72.0 at 10 pF); gain margin 12.9 dB worst (ff, 50 pF); k 1.74 to 4.99 (core_op, schematic: the zero above the UGB, LHP); p3 = 1/(2 pi Rc C_A) is not printed by a bench (the model will carry it) |
+| R13 phase-margin sum at ff, 50 pF with k ≤ 3 | ac at 10, 30 and 50 pF; gain margin (gm_db) per case; core_op k | met, extracted: 60.9 deg at ff, 50 pF (72.0 at 10 pF); gain margin 12.9 dB worst (ff, 50 pF); k 1.74 to 4.99 (core_op, schematic: the zero above the UGB, LHP); p3, the nulling resistor's pole, is printed by the model bench: 548.5 MHz at tt (model, commit 9141925) |
 | R14 top source's cascode saturated when fast and hot; twin matched | core_op (MTC margin, MT V_SD - V_DSAT, top - twin) at ff and at the crossings | met: MTC margin 43.7 mV worst at ff, 46.0 mV at fast, hot, 1.62 V and 22.5 mV at fast, hot, 1.98 V with the passives high (above 0 = 50 mV over V_DSAT); top less twin 7.6 nA worst |
 | R15 GP must follow A | core_op (gpa_min, from a 1 mV step at DC); ac (v(GP)/v(A) per case) | met: v(GP)/v(A) 0.98 worst over the four corners (core_op, schematic; budget 0.8), 0.87 at the fast, hot, high-passives crossing; 0.998 worst in the ac bench, extracted |
 | R16 D3 a port | every bench at tt runs (the circuit works at all); rv_input, rv_classab and rv_core carry D3 | met: D3 is wired in the top netlist with its wire load; every bench runs at every corner |
-| R17 offset budget with the trim's drift | trim at every corner, 20 seeds; the untrimmed sigma from the mid-code measurements | trimmed offset 751 uV worst over the corners (ss_hot; limit 2000) and 165 uV at tt (limit 600); untrimmed sigma 1.30 mV at tt against the 1.0 mV budget (pending, budget_offset_sigma) (trim, extracted, commit 545be3a) |
+| R17 offset budget with the trim's drift | trim at every corner, 20 seeds; the untrimmed sigma from the mid-code measurements | trimmed offset 751 uV worst over the corners (ss_hot; limit 2000) and 165 uV at tt (limit 600); untrimmed sigma 1.30 mV at tt against the 1.0 mV budget (pending, budget_offset_sigma; three attempts in the design notes reach 0.97 mV only at 54.3 deg of phase margin at ff) (trim, extracted, commit 545be3a) |
