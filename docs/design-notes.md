@@ -202,7 +202,9 @@ others name their run.
   loaded by rv_core, A held at the follower's level), agrees with the transistor follower within
   43.6 uV over the 64 codes at tt; the worst is code -31 (model -10143.7 uV, transistors -10100.1 uV):
   the units' current falls a little as the trim moves node D3 and the pair's operating point
-  (`signoff sim signoff/ribvane.toml model --corner tt`, commit ddc52f9).
+  (`signoff sim signoff/ribvane.toml model --corner tt`, commit ddc52f9). With the fold's load held
+  deeper in saturation (XMB w=1.5, commit 28d2ed2) the mirror copies the D3-side units more
+  exactly: 10.1 uV worst, at code -28 (the same command, commit ceac9ad).
 - **The bit weights are the design's, not measured bit by bit.** A law fitted bit by bit would follow
   a slip in one bit's units and could not see it. The law takes 2**i units per bit, so a bit drawn
   one unit short (the planted fault bit3_unit_short) moves err_uv from 43.6 to 367.8 uV (the same
