@@ -38,12 +38,12 @@ import subprocess
 import sys
 from dataclasses import asdict, dataclass
 
-from ribvane import smallsignal
+from ribvane import smallsignal, trim
 from ribvane.trim import (ERROR, MID_CODE, MeasureError, checked, parse_value, position,
                           signed_value, split)
 
 DV = 0.5e-3  # V, the input step for gm1: small against the pair's 2*n*Vt linear range
-V_IN = 0.3  # V, the follower's input level (the trim's)
+V_IN = 0.3  # V, the follower's input level (the trim's, in trim.FOLLOWER)
 CODES = range(64)
 
 
@@ -126,18 +126,8 @@ def compare(transistors, p):
 # ---- ngspice ----------------------------------------------------------------------------------
 
 FOLLOWER = """\
-* ribvane follower for the offset model: INP = 0.3 V through 10 kOhm, INN on OUT, 10 kOhm on OUT
-.include {header}
-.include {netlist}
-.include {top}
-.option reltol=1e-6 abstol=1e-15 vntol=1e-9
-VSUP vdd 0 {vdd}
-VPD pd 0 0
-VIN src 0 {vin}
-RIN src inp 10k
-XDUT vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 ribvane
-RL out 0 10k
-{code_sources}
+* ribvane follower for the offset model: INP = 0.3 V through 10 kOhm, INN on OUT, 10 kOhm || 30 pF
+""" + trim.FOLLOWER + """{code_sources}
 .control
 set num_threads=1
 {temp}
@@ -154,7 +144,7 @@ print vos_mid va_mid rb_mid
 # The code's bits from one swept source: bit b of round(v(code)) at VDD or VSS. The sweep is the
 # bench's stimulus on the TRIM pins, as a tester drives them.
 CODE_SOURCES = "VCODE code 0 {mid}\n" + "\n".join(
-    f"BT{b} t{b} 0 V = v(vdd)*(floor((v(code)+0.5)/{2 ** b}) - 2*floor((v(code)+0.5)/{2 ** (b + 1)}))"
+    f"BT{b} trim{b} 0 V = v(vdd)*(floor((v(code)+0.5)/{2 ** b}) - 2*floor((v(code)+0.5)/{2 ** (b + 1)}))"
     for b in range(6))
 
 FIXTURE = """\
@@ -165,7 +155,7 @@ FIXTURE = """\
 VSUP vdd 0 {vdd}
 VPD pd 0 0
 Xbias vdd 0 pd pdb pb nb rv_bias
-Xinput vdd 0 inp inn pb nb pd t5 t4 t3 t2 t1 t0 a d3 rv_input
+Xinput vdd 0 inp inn pb nb pd trim5 trim4 trim3 trim2 trim1 trim0 a d3 rv_input
 Xcore vdd 0 a d3 out pb nb pd pdb rv_core
 VA a 0 {va}
 VINP inp 0 {vin}
@@ -266,7 +256,7 @@ def simulate(header, netlist, workdir, vdd, temp=None, sweep=True, top="ip/ribva
     result = os.path.join(workdir, "code_sweep.txt")
     if os.path.exists(result):
         os.remove(result)
-    text = run_ngspice(FOLLOWER.format(header=header, netlist=netlist, top=top, vdd=vdd, vin=V_IN,
+    text = run_ngspice(FOLLOWER.format(header=header, netlist=netlist, top=top, vdd=vdd,
                                        code_sources=sources, temp=at, sweep=SWEEP if sweep else ""),
                        workdir, "model_follower")
     if parse_value("rb_mid", text) < RUNNING_RB:

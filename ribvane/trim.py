@@ -169,14 +169,13 @@ def parse_value(name, text):
         raise MeasureError(f"ngspice printed {name} = {found[0]!r}, not a number") from None
 
 
-DECK = """\
-* ribvane follower for the production trim: INP = 0.3 V through 10 kOhm, INN on OUT, 10 kOhm || 30 pF
+# The follower at the trim conditions' input, shared by the trim and the offset model (ribvane/model.py);
+# the trim pins trim5 .. trim0 are the user's to drive.
+FOLLOWER = """\
 .include {header}
 .include {netlist}
 .include {top}
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
-* each measurement is an operating point; the bias's start-up branch leaves it no zero-current
-* state, and each one is checked for a running reference all the same (I*RB over 55 mV)
 VSUP vdd 0 {vdd}
 VPD pd 0 0
 VIN src 0 0.3
@@ -184,7 +183,13 @@ RIN src inp 10k
 XDUT vdd 0 inp out out pd trim5 trim4 trim3 trim2 trim1 trim0 ribvane
 RL out 0 10k
 CL out 0 30p
-{trim_sources}
+"""
+
+DECK = """\
+* ribvane follower for the production trim: INP = 0.3 V through 10 kOhm, INN on OUT, 10 kOhm || 30 pF
+* each measurement is an operating point; the bias's start-up branch leaves it no zero-current
+* state, and each one is checked for a running reference all the same (I*RB over 55 mV)
+""" + FOLLOWER + """{trim_sources}
 .control
 set num_threads=1
 .endc
