@@ -11,9 +11,11 @@
 * sign-off configuration, whose schematics (or extracted netlists) the benches load, so this file
 * includes none of them.
 .subckt ribvane VDD VSS INP INN OUT PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-Xbias VDD VSS PD PDB PB NB rv_bias
-Xinput VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 rv_input
-Xcore VDD VSS A D3 OUT PB NB PD PDB rv_core
+* The core's power-down is PDC and PDCB from rv_bias (released a little after the reference runs);
+* WAKEB lifts node A for a moment as the core wakes (see rv_bias).
+Xbias VDD VSS PD PDB PB NB PDC PDCB WAKEB rv_bias
+Xinput VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB rv_input
+Xcore VDD VSS A D3 OUT PB NB PDC PDCB rv_core
 * Estimated wire loads between the blocks (about 0.1 fF/um of metal 1-2 over a ~150 um macro).
 * A runs from the input stage into the drawn core and is the high-impedance node, so it is counted.
 CWA A VSS 15f
@@ -21,7 +23,10 @@ CWA A VSS 15f
 CWD3 D3 VSS 15f
 CWPB PB VSS 30f
 CWNB NB VSS 30f
-CWPD PDB VSS 10f
+* PDC and PDCB run from the bias into the core, WAKEB from the bias into the input stage.
+CWPDC PDC VSS 15f
+CWPDCB PDCB VSS 10f
+CWWK WAKEB VSS 10f
 * OUT and INN are pad-side nets; their loads are the bench's (10 kOhm, 10 to 50 pF).
 CWINN INN VSS 10f
 .ends ribvane

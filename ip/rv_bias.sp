@@ -1,8 +1,13 @@
 * rv_bias: self-biased constant-gm beta-multiplier current reference with start-up and power-down.
 *
-* Ports: VDD VSS PD PDB PB NB
+* Ports: VDD VSS PD PDB PB NB PDC PDCB WAKEB
 *   PD   in   1 = power-down: PB pulled to VDD, NB to VSS, start-up held off, no static current.
 *   PDB  out  PD inverted, for the blocks that need both senses.
+*   PDC  out  power-down of the core (rv_core's PD): high with PD, and held high after PD falls (or
+*             while the supply ramps) until the reference runs; see "wake-up sequence" below.
+*   PDCB out  PDC inverted (rv_core's PDB).
+*   WAKEB out 0 = node A is lifted (rv_input's XWS): from the core's release until the wake ramp
+*             reaches INV2's threshold; 1 otherwise, and always in power-down.
 *   PB   out  gate line of the P unit: pfet_01v8_lvt w=20 l=2, source and n-well at VDD, carries I_U.
 *   NB   out  gate line of the N unit: nfet_01v8_lvt w=10 l=2, source and body at VSS, carries I_U.
 * Bias: I_U = 5 uA at tt, 27 C in each of the two core branches.
@@ -13,7 +18,15 @@
 *   the input pair's current density (same L, 0.25 uA per square), so the pair's gm1 is also c'/RB
 *   and the unity-gain bandwidth gm1/Cc tracks RB*Cc rather than the transistors' corner.
 *   MP2 sits in an n-well of its own, tied to its source, so body effect does not eat into ln(K).
-.subckt rv_bias VDD VSS PD PDB PB NB
+* Wake-up sequence. Released from power-down with its gates at the rails, the core's class-AB VBN
+*   rises within 15 ns while node A still sits at VSS: the floating NMOS then pulls GP down, the
+*   output PMOS turns fully on and OUT jumps by about 0.5 V. So the core's power-down (PDC) is held
+*   until the reference runs, and node A is then lifted above its working level by rv_input's XWS
+*   for a moment, ahead of VBN, with the output PMOS off (GP follows A up); the loop then brings A
+*   down to its level and OUT to its target at the first stage's pace. The timing is a ramp R: a
+*   fraction of the P unit charges CR, so nothing moves until the reference carries current; INV1
+*   releases the core, and a second, shorter ramp R2 started then ends the lift.
+.subckt rv_bias VDD VSS PD PDB PB NB PDC PDCB WAKEB
 * --- core ---
 * MP1: the P unit itself (w=20 l=2, 0.25 uA/square at 5 uA: moderate inversion, gm/Id about 12); long L
 * for output resistance so the current moves little with VDD.
@@ -58,7 +71,44 @@ XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 * MPD pulls PB to VDD (every P mirror off), MND pulls NB to VSS (every N mirror off).
 XMPD PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMND NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- wake-up sequence (see above) ---
+* MWR: an eighth of the P unit (pfet_01v8_lvt w=2.5 l=2, the unit's density), I_U/8 = 0.6 uA at tt,
+*   several times that while the start-up kick holds PB low.
+XMWR R PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* CR: cap_mim_m3_1 22 x 22 um, about 1 pF: linear and tied to VSS only, so a supply ramp does not
+*   lift R; R reaches INV1's threshold some 0.5 us after the reference starts (tt).
+XCR R VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* MWS: empties CR in power-down; l=0.5 for a low leakage when fast and hot.
+XMWS R PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* INV1: weak PMOS (l=2), stronger NMOS: its threshold sits a little above the NMOS threshold.
+XI1P N1 R VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI1N N1 R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PDCB = not N1 (it drives the core's PDP gate and the next inverter); PDC = not PDCB drives the
+*   core's PD: the gates of its PMOS source switch (w=400, about 2 pF) and four small switches, so
+*   w=4 / 2 for an edge of a few ns. l=0.5 on the devices that are off in power-down (leakage).
+XBP PDCB N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBN PDCB N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCP PDC PDCB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCN PDC PDCB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The lift's length: a second ramp R2, held at VSS by MWS2 until the core is released (N1 low),
+*   then charged by another eighth unit into CR2 (8 x 8 um, about 0.14 pF); INV3 (as INV1) ends
+*   the lift when R2 crosses its threshold, about 0.15 us later (tt).
+XMWR2 R2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XCR2 R2 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XMWS2 R2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3P N3 R2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3N N3 R2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PDCD = not PDC: the lift starts only once PDC has fallen, so it never meets the core's A switch.
+XDP PDCD PDC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDN PDCD PDC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* WAKEB = not (PDCD and N3): low from the core's release until R2 passes INV3's threshold.
+XWP1 WAKEB PDCD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XWP2 WAKEB N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XWN1 WAKEB PDCD WM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XWN2 WM N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * --- estimated wire loads (schematic only) ---
 CWPB PB VSS 20f
 CWNB NB VSS 20f
+CWR R VSS 5f
+CWR2 R2 VSS 5f
 .ends rv_bias

@@ -1,7 +1,7 @@
 * rv_input: input stage of Ribvane: pfet_01v8_lvt differential pair, cascoded nfet_01v8_lvt mirror
 * load, and the 6-bit sign-magnitude trim DAC (rv_trimdac) on the load.
 *
-* Ports: VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3
+* Ports: VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB
 *   INP    in   non-inverting input (0.1 to 0.5 V); gate of XM1, which drains into X4 below A.
 *   INN    in   inverting input (tied to OUT at the pad); gate of XM2, which drains into X3 below D3.
 *   PB     in   gate line of the P unit (rv_bias: pfet_01v8_lvt w=20 l=2, I_U = 5 uA at tt, 27 C).
@@ -10,6 +10,7 @@
 *   TRIM5..TRIM0 in  trim code, 1.8 V CMOS; 100000 is mid-code (see rv_trimdac).
 *   A      out  first-stage output, the output NMOS gate (GN); V(A) is set by the next stage.
 *   D3     in   the mirror's diode side, fed 10 uA by the class-AB top source's twin in the core (R16).
+*   WAKEB  in   0 = node A is lifted, for a moment after the core leaves power-down (rv_bias).
 * Bias (all from PB): tail 30 uA = 6 P units (scales with I_U: 3.6 uA at ss, -40 C, 6 uA at ff, 125 C),
 *   15 uA each side; cascode gate 1.9 uA; DAC 3.2 uA + 31 LSB units (about 5.3 uA), see rv_trimdac.
 *   gm1 about 200 to 300 uS over the corners (input_op); it tracks the constant-gm bias because the
@@ -20,7 +21,7 @@
 * The pair's n-well is tied to VDD: body effect raises |V_TP|, which keeps the pair saturated at
 *   INP = 0.1 V when fast and hot. Matched devices are single instances (nf fingers, never m).
 .include rv_trimdac.sp
-.subckt rv_input VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3
+.subckt rv_input VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB
 * XMT: tail, 6 P units (w=120 = 6 x 20, same l=2 and finger width as the unit on PB): 30 uA.
 XMT S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 * XM1, XM2: the pair, 15 uA each at the P unit's density (W/L = 60), gm/Id about 15. l=2, 240 um2
@@ -49,6 +50,15 @@ XMRC NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 
 XMB NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=10 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * trim DAC: its own diode fed from PB; units steered to A (TRIM5 = 1) or D3 (TRIM5 = 0).
 XDAC VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rv_trimdac
+* --- wake-up lift of node A (see rv_bias): as the core leaves power-down, A is pulled to VDD for
+* about 0.1 us, ahead of the class-AB's VBN and of the charge that Cc draws from A when the core's
+* transmission gate turns on, so the floating NMOS cannot pull GP down; GP follows A up and the
+* output PMOS stays off. ---
+* XWS: regular-Vt pfet_01v8 w=40 l=0.5 (4 fingers) from VDD: some mA on, so A and Cc (about 6 pF)
+*   rise within a few ns even when slow and cold at 1.3 V of a supply ramp (w=10 let A fall back to
+*   0.42 V there). Off (WAKEB at VDD) it passes a few nA at most into A when fast and hot; its drain
+*   junction (about 15 fF, two fingers' drains shared) is all it adds to A.
+XWS A WAKEB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 * --- estimated wire loads (schematic only) ---
 * S joins the tail and the two pair devices; X3 and X4 run from the pair to the fold.
 CWS S VSS 30f

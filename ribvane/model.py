@@ -163,8 +163,8 @@ FIXTURE = """\
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 VSUP vdd 0 {vdd}
 VPD pd 0 0
-Xbias vdd 0 pd pdb pb nb rv_bias
-Xinput vdd 0 inp inn pb nb pd t5 t4 t3 t2 t1 t0 a d3 rv_input
+Xbias vdd 0 pd pdb pb nb pdc pdcb wakeb rv_bias
+Xinput vdd 0 inp inn pb nb pd t5 t4 t3 t2 t1 t0 a d3 wakeb rv_input
 Xcore vdd 0 a d3 out pb nb pd pdb rv_core
 VA a 0 {va}
 VINP inp 0 {vin}

@@ -9,7 +9,7 @@
 .include ../../ip/rv_bias.sp
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
-Xb vdd 0 pd pdb pb nb rv_bias
+Xb vdd 0 pd pdb pb nb pdc pdcb wakeb rv_bias
 XPU pu pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 Vpu pu 0 0.6
 XNU nu nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
