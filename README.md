@@ -16,8 +16,8 @@ every open item with its figure: the offset-versus-code model and the datasheet 
 ## Block diagram
 
 ```
- PD ──► rv_bias ── PB, NB (bias gate lines), PDB ─────────────────────────┐
-        constant-gm beta multiplier + start-up                             │
+ PD ──► rv_bias ── PB, NB (bias gate lines), PDC, PDCB (core power-down) ─┐
+        constant-gm beta multiplier + start-up + wake-up sequence           │
  INP ─► rv_input ─────── A = GN ──► rv_classab ── GP ──► rv_output ──► OUT ┤
  INN ─►  P-LVT pair (well at VDD)    floating        GN ─►  CS push-pull    │
  TRIM ─► cascoded N-LVT load         translinear AB         PD switches     │
@@ -28,8 +28,8 @@ every open item with its figure: the offset-versus-code model and the datasheet 
 
 | Block | File | Job |
 |---|---|---|
-| rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch, power-down |
-| rv_input | ip/rv_input.sp | pfet_01v8_lvt pair (30 uA tail), cascoded nfet_01v8_lvt mirror load |
+| rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch, power-down; wake-up sequence: the core's power-down released about 0.5 us after the reference runs, then node A lifted for about 0.1 us (WAKEB) |
+| rv_input | ip/rv_input.sp | pfet_01v8_lvt pair (30 uA tail), cascoded nfet_01v8_lvt mirror load, the switch that lifts node A as the core wakes |
 | rv_trimdac | ip/rv_trimdac.sp | one moderate-inversion unit cell for every bit and its 48-unit diode, an l=20 reference on PB, units steered to A, D3 or a dump node, a wake-up kick for the units' gate line |
 | rv_classab | ip/rv_classab.sp | Monticelli floating class-AB control, two translinear loops |
 | rv_output | ip/rv_output.sp | common-source push-pull (Iq about 240 uA), power-down switches |
@@ -61,18 +61,21 @@ other blocks as schematics; "schematic" means every block as schematic.
 | Open-loop DC gain, 10 kOhm, OUT = 0.1 .. 0.5 V | ≥ 55 dB | 67.4 dB (ff) | extracted | ac |
 | Follower step 0.1 to 0.5 V, to 0.1 % | ≤ 1000 ns | 351 ns (ss) | extracted | step |
 | Supply current, no load, mid-code (tt only) | ≤ 500 uA | 344 uA (tt) | extracted | idd |
-| Bias start-up after a 1 us and a 10 us supply ramp | ≤ 5 us | 3.20 us (ff, 1 us ramp) | extracted | startup |
-| Bias start-up after power-down release | ≤ 5 us | 2.38 us (ss) | extracted | startup |
-| Whole buffer follows a 0.1 .. 0.5 V staircase | ≤ 2000 uV | 86 uV (ff) | extracted | follow |
+| Bias start-up after a 1 us and a 10 us supply ramp | ≤ 5 us | 3.25 us (ff, 1 us ramp) | extracted | startup |
+| Bias start-up after power-down release | ≤ 5 us | 2.45 us (ss_hot) | extracted | startup |
+| Whole buffer follows a 0.1 .. 0.5 V staircase | ≤ 2000 uV | 85 uV (ff) | extracted | follow |
 | Offset model against transistors, every code (tt) | ≤ 150 uV | not built (pending) | | model |
 | Input noise at 10 kHz (stretch) | ≤ 40 nV/rtHz | 37.1 nV/rtHz (ss_hot) | extracted | noise |
 | PSRR at 10 kHz (stretch) | ≥ 40 dB | 67.8 dB (ss) | extracted | psrr |
-| Supply current in power-down (project row) | ≤ 1 uA | 0.74 uA (ff) | extracted | startup |
+| Supply current in power-down (project row) | ≤ 1 uA | 0.75 uA (ff) | extracted | startup |
 | Current into OUT in power-down, OUT at 0 V or VDD (project row) | ≤ 1 uA | 0.13 uA (ff) | extracted | startup |
-| Trim wake-up: OUT within 0.2 mV after PD release, code +31 (project row) | ≤ 5 us | 4.32 us (ss_hot) | extracted | trimwake |
+| Trim wake-up: OUT within 0.2 mV after PD release, code +31 (project row) | ≤ 5 us | 4.56 us (ss_hot) | extracted | trimwake |
+| Clean wake: OUT's largest excursion outside 0 V .. its final value, 0.1 V, 30 pF, after PD release and during a 10 us supply ramp (project row) | ≤ 10 mV | 6.92 mV (ss_hot) | extracted | wake |
 | Core alone: quiescent current at OUT = 0.3 V (signoff/rv_core.toml) | 150 .. 450 uA | 195 .. 411 uA (ss .. ff) | extracted | core_alone |
 
-The offset rows are from the same command at commit 545be3a (the trim procedure of that commit; the
+The rows of the ac, step, idd, startup, follow, trimwake and wake benches are from the same command
+at commit c7511f9 (the wake-up sequence; idd at tt only); the noise, PSRR, trim and trim DAC rows were
+not run again on that circuit. The offset rows are from the same command at commit 545be3a (the trim procedure of that commit; the
 core drawn as at commit 6b32eda). The trim DAC's figures are from `signoff sim signoff/ribvane.toml trimdac --corner tt,ss,ff` on the
 circuit of commit 3db162f with the core's schematic (the DAC is not in the core; the extracted core
 changes only its load). The crossings of the ranges (fast and hot at 1.62 V, and so on) are in

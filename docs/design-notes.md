@@ -153,11 +153,56 @@ others name their run.
   pd_without_effect (PD wired to nothing) must fail power_down_out_leakage. In a copy with that
   slip the startup bench read 367 uA of supply and 150 uA into OUT with PD high, and no pd_us
   (startup, tt, on the circuit of commit 000f01f with the patch applied).
-- **The pin glitches when the buffer wakes (open).** Read from the waveforms of the step and follow
-  benches at tt (commit afdf590): OUT overshoots to 0.63 V for a 0.1 V target about 70 ns after PD
-  is released, and rises to 0.37 V during a supply ramp with PD low (under 3 mV with PD held high).
-  The specification bounds neither; both stand in `signoff/pending` until the wake-up is shaped
-  (for instance, releasing GP and GN after the bias has settled).
+- **The pin jumped by half a volt when the buffer woke.** The wake bench (OUT following 0.1 V on
+  10 kOhm || 30 pF, woken from power-down at 15 us and during a 10 us supply ramp with PD low; the
+  figure is the largest excursion of OUT outside the band from 0 V to its final value) read 589 mV
+  after the release and 427 mV during the ramp at tt; the row's figure was 589 / 568 / 652 / 521 mV
+  at tt / ss / ss_hot / ff (`signoff sim` of the wake bench, one corner at a time, with a
+  configuration that loads the blocks of commit ddc52f9).
+  Cause, from the waveforms at tt: the core leaves power-down with node A at VSS and GP one NMOS
+  threshold below VDD, and the class-AB's VBN rises within 15 ns while A has not moved. The
+  floating NMOS then pulls GP to 0.66 V, the output PMOS conducts 2.7 mA and OUT rises to 0.69 V
+  before the loop takes over. Holding the core back alone made it worse: released by bench sources
+  after the reference had settled, OUT reached 0.94 V, and 1.26 V with VBP and GP preset first
+  (PDB released 0.3 us before PD). Both were scratch runs at tt on the circuit of commit ddc52f9,
+  not kept. The reason is that the core pulls A to VSS whenever its PD is high. A scratch run in
+  which a PB-fed source lifted A as the core was released read 14.9 mV. That is the direction
+  taken, in three attempts, all in the schematic blocks; the drawn core is unchanged.
+  (1) rv_bias holds the core's power-down (new outputs PDC, PDCB) until a ramp R crosses an
+  inverter's threshold. R is a fraction of the P unit charging a capacitor, so nothing is released
+  before the reference carries current. rv_input lifts A through a switch from a PB-fed pfet_01v8_lvt
+  current source. With a quarter unit into 0.5 pF, a w=40 l=0.5 source and a second threshold
+  ending the lift, the core was released 0.24 us after PD, while the start-up kick still held PB
+  low. The lift lasted only 25 ns, A fell back to 0.37 V when the core's transmission gate
+  connected Cc (its top plate sits at VSS in power-down), and OUT reached 0.44 V after the
+  release. With an eighth unit into 1 pF, a second ramp for the lift's length and a w=120 source,
+  the release was clean at tt but the supply ramp read 104 mV: released at VDD = 1.37 V, the
+  source could not supply Cc's charge. Both were scratch runs (a two-copy deck like the wake bench)
+  at tt on working copies, not kept. (2) A lifted by a regular-Vt switch straight from VDD (w=10):
+  0.9 mV during the ramp and 0 after the release at tt, but 119 mV during the ramp at ss, where
+  the switch, slow and cold at 1.31 V, let A fall back to 0.42 V (same scratch deck, tt and ss,
+  working copy). (3) The same switch at w=40: met. It is the circuit of commit c7511f9. The core
+  is released about 0.5 us after the reference starts. A is pulled to VDD for about 0.1 us (GP
+  follows it up, so the output PMOS stays off), then the loop brings A to its level and OUT to
+  its target, which it reaches about 0.8 us after the release at tt. The project row wake_glitch
+  (at most 10 mV) reads 5.64 / 3.63 / 6.92 / 0.58 mV at tt / ss / ss_hot / ff (`signoff sim
+  signoff/ribvane.toml wake --corner tt,ss,ss_hot,ff -j 2`, commit c7511f9). OUT now passes its
+  0.1 V target by at most 2.3 mV (ss, during the ramp). What is left is a dip below 0 V before
+  the core is released: the tail's start-up (PB kicked low, the fold's load still off because its
+  twin is in the core) lifts the pair's source S from 0.78 to 1.47 V, and the pair's C_GS carries
+  that onto INN, the pin, which floats on its load while the core is held. It also moves INP by
+  +-0.3 V behind the DAC's 10 kOhm (tt). At 30 pF the dip is the row's figure. At 10 pF it is
+  31.7 mV at tt and 26.7 mV at ss_hot (wake bench with `--at cload=10p`, tt and ss_hot, commit
+  c7511f9). A keeper that fed D3 from half a P unit while the core was held took it only to 28.1 /
+  23.6 mV (same command on a working copy with the keeper), so it was not kept. The 10 pF case stands in `signoff/pending`.
+  Costs, from `signoff sim signoff/ribvane.toml BENCH --corner tt,ss,ss_hot,ff -j 2` at commit
+  c7511f9: trim_wake 4.56 us at ss_hot against 4.31 us before (the core starts later; the DAC's line
+  still sets the tail); start-up after PD release 2.45 us (ss_hot), after a supply ramp 3.25 us (ff,
+  1 us ramp); the power-down supply at ff 0.75 uA against 0.74 uA. The running buffer does not see
+  the sequence: settling 351 ns (ss), follow 85 uV (ff), phase margin 60.9 deg (ff, 50 pF), UGB
+  3.27 MHz (ss_hot), gain 67.4 dB (ff), idd 344 uA (tt) are as before. The drawn core is unchanged,
+  so its own sign-off (signoff/rv_core.toml) was not run again. The lift's switch adds about 15 fF
+  and a few nA of leakage at most to node A.
 - **The loop gain read -94 dB.** The vector was named `t`, which ngspice's expression parser does
   not take as a plain name. Fix: the vector is `lg`.
 - **`meas` cannot read a noise plot.** Fix: the noise sweep starts at 10 kHz and the figure is its
