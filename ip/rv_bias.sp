@@ -92,7 +92,7 @@ XCP PDC PDCB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XCN PDC PDCB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The lift's length: a second ramp R2, held at VSS by MWS2 until the core is released (N1 low),
 *   then charged by another eighth unit into CR2 (8 x 8 um, about 0.14 pF); INV3 (as INV1) ends
-*   the lift when R2 crosses its threshold, about 0.15 us later (tt).
+*   the lift when R2 crosses its threshold, about 60 ns later (tt; longer when slow and cold).
 XMWR2 R2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XCR2 R2 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XMWS2 R2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -51,8 +51,8 @@ XMB NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=10 nf=1 ad=0.522 as=0.522 
 * trim DAC: its own diode fed from PB; units steered to A (TRIM5 = 1) or D3 (TRIM5 = 0).
 XDAC VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rv_trimdac
 * --- wake-up lift of node A (see rv_bias): as the core leaves power-down, A is pulled to VDD for
-* about 0.1 us, ahead of the class-AB's VBN and of the charge that Cc draws from A when the core's
-* transmission gate turns on, so the floating NMOS cannot pull GP down; GP follows A up and the
+* about 60 ns at tt, ahead of the class-AB's VBN and of the charge that Cc draws from A when the
+* core's transmission gate turns on, so the floating NMOS cannot pull GP down; GP follows A up and the
 * output PMOS stays off. ---
 * XWS: regular-Vt pfet_01v8 w=40 l=0.5 (4 fingers) from VDD: some mA on, so A and Cc (about 6 pF)
 *   rise within a few ns even when slow and cold at 1.3 V of a supply ramp (w=10 let A fall back to

@@ -28,7 +28,7 @@ every open item with its figure: the offset-versus-code model and the datasheet 
 
 | Block | File | Job |
 |---|---|---|
-| rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch, power-down; wake-up sequence: the core's power-down released about 0.5 us after the reference runs, then node A lifted for about 0.1 us (WAKEB) |
+| rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch, power-down; wake-up sequence: the core's power-down released about 0.5 us after the reference runs, then node A lifted for about 60 ns (WAKEB) |
 | rv_input | ip/rv_input.sp | pfet_01v8_lvt pair (30 uA tail), cascoded nfet_01v8_lvt mirror load, the switch that lifts node A as the core wakes |
 | rv_trimdac | ip/rv_trimdac.sp | one moderate-inversion unit cell for every bit and its 48-unit diode, an l=20 reference on PB, units steered to A, D3 or a dump node, a wake-up kick for the units' gate line |
 | rv_classab | ip/rv_classab.sp | Monticelli floating class-AB control, two translinear loops |

@@ -182,7 +182,7 @@ others name their run.
   0.9 mV during the ramp and 0 after the release at tt, but 119 mV during the ramp at ss, where
   the switch, slow and cold at 1.31 V, let A fall back to 0.42 V (same scratch deck, tt and ss,
   working copy). (3) The same switch at w=40: met. It is the circuit of commit c7511f9. The core
-  is released about 0.5 us after the reference starts. A is pulled to VDD for about 0.1 us (GP
+  is released about 0.5 us after the reference starts. A is pulled to VDD for about 60 ns (GP
   follows it up, so the output PMOS stays off), then the loop brings A to its level and OUT to
   its target, which it reaches about 0.8 us after the release at tt. The project row wake_glitch
   (at most 10 mV) reads 5.64 / 3.63 / 6.92 / 0.58 mV at tt / ss / ss_hot / ff (`signoff sim
