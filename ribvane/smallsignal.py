@@ -66,7 +66,7 @@ F_LOW = 0.1  # Hz: "DC" for the terminal measurements and the loop's low end
 TOP = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "ip", "ribvane.sp")
 
 # node names of the follower deck below, as ngspice's `listing e` prints them
-A, OUT, INN, INP, GND, VDD, PD = "xdut.a", "out", "inn", "inp", "0", "vdd", "pd"
+A, OUT, INN, INP, GND, VDD = "xdut.a", "out", "inn", "inp", "0", "vdd"
 BENCH_ELEMENTS = {"vinj", "iinj", "rl", "cl", "rin"}  # the deck's own elements at nodes of the model
 
 DECK = """\
@@ -254,7 +254,7 @@ class Roles:
     """The devices of each role (fingers together) and the nodes that they define."""
     out_n: list  # output NMOS: gate A, channel OUT-VSS
     out_p: list  # output PMOS: channel OUT-VDDO, gate GP
-    switch: list  # power-down switch in the output PMOS's source: channel VDDO-VDD, gate PD
+    switch: list  # power-down switch in the output PMOS's source: channel VDDO-VDD (its gate is the core's PD)
     tg: list  # transmission gate Rc: channel A-CX
     mim: list  # Cc: the kit's MIM between CX and OUT
     pair_p: list  # input pair, INP side (gate INP, channel S-X4)
@@ -283,11 +283,10 @@ def find_roles(mos, other):
                  "output PMOS (channel on OUT)")
     gp = one((m.g for m in out_p), "gate of the output PMOS (GP)")
     vddo = one((m.other(OUT) for m in out_p), "source of the output PMOS")
-    switch = some([m for m in p if m.channel() == {vddo, VDD} and m.g == PD],
+    switch = some([m for m in p if m.channel() == {vddo, VDD} and m.g not in (vddo, VDD, gp)],
                   "power-down switch in the output PMOS's source")
-    mim = some([c for c in other if is_mim(c)], "MIM capacitor (Cc)")
-    if any(OUT not in c.nodes for c in mim):
-        raise MeasureError("a MIM capacitor not on OUT: " + ", ".join(c.name for c in mim if OUT not in c.nodes))
+    # Cc: the MIM units with a plate on OUT (other blocks may hold MIMs of their own, as rv_bias's timers)
+    mim = some([c for c in other if is_mim(c) and OUT in c.nodes], "MIM capacitor on OUT (Cc)")
     cx = one((c.nodes[0] if c.nodes[1] == OUT else c.nodes[1] for c in mim), "Cc's plate away from OUT (CX)")
     tg = some([m for m in mos if m.channel() == {A, cx}], "transmission gate (channel A-CX)")
     if not any(m.polarity == "n" for m in tg):
