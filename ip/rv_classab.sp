@@ -12,7 +12,9 @@
 * Job: the floating pair MFN/MFP carries the first stage's signal from GN to GP, while two translinear
 *   loops fix the output quiescent current: V_GS(MNa) + V_GS(MNb) = V_GS(MFN) + V_GS(MN_out) and
 *   V_SG(MPa) + V_SG(MPb) = V_SG(MFP) + V_SG(MP_out). Each loop is LVT, the flavour of the output device
-*   it sets; MNb and MPa are replicas of the output devices. GP is fed by a fixed current, so
+*   it sets; MNb and MPa are replicas of the output devices. MPb, MFP and MCP sit in n-wells of their
+*   own, each on its source, so that the P stack VDD - V_SG(MPa) - V_SG(MPb) keeps headroom for MSP at
+*   1.62 V and -40 C. GP is fed by a fixed current, so
 *   v(GP)/v(A) = gm_FN/gm_FP: the pair is set for equal currents, so GP follows A (R15).
 *   There is no sink at A: the top source's current is taken by the fold, and only the mismatch of the
 *   top source and its twin lands on A (R3, R16). Both are cascoded, the twin's drain held at a copy of
@@ -33,12 +35,15 @@ XMTC GP VCP TC VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 p
 XMT2 TC2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=7 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
 XMT2C TW VCP TC2 VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * MCP: two MFP's in parallel (w=40) at the twin's 10 uA, gate on VBP: holds TW at V(GP), so MT2C sees
-*   MTC's V_SD and the twin matches the top source; its drain feeds D3.
-XMCP D3 VBP TW VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.6 nf=10 ad=5.8 as=6.96 pd=45.8 ps=54.96
+*   MTC's V_SD and the twin matches the top source; its drain feeds D3. Its n-well is on its source TW,
+*   as MFP's is on GP, so that its V_SG copies MFP's.
+XMCP D3 VBP TW TW sky130_fd_pr__pfet_01v8_lvt w=40 l=0.6 nf=10 ad=5.8 as=6.96 pd=45.8 ps=54.96
 * --- floating pair, equal currents (about 5 uA each) ---
-* MFP: floating PMOS, w=20 l=0.6 in 4 um fingers (the W bin and L of MPb and MCP): 2.5 times MPb,
-*   which, with the output PMOS at ten times its replica, puts MFP's current equal to MFN's.
-XMFP GN VBP GP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.6 nf=5 ad=2.9 as=3.48 pd=22.9 ps=27.48
+* MFP: floating PMOS, w=20 l=0.6 in 4 um fingers (the W bin and L of MPb and MCP): 5/3 of MPb,
+*   which, with the output PMOS at ten times its replica, puts MFP's current equal to MFN's. Its
+*   n-well is on its source GP, as MPb's is on YP: neither carries body effect (about 0.15 V of V_SG
+*   each with the well at VDD), which gives the P stack its headroom; the well adds tens of fF to GP.
+XMFP GN VBP GP GP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.6 nf=5 ad=2.9 as=3.48 pd=22.9 ps=27.48
 * MFN: floating NMOS, w=8 l=0.6 in 4 um fingers (as MNa); small, its C_GS is on node A.
 XMFN GP VBN GN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * --- cascode bias VCP (R14): one N unit (5 uA) through RC and MCB, a diode copy of MTC at MTC's
@@ -59,8 +64,10 @@ XMNb XN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=21.1
 * --- P translinear loop (sets the output PMOS) ---
 * MPa: replica of the output PMOS: one of its 10 um fingers (w=10 l=0.5) at 7.5 uA.
 XMPa YP YP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* MPb: MFP's loop partner, w=8 l=0.6 in 4 um fingers at 7.5 uA.
-XMPb VBP VBP YP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* MPb: MFP's loop partner, w=12 l=0.6 in 4 um fingers at 7.5 uA; n-well on its source YP (no body
+*   effect, as MFP). With the wells at VDD it was w=8, and its V_SG at ss, -40 C left the P stack
+*   15 mV short; without body effect on both, w=8 would raise Iq by about 16 %, w=12 restores it.
+XMPb VBP VBP YP YP sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 nf=3 ad=2.32 as=2.32 pd=18.32 ps=18.32
 * MSP: 1.5 N units (w=15 l=2), 7.5 uA out of the P stack.
 XMSP VBP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=2 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
 * --- power-down: floating pair off (both output gates are pulled by rv_output) ---

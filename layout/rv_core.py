@@ -57,8 +57,9 @@ MOS = {
     "MT2_b": (PL, 14, 7, 5, 0, "TC2", "PB", "VDD", "VDD"),
     "MTC":  (PL, 10, 1, 10, 0, "GP", "VCP", "TC", "VDD"),
     "MT2C": (PL, 10, 1, 10, 0, "TW", "VCP", "TC2", "VDD"),
-    "MCP":  (PL, 4, 0.6, 10, 0, "D3", "VBP", "TW", "VDD"),
-    "MFP":  (PL, 4, 0.6, 5, 0, "A", "VBP", "GP", "VDD"),
+    # MCP, MFP and MPb: each in its own n-well, tied by its ring to its source (no body effect).
+    "MCP":  (PL, 4, 0.6, 10, 0, "D3", "VBP", "TW", "TW"),
+    "MFP":  (PL, 4, 0.6, 5, 0, "A", "VBP", "GP", "GP"),
     "MFN":  (NL, 4, 0.6, 2, 0, "GP", "VBN", "A", "VSS"),
     "CBN":  (NL, 5, 2, 2, 0, "VCP", "NB", "VSS", "VSS"),
     "MCB":  (PL, 10, 1, 5, 0, "VCP", "VCP", "RCB", "VDD"),
@@ -66,7 +67,7 @@ MOS = {
     "MNa":  (NL, 4, 0.6, 2, 0, "VBN", "VBN", "XN", "VSS"),
     "MNb":  (NL, 10, 0.25, 1, 0, "XN", "XN", "VSS", "VSS"),
     "MPa":  (PL, 10, 0.5, 1, 0, "YP", "YP", "VDD", "VDD"),
-    "MPb":  (PL, 4, 0.6, 2, 0, "VBP", "VBP", "YP", "VDD"),
+    "MPb":  (PL, 4, 0.6, 3, 0, "VBP", "VBP", "YP", "YP"),
     "MSP":  (NL, 7.5, 2, 2, 0, "VBP", "NB", "VSS", "VSS"),
     "PDN":  (N, 0.42, 0.15, 1, 0, "VBN", "PD", "VSS", "VSS"),
     "PDP":  (P, 0.84, 0.15, 1, 0, "VBP", "PDB", "VDD", "VDD"),
@@ -103,7 +104,7 @@ TRACKS = [("VSS", 1.6), ("OUT", 1.0), ("A", 0.4), ("CX", 0.4), ("Y1", 0.4), ("VG
           ("VDDO", 1.0), ("VDD", 1.6)]
 PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB"]
 # Straps that would run beside another net's strap across the channel are moved along their bar.
-NUDGE = {("TG_a", "g"): 0.6, ("SW", "d"): -1.0, ("SW", "g"): 1.5, ("MTC", "s"): 0.6, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56}
+NUDGE = {("TG_a", "g"): 0.6, ("SW", "d"): -2.0, ("SW", "g"): 1.5, ("MTC", "s"): 0.6, ("MTC", "g"): 0.15, ("MT2C", "g"): 1.0, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56, ("MFP", "d"): -0.08}
 GAP = 2.5          # between guard rings of neighbouring devices
 STUB = 0.4         # met3/met4 strap width
 CC_UNIT = 25.7     # four units of 25.7 x 25.7 in parallel = one 51.4 x 51.4 Cc
