@@ -67,7 +67,8 @@ Budgets that the crossings miss (no row of the specification is missed; each sta
   rather than gm_out. The phase margin is met at both ends (the zero stays in the left half-plane,
   above the UGB).
 - The P translinear stack at slow, cold, 1.62 V: -57 mV against the plan's 70 mV of headroom
-  (-15 mV at the locked ss). The loop still closes there (Iq 137 uA, v(GP)/v(A) 1.22).
+  (-15 mV at the locked ss). The loop still closes there (Iq 137 uA, v(GP)/v(A) 1.22). Met since
+  the P stack's devices sit in source-tied n-wells: see the last section.
 - The load's V_DS - V_DSAT: 34 to 46 mV where input_op asks 50 mV, at every crossing. The gain rows
   hold with it (66 dB worst).
 
@@ -108,3 +109,28 @@ ramp, against 1.40 us before it, the least margin of any row at the crossings (1
 5 us limit). The block benches (bias_op, input_op, core_op) give the figures of the tables above
 within their last digit: those blocks did not change.
 
+## With the P stack's devices in source-tied n-wells
+
+MPb, MFP and MCP of rv_classab each in an n-well tied to its source, MPb at w=12 (the design notes
+give the reason). Run: `signoff sim crossings/crossings.toml core_op --corner ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh -j 1 --schematic`
+and `signoff sim crossings/crossings.toml ac --corner ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh -j 2`
+(the core extracted) at commit b498407. The other benches were not rerun at the crossings.
+
+| Figure | ff_hot_lv | ff_cold_hv | ss_hot_hv | ss_cold_plow | ff_hot_phigh |
+|---|---|---|---|---|---|
+| DC gain, worst case, dB [≥ 55] | 65.2 | 84.4 | 76.2 | 81.0 | 68.5 |
+| UGB at 30 pF, MHz [≥ 3] | 5.39 | 8.06 | 3.75 | 6.28 | 3.83 |
+| Phase margin at 10 / 30 / 50 pF, deg [≥ 55] | 73.1 / 67.1 / 61.5 | 75.0 / 69.3 / 63.7 | 78.8 / 74.2 / 69.6 | 73.6 / 65.7 / 58.8 | 79.3 / 75.3 / 71.2 |
+| Gain margin, worst case, dB | 12.4 | 13.1 | 14.2 | 11.4 | 15.3 |
+| core_op: Iq at OUT = 0.3 V, uA | 335 | 289 | 253 | 143 | 315 |
+| core_op: k = Rc*gm_out, min .. max | 3.04 .. 3.99 | 4.16 .. 6.39 | 3.06 .. 4.11 | 1.76 .. 2.57 | 4.09 .. 5.68 |
+| core_op: v(GP)/v(A), min | 1.43 | 1.19 | 1.33 | 1.45 | 1.17 |
+| core_op: MTC margin, mV (worst) | 42.0 | 335.4 | 189.8 | 511.3 | 19.5 |
+| core_op: top source less twin into A, nA (worst) | 9.5 | 1.5 | 2.0 | 4.1 | 4.1 |
+| core_op: N stack margin, mV | 337 | 576 | 664 | 160 | 744 |
+| core_op: P stack margin, mV | 859 | 755 | 954 | 88 | 1278 |
+
+The ac rows and the P stack's budget hold at every crossing. The lowest phase margin, at slow,
+cold, 1.62 V with the MIM low, is 58.8 deg at 50 pF (57.2 at commit 6b32eda, above): GP now follows A by more than 1.1
+everywhere, so the output stage's summed gm is larger. k's spread (1.76 to 6.39) stays over the
+plan's 2 : 1.

@@ -130,9 +130,9 @@ others name their run.
   21 s a die; on seeds 1 to 9 at tt the codes are the same and the offsets agree within 0.01 uV with
   the transient's (trim, tt, both on the circuit of commit 0c622ca).
 - **Still open (plan budgets, not rows; in `signoff/pending`):** k = Rc*gm_out spans 1.74 (ss) to
-  4.99 (ff), 2.9 : 1 against the 2 : 1 budget (core_op, four corners, commit d4a4fba); the P stack's
-  margin is -15 mV at ss and -57 mV at slow, cold, 1.62 V; the untrimmed offset's sigma is
-  1.11 mV against 1.0 mV. (The load's headroom was here too; it is met now, see below.)
+  4.99 (ff), 2.9 : 1 against the 2 : 1 budget (core_op, four corners, commit d4a4fba; 1.82 to 4.78
+  since the P stack's wells moved, commit b498407); the untrimmed offset's sigma is 1.11 mV against
+  1.0 mV. (The load's headroom and the P stack's were here too; both are met now, see below.)
 - **The fold's load had 32 mV of V_DS - V_DSAT at ss against 50** (input_op load margin -18 mV at
   ss, -10 mV at tt; `signoff sim signoff/ribvane.toml input_op --corner tt,ss,ss_hot,ff`, commit
   ddc52f9). Cause: X sits at V_GS(XMB) - V_GS(cascode), 0.145 V at ss against 0.298 V at ff, and the
@@ -142,6 +142,41 @@ others name their run.
   margin +8.6 mV worst (ff) at the four corners, and +7.1 / +15.6 mV at the five crossings (input_op
   with crossings/crossings.toml; both on the circuit of commit 28d2ed2). The
   margins are thin because XMB's V_GS does not track the load's V_DSAT; a replica of the load would.
+- **The P translinear stack had no headroom when slow and cold** (pstack_margin_mv, V(VBP) -
+  V_DSAT(MSP) - 70 mV: -15 mV at ss and -57 mV at slow, cold, 1.62 V with the passives low; core_op
+  with `--schematic`, commit d4a4fba, and the same on commit 651d409). Cause: VBP = VDD - V_SG(MPa) -
+  V_SG(MPb), and MPb, its source at VDD - V_SG(MPa), sat in the n-well at VDD: at ss, -40 C its
+  threshold was 0.81 V against MPa's 0.67 V, so body effect cost about 0.14 V, and MPb was already
+  in moderate inversion (V_SG - V_th 25 mV, gm/Id 16), so a wider MPb alone buys little (about
+  n*U_T*ln of the width ratio, some 30 mV for three times the width). Attempt 1, met: MPb, MFP and
+  MCP each in its own n-well tied to its source (YP, GP, TW). The loop partners keep their match
+  (MFP's source GP sat 0.73 V under VDD against MPb's 0.67 V, so both lost nearly the same body
+  effect), and MCP still copies MFP's V_SG. With the wells moved and the sizes kept, the P loop gave
+  more current for a given I_FP: Iq at OUT = 0.3 V rose from 237 to 275 uA at tt and from 412 to
+  472 uA at ff, and the floating split went from 4.39 : 3.54 uA (N : P) to 3.67 : 4.26 uA at tt, while
+  the margin read +108 mV at ss and +61 mV at slow, cold, 1.62 V (core_op, a working copy of commit
+  651d409). The loop's constant Iq*I_FP scales with W(MFP)/W(MPb), so MPb went from w=8 to w=12
+  (MFP at 5/3 of it, was 2.5), which restores Iq to within 3 % at every corner (234 uA at tt, 105 at
+  ss, 200 at ss_hot, 409 at ff) and the split (4.45 : 3.48 uA at tt). Figures on commit b498407:
+  pstack_margin_mv +640 (tt), +133 (ss), +613 (ss_hot), +1199 (ff), and +859, +755, +954, +88,
+  +1278 mV at ff_hot_lv, ff_cold_hv, ss_hot_hv, ss_cold_plow, ff_hot_phigh; v(GP)/v(A) at least
+  1.17 (was 0.93; MFP no longer has gmb, so GP follows A further); k 1.82 to 4.78 over the four
+  corners, 1.76 to 6.39 over the crossings; top source less twin into A at most 6.9 nA (ff) and
+  9.5 nA (ff_hot_lv); MTC margin 39.8 mV at ff and 19.5 mV at ff_hot_phigh (was 43.7 and 22.5)
+  (`signoff sim signoff/ribvane.toml core_op --corner tt,ss,ss_hot,ff --schematic` and
+  `signoff sim crossings/crossings.toml core_op --corner ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh --schematic`).
+  The drawn core follows: each of the three devices' guard ring is tied to its source bar, MPb
+  drawn with three 4 um fingers; `signoff run signoff/rv_core.toml` ends SIGNOFF PASS (DRC, LVS,
+  extraction, the layout fault caught; core_quiescent 213.9 to 408.7 uA, ss to ff). With the core
+  extracted (`signoff sim signoff/ribvane.toml BENCH --corner tt,ss,ss_hot,ff`, commit b498407):
+  ac gain 66.2 dB worst (ff), UGB 3.42 MHz (ss_hot), phase margin 62.0 deg worst (ff, 50 pF; 61.6
+  on commit 28d2ed2); step 337 ns (ss); idd 339 uA at tt (the row's corner); startup 3.20 us after the supply ramp (ff) and
+  2.38 us after PD release (ss), power-down supply 0.74 uA and OUT leakage 0.13 uA (ff); follow
+  78 uV (ff); noise 37.2 nV/rtHz (ss_hot); psrr 68.9 dB (ss). At the five crossings (`signoff sim
+  crossings/crossings.toml ac`, same commit) the phase margin's worst is 58.8 deg at ss_cold_plow,
+  50 pF (57.2 on commit 6b32eda), the UGB 3.75 MHz (ss_hot_hv) and the gain 65.2 dB (ff_hot_lv). The well on GP
+  adds its junction to the class-AB node; the phase margin shows no cost. The trim bench was not
+  rerun: the current into A moved by under 2 nA, about 10 uV over gm1.
 
 ## The whole buffer and its benches
 

@@ -20,13 +20,13 @@ which says for each table which circuit it ran). "Pending" means the item stands
 | R6 ss_hot as the lowest-bandwidth corner | the locked corner ss_hot, ac | met, extracted: 3.27 MHz at ss_hot, the lowest of the four; 3.59 MHz at slow, hot, 1.98 V with the passives high (crossing, extracted) |
 | R7 trim sign, search ends, reltol | tests/test_trim.py; faults inverted_trim_sign, doubled_lsb, missing_result, worst_corner_order; trim bench | met: each fault is caught by its test (sign-off run); trimmed offset 165 uV worst at tt, 20 seeds (trim, extracted, commit 545be3a); each code is an operating point checked for a running reference (design notes) |
 | R8 gain at OUT = 0.1 V | ac (gain at 0.1 V, second-stage gain per case) | met, extracted: 67.4 dB worst (ff), 66.4 dB at the fast, hot, 1.62 V crossing |
-| R9 TG PMOS half, k = Rc gm_out | core_op (k_min, k_max) | k 1.74 (ss) to 4.99 (ff), 1.61 to 6.65 over the crossings: above the 1.5 floor everywhere, but the spread is 2.9 : 1 against the 2 : 1 budget (pending, budget_k) |
+| R9 TG PMOS half, k = Rc gm_out | core_op (k_min, k_max) | k 1.82 (ss) to 4.78 (ff), 1.76 to 6.39 over the crossings: above the 1.5 floor everywhere, but the spread is 2.6 : 1 against the 2 : 1 budget (pending, budget_k) (core_op, schematic, commit b498407) |
 | R10 trim step in signed order | trimdac (step_uv); the step test of tests/test_trim.py | met: the step is taken between neighbours in signed order, never sorted |
 | R11 start-up figure of a dead reference | startup (no value under 55 mV across RB, half the typical 110 mV; 1 us and 10 us ramps); fault startup_cut | supply_us 3.20 us worst over the four corners (ff, 1 us ramp) and 4.32 us at the fast, hot, 1.62 V crossing (10 us ramp), both extracted: the trim DAC's reference loads PB (design notes); the start-up kick wired to NB in a patched copy leaves the reference dead and gives no time (fault startup_cut, fails startup_supply) |
 | R12 kind models judges no drawing | signoff/rv_core.toml of kind analog: DRC (KLayout and Magic), LVS, extraction, the core's row core_quiescent, the layout fault cc_top_plate_via | built: `make layout` ends SIGNOFF PASS (commit 0c622ca); core_quiescent 195 to 411 uA against 150 .. 450 (core_alone, extracted, commit 6b32eda) |
 | S1 a power-down pin that does nothing passes every row | startup (PD held 40 us; supply current and current into OUT at 0 V and VDD; pd_us only when both are under 1 uA); rows power_down_supply and power_down_out_leakage; fault pd_without_effect | fixed: the slip is caught; power-down supply 0.74 uA worst (ff, extracted) and 0.73 uA at the fast, hot, high-passives crossing; current into OUT 0.16 uA worst (crossing) |
 | S2 the ac bench left out the 10 kOhm source at INP | ac feeds INP through 10 kOhm | fixed: the source pole is in every ac run; the pair's gate area was cut to a third for it (design notes, revision 2) |
-| R13 phase-margin sum at ff, 50 pF with k ≤ 3 | ac at 10, 30 and 50 pF; gain margin (gm_db) per case; core_op k | met, extracted: 60.9 deg at ff, 50 pF (72.0 at 10 pF); gain margin 12.9 dB worst (ff, 50 pF); k 1.74 to 4.99 (core_op, schematic: the zero above the UGB, LHP); p3, the nulling resistor's pole, is printed by the model bench: 548.5 MHz at tt (model, commit 9141925) |
+| R13 phase-margin sum at ff, 50 pF with k ≤ 3 | ac at 10, 30 and 50 pF; gain margin (gm_db) per case; core_op k | met, extracted: 60.9 deg at ff, 50 pF (72.0 at 10 pF); gain margin 12.9 dB worst (ff, 50 pF); k 1.82 to 4.78 (core_op, schematic, commit b498407: the zero above the UGB, LHP); p3, the nulling resistor's pole, is printed by the model bench: 548.5 MHz at tt (model, commit 9141925) |
 | R14 top source's cascode saturated when fast and hot; twin matched | core_op (MTC margin, MT V_SD - V_DSAT, top - twin) at ff and at the crossings | met: MTC margin 43.7 mV worst at ff, 46.0 mV at fast, hot, 1.62 V and 22.5 mV at fast, hot, 1.98 V with the passives high (above 0 = 50 mV over V_DSAT); top less twin 7.6 nA worst |
 | R15 GP must follow A | core_op (gpa_min, from a 1 mV step at DC); ac (v(GP)/v(A) per case) | met: v(GP)/v(A) 0.98 worst over the four corners (core_op, schematic; budget 0.8), 0.87 at the fast, hot, high-passives crossing; 0.998 worst in the ac bench, extracted |
 | R16 D3 a port | every bench at tt runs (the circuit works at all); rv_input, rv_classab and rv_core carry D3 | met: D3 is wired in the top netlist with its wire load; every bench runs at every corner |
