@@ -10,7 +10,7 @@
 *   carries Rc: its gate VG sits at V(D1) + V_GS(D2), where D1 and D2 are replicas of the output NMOS at
 *   its current density, so V(D1) = V(A) and V_GS(MTN) = V_GS(out NMOS): its channel conductance (V_DS = 0)
 *   is a fixed multiple of gm_outN at every corner; the plan asks k = Rc*(gm_outP + gm_outN) in 1.2..3 (R9),
-*   core_op reads 1.74 to 4.99 over the four corners (a budget still open: Iq does not track I_U).
+*   core_op reads 1.82 to 4.78 over the four corners (commit b498407; a budget still open: Iq does not track I_U).
 *   The PMOS half MTP (gate at VSS, well at VDD) is small: it adds at most a quarter when fast and hot.
 * Drawn: layout/rv_core.py draws the core; the drawn blocks carry no estimated wire loads, and the
 *   netlist extracted from the layout carries the wiring's capacitance.

@@ -147,8 +147,9 @@ others name their run.
   with `--schematic`, commit d4a4fba, and the same on commit 651d409). Cause: VBP = VDD - V_SG(MPa) -
   V_SG(MPb), and MPb, its source at VDD - V_SG(MPa), sat in the n-well at VDD: at ss, -40 C its
   threshold was 0.81 V against MPa's 0.67 V, so body effect cost about 0.14 V, and MPb was already
-  in moderate inversion (V_SG - V_th 25 mV, gm/Id 16), so a wider MPb alone buys little (about
-  n*U_T*ln of the width ratio, some 30 mV for three times the width). Attempt 1, met: MPb, MFP and
+  in moderate inversion (V_SG - V_th 25 mV, gm/Id 16), so a wider MPb alone buys little (by hand,
+  about n*U_T*ln of the width ratio, some 30 mV for three times the width, and MFP and MCP must widen
+  with it to keep the loop's ratio, which loads GP and A). Attempt 1, met: MPb, MFP and
   MCP each in its own n-well tied to its source (YP, GP, TW). The loop partners keep their match
   (MFP's source GP sat 0.73 V under VDD against MPb's 0.67 V, so both lost nearly the same body
   effect), and MCP still copies MFP's V_SG. With the wells moved and the sizes kept, the P loop gave
