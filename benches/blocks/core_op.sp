@@ -3,7 +3,7 @@
 * Operating points at OUT = 0.1, 0.3 and 0.5 V; per level it prints the output stage's quiescent
 * current, V(A) and V(GP), gm of both output devices, the floating pair's currents, and
 * k = Rc * (gm_outN + gm_outP), with Rc the transmission gate's channel resistance at V_DS = 0
-* (1 / (gds of its two halves)); the plan keeps k within 1.2 .. 3 at every corner (R9); and the DC
+* (1 / (gds of its two halves)); the plan asks k >= 1.5 at every corner and a spread of at most 2 : 1 (R9, R13); and the DC
 * current that the class-AB branch puts into node A (floating pair in, sink out): only mismatch
 * should land there (R3), and the worst |i_ab| over the levels is printed as iab_na.
 * Headroom of the translinear stacks (two V_GS and one V_DSAT within VDD - 70 mV), met when not negative:
