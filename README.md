@@ -11,8 +11,11 @@ pfet_01v8, pfet_01v8_lvt, cap_mim_m3_1, res_high_po).
 Every block is in transistors. The core (rv_classab, rv_output and rv_comp with its replica) is
 drawn by a short klayout.db script and extracted, and every bench simulates the buffer with the
 extracted core; the bias, the input stage and the trim DAC stay schematic. `signoff/pending` lists
-every open item with its figure: the offset-versus-code model is not built yet, and the datasheet
-(`make datasheet`) waits for a whole sign-off run with the model in it.
+every open item with its figure. The offset-versus-code model (ribvane/model.py) is checked against
+the transistors at every trim code, and docs/datasheet.md, written by `make datasheet` from a whole
+sign-off run and the model's records, gives every figure marked model, schematic or extracted.
+Ribvane has no logic (the six trim bits and PD are pins), so it has no logic bench, no OpenROAD flow
+and no logic fault.
 
 ## Block diagram
 
