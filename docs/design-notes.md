@@ -276,6 +276,17 @@ others name their run.
   9 deg at ff, above), every way to the 1.0 mV takes the margin that the phase-margin row needs; both
   offset rows are met with the trim. The committed circuit keeps the pair and load of commit 28d2ed2.
 
+- **The input noise stays over the plan's 35 nV/rtHz at ss_hot (37.2 as committed), three attempts.**
+  At 10 kHz the load's flicker noise, referred by gm3/gm1, is a large part, and its gates sit on D3,
+  whose pole the loop feels. Each in a working copy of commit 1987618 (the wake-up and the P stack
+  merged), `signoff sim signoff/ribvane.toml noise --corner ss_hot` and `ac --corner ff` (62.0 deg as
+  committed): (1) the pair at twice its gate area (above, on commit 28d2ed2): 36.4 nV/rtHz;
+  (2) the load at twice its gate area, same W/L (w=28.4 l=5.68): 33.9 nV/rtHz, met, phase margin
+  56.4 deg at ff, but 52.5 deg at slow, cold, 1.62 V with the passives low and 50 pF (`signoff sim
+  crossings/crossings.toml ac --corner ss_cold_plow`), under the row's 55; (3) both at twice the
+  area: 33.0 nV/rtHz, 51.7 deg at ff. The stretch row (40) is met; the committed circuit keeps the
+  pair and load as they were.
+
 ## The offset model
 
 - **What the law leaves out, measured.** offset(code) = Vos0 + s * sum_i bit_i * 2**i * I_u[s] / gm1,
