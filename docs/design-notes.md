@@ -287,6 +287,13 @@ others name their run.
   area: 33.0 nV/rtHz, 51.7 deg at ff. The stretch row (40) is met; the committed circuit keeps the
   pair and load as they were.
 
+- **The untrimmed sigma read 1.58 mV in the sign-off run, against 1.30 before.** Same pair, same
+  load: 1.28 mV on commit 9141925 and 1.50 mV on commit c7511f9, which adds the wake-up's devices
+  (`signoff sim signoff/ribvane.toml trim --corner tt`, 20 seeds each), and 1.58 mV in `signoff run`
+  at commit cc732fb. No seed keeps its offset from one to the other: the new devices take their
+  places in the kit's sequence of mismatch draws, so each set of 20 seeds is another sample, and 20
+  samples fix sigma only to about 16 %. Both offset rows hold (159.5 and 698.1 uV in that run).
+
 ## The offset model
 
 - **What the law leaves out, measured.** offset(code) = Vos0 + s * sum_i bit_i * 2**i * I_u[s] / gm1,
