@@ -82,7 +82,7 @@ core-bench:
 # The crossings of the ranges (outside CI; see docs/crossings.md): each block's shortest bench at
 # the five crossing corners of crossings/crossings.toml.
 CROSSINGS := ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh
-CROSSING_BENCHES ?= ac step idd startup follow bias_op input_op trimdac trimwake
+CROSSING_BENCHES ?= ac step idd startup follow bias_op input_op trimdac trimwake wake
 crossings:
 	for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --corner $(CROSSINGS) -j 2 || exit 1; done
 	signoff sim crossings/crossings.toml core_op --corner $(CROSSINGS) -j 2 --schematic

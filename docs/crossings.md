@@ -134,3 +134,24 @@ The ac rows and the P stack's budget hold at every crossing. The lowest phase ma
 cold, 1.62 V with the MIM low, is 58.8 deg at 50 pF (57.2 at commit 6b32eda, above): GP now follows A by more than 1.1
 everywhere, so the output stage's summed gm is larger. k's spread (1.76 to 6.39) stays over the
 plan's 2 : 1.
+
+## With the sequenced wake-up and the cascode bias XMB at w=1.5
+
+rv_bias releases the core's power-down about 0.5 us after the reference runs and lifts node A for
+a moment (WAKEB); XMB, the fold's cascode-gate diode, at w=1.5. Run:
+`signoff sim crossings/crossings.toml BENCH --corner ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh -j 5`
+for BENCH in startup, trimwake and wake at commit 51388d7 (the core extracted). The fold's margins
+with XMB at w=1.5 are in the design notes (input_op, commit 28d2ed2: load margin +7.1 mV and cascode
+margin +15.6 mV worst over these corners). The other benches were not rerun at the crossings.
+
+| Figure | ff_hot_lv | ff_cold_hv | ss_hot_hv | ss_cold_plow | ff_hot_phigh |
+|---|---|---|---|---|---|
+| Start-up after the supply ramps, us [≤ 5] | 4.25 | 1.63 | 1.25 | 1.90 | 3.13 |
+| Start-up after PD release, us [≤ 5] | 1.79 | 2.13 | 2.66 | 2.09 | 2.62 |
+| Supply current in power-down, uA [≤ 1] | 0.67 | 0.09 | 0.16 | 0.09 | 0.75 |
+| Current into OUT in power-down, uA [≤ 1] | 0.13 | 0.05 | 0.12 | 0.05 | 0.16 |
+| Trim wake-up at code +31, us [≤ 5] | 2.53 | 3.11 | 4.49 | 3.28 | 4.35 |
+| Wake excursion of OUT, 0.1 V, 30 pF, mV [≤ 10] | 0.57 | 6.24 | 6.70 | 3.75 | 0.37 |
+
+Every row holds at every crossing; the least margins are the start-up after the supply ramp at
+fast, hot, 1.62 V (4.25 us) and the trim's wake-up at slow, hot, 1.98 V (4.49 us).
