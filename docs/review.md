@@ -15,14 +15,14 @@ which says for each table which circuit it ran). "Pending" means the item stands
 | R1 input pair headroom at 0.1 V input | input_op (pair_margin_mv, tail_margin_mv); ac and follow at 0.1 V | fixed by the fold: pair margin +184 mV at ff, +142 mV at the fast, hot, 1.62 V crossing (first cut -31 mV at ff); tail margin +188 mV worst (ss), +161 mV at slow, cold, 1.62 V |
 | R2 V(A) against V(D3), systematic offset | input_op (V(A), V(D3)); follow (untrimmed, every corner) | met: the fold's cascodes hold the mirror's two V_DS equal; follow error 100 uV worst over the four corners and the crossings (first cut 4.06 mV at ff) |
 | R3 class-AB branch current on node A | core_op (iab_na: the top source less its twin) | met: 5.6 nA worst over the four corners, 7.6 nA at the fast, hot, 1.62 V crossing (budget 50 nA; first cut 224 nA at ff) |
-| R4 trim DAC with its own diode, units steered | trimdac (range_mv, step_uv), ac at both full-scale codes; trimwake | met: step 327 to 350 uV and range 9.94 to 10.37 mV over 10 seeds at each of tt, ss and ff (trimdac, commit 3db162f, schematic), after two missed attempts (455 and 493 uV; design notes); the units' wake-up after power-down, 4.32 us worst (trimwake, extracted, project row trim_wake); the model's law: offset(code) agrees with the transistors within 43.6 uV over the 64 codes at tt (model, commit ddc52f9; row model_agreement, limit 150), and the planted fault bit3_unit_short (bit 3 one unit short) moves it to 367.8 uV |
+| R4 trim DAC with its own diode, units steered | trimdac (range_mv, step_uv), ac at both full-scale codes; trimwake | met: step 327 to 350 uV and range 9.94 to 10.37 mV over 10 seeds at each of tt, ss and ff (trimdac, commit 3db162f, schematic), after two missed attempts (455 and 493 uV; design notes); the units' wake-up after power-down, 4.55 us worst (trimwake, ss_hot, extracted, project row trim_wake; `signoff run`, commit cc732fb) and 4.49 us at the slow, hot, 1.98 V crossing (commit 51388d7); the model's law: offset(code) agrees with the transistors within 10.1 uV over the 64 codes at tt (model, `signoff run`, commit cc732fb; row model_agreement, limit 150), and the planted fault bit3_unit_short (bit 3 one unit short), which moved it to 367.8 uV in a patched copy of commit ddc52f9, is caught by that run's fault check |
 | R5 phase-margin budget | ac at 10, 30 and 50 pF at every corner | met, extracted: 60.9 deg worst (ff, 50 pF) against 55; 57.2 deg at slow, cold, 1.62 V with the passives low (crossing, extracted); the model's pole list (ribvane/smallsignal.py) puts the phase margin 1.4 to 3.3 deg under the transistors' over tt, ss and ff at -40, 27 and 125 C and 10 to 50 pF (make pm-record, commit 80364db) |
 | R6 ss_hot as the lowest-bandwidth corner | the locked corner ss_hot, ac | met, extracted: 3.27 MHz at ss_hot, the lowest of the four; 3.59 MHz at slow, hot, 1.98 V with the passives high (crossing, extracted) |
 | R7 trim sign, search ends, reltol | tests/test_trim.py; faults inverted_trim_sign, doubled_lsb, missing_result, worst_corner_order; trim bench | met: each fault is caught by its test (sign-off run); trimmed offset 165 uV worst at tt, 20 seeds (trim, extracted, commit 545be3a); each code is an operating point checked for a running reference (design notes) |
 | R8 gain at OUT = 0.1 V | ac (gain at 0.1 V, second-stage gain per case) | met, extracted: 67.4 dB worst (ff), 66.4 dB at the fast, hot, 1.62 V crossing |
 | R9 TG PMOS half, k = Rc gm_out | core_op (k_min, k_max) | k 1.82 (ss) to 4.78 (ff), 1.76 to 6.39 over the crossings: above the 1.5 floor everywhere, but the spread is 2.6 : 1 against the 2 : 1 budget (pending, budget_k) (core_op, schematic, commit b498407) |
 | R10 trim step in signed order | trimdac (step_uv); the step test of tests/test_trim.py | met: the step is taken between neighbours in signed order, never sorted |
-| R11 start-up figure of a dead reference | startup (no value under 55 mV across RB, half the typical 110 mV; 1 us and 10 us ramps); fault startup_cut | supply_us 3.20 us worst over the four corners (ff, 1 us ramp) and 4.32 us at the fast, hot, 1.62 V crossing (10 us ramp), both extracted: the trim DAC's reference loads PB (design notes); the start-up kick wired to NB in a patched copy leaves the reference dead and gives no time (fault startup_cut, fails startup_supply) |
+| R11 start-up figure of a dead reference | startup (no value under 55 mV across RB, half the typical 110 mV; 1 us and 10 us ramps); fault startup_cut | supply_us 3.25 us worst over the four corners (ff; `signoff run`, commit cc732fb) and 4.25 us at the fast, hot, 1.62 V crossing (10 us ramp; commit 51388d7), both extracted: the trim DAC's reference loads PB (design notes); the start-up kick wired to NB in a patched copy leaves the reference dead and gives no time (fault startup_cut, fails startup_supply) |
 | R12 kind models judges no drawing | signoff/rv_core.toml of kind analog: DRC (KLayout and Magic), LVS, extraction, the core's row core_quiescent, the layout fault cc_top_plate_via | built: `make layout` ends SIGNOFF PASS (commit 0c622ca); core_quiescent 195 to 411 uA against 150 .. 450 (core_alone, extracted, commit 6b32eda) |
 | S1 a power-down pin that does nothing passes every row | startup (PD held 40 us; supply current and current into OUT at 0 V and VDD; pd_us only when both are under 1 uA); rows power_down_supply and power_down_out_leakage; fault pd_without_effect | fixed: the slip is caught; power-down supply 0.74 uA worst (ff, extracted) and 0.73 uA at the fast, hot, high-passives crossing; current into OUT 0.16 uA worst (crossing) |
 | S2 the ac bench left out the 10 kOhm source at INP | ac feeds INP through 10 kOhm | fixed: the source pole is in every ac run; the pair's gate area was cut to a third for it (design notes, revision 2) |
