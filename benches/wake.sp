@@ -6,7 +6,8 @@
 * With the output off, the pin rests at 0 V on its 10 kOhm, so a clean wake moves OUT from 0 V to
 * its final value (read at 39.9 us) without leaving that band. wake_up_mv (from 0 s) and wake_pd_mv
 * (from the release) are the largest excursions of OUT outside the band, above the final value or
-* below 0 V, until 39.9 us; wake_mv is the larger of the two.
+* below 0 V, until 39.9 us; wake_mv is the larger of the two. A buffer that does not wake has no
+* excursion to show: wake_mv gets no value unless both final values lie within 10 mV of 0.1 V.
 .include ../ip/ribvane.sp
 .param cload=30p
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -58,6 +59,18 @@ if wake_pd_mv > wake_mv
 end
 let final_up_mv = fup*1e3
 let final_pd_mv = fpd*1e3
-print final_up_mv final_pd_mv wake_up_mv wake_pd_mv wake_mv
+print final_up_mv final_pd_mv wake_up_mv wake_pd_mv
+let woke = 1
+if abs(final_up_mv - 100) > 10
+  let woke = 0
+end
+if abs(final_pd_mv - 100) > 10
+  let woke = 0
+end
+if woke > 0
+  print wake_mv
+else
+  echo "OUT did not reach 0.1 V within 10 mV in both copies: wake_mv has no value"
+end
 .endc
 .end

@@ -294,6 +294,15 @@ others name their run.
   places in the kit's sequence of mismatch draws, so each set of 20 seeds is another sample, and 20
   samples fix sigma only to about 16 %. Both offset rows hold (159.5 and 698.1 uV in that run).
 
+- **A pin that never woke would have passed the wake row.** The wake bench read only OUT's excursion
+  outside 0 V .. its final value, so a dead output (final value 0 V, no excursion) would have read
+  near zero. Fix: wake_mv gets no value unless both copies end within 10 mV of 0.1 V (the figure is
+  unchanged on the circuit: 5.40 mV at tt, `signoff sim signoff/ribvane.toml wake --corner tt`).
+  The waveform of that run also shows what the row's band lets pass: with 30 pF, OUT rises to 33 mV
+  about 150 ns after PD is released, while the core is still held, falls to -5.4 mV and then rises to
+  0.1 V from 15.7 us; during the supply ramp it moves by about 15 mV. It is the tail's start-up kick
+  of the 10 pF case (pending, pin_kick_10pf).
+
 ## The offset model
 
 - **What the law leaves out, measured.** offset(code) = Vos0 + s * sum_i bit_i * 2**i * I_u[s] / gm1,
