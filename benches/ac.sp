@@ -12,11 +12,14 @@
 * not read it.
 .include ../ip/ribvane.sp
 .param cload=30p
+* LP: 1 = low-power mode (deck parameter lp, 0 by default)
+.param lp=0
+Vlp lp 0 {lp*vdd}
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vsrc src 0 0.3
 Rsrc src inp 10k
-Xdut vdd 0 inp inn out pd t5 t4 t3 t2 t1 t0 ribvane
+Xdut vdd 0 inp inn out pd t5 t4 t3 t2 t1 t0 lp ribvane
 Vinj inn out dc 0 ac 1
 RL out 0 10k
 CL out 0 {cload}

@@ -3,11 +3,14 @@
 * 10 us) through the DAC's 10 kOhm onto 10 kOhm || 30 pF, at mid-code, with no mismatch.
 * err_uv is the largest settled |OUT - INP| (INP at the macro's pin), read at the end of each step.
 .include ../ip/ribvane.sp
+* LP: 1 = low-power mode (deck parameter lp, 0 by default); it rises with the supply
+.param lp=0
+Vlp lp 0 pwl(0 0 10u {lp*vdd})
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 pwl(0 0 10u {vdd} 15u {vdd} 15.01u 0)
 Vsrc src 0 pwl(0 0.1 25u 0.1 25.01u 0.2 30u 0.2 30.01u 0.3 35u 0.3 35.01u 0.4 40u 0.4 40.01u 0.5 45u 0.5)
 Rsrc src inp 10k
-Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 ribvane
+Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 lp ribvane
 RL out 0 10k
 CL out 0 30p
 Vt5 t5 0 pwl(0 0 10u {vdd})

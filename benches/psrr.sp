@@ -2,11 +2,14 @@
 * psrr_db = -20 log10 |v(out)/v(vdd)| (the follower's signal gain is one). 10 kOhm source,
 * 10 kOhm || 30 pF on OUT, mid-code.
 .include ../ip/ribvane.sp
+* LP: 1 = low-power mode (deck parameter lp, 0 by default)
+.param lp=0
+Vlp lp 0 {lp*vdd}
 Vdd vdd 0 dc {vdd} ac 1
 Vpd pd 0 0
 Vsrc src 0 0.3
 Rsrc src inp 10k
-Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 ribvane
+Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 lp ribvane
 RL out 0 10k
 CL out 0 30p
 Vt5 t5 0 {vdd}

@@ -18,11 +18,15 @@
 * under 1 uA at both forced levels (10 mV on the 10 kOhm), and vrb fell under 10 % of its running
 * value: a power-down that leaves the bias or an output device on passes nothing here.
 .include ../ip/ribvane.sp
+* LP: 1 = low-power mode (deck parameter lp, 0 by default); it rises with the supply
+.param lp=0
+Vlp lp 0 pwl(0 0 10u {lp*vdd})
+Vlp1 lp1 0 pwl(0 0 1u {lp*vdd})
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 pwl(0 0 40u 0 40.01u {vdd} 80u {vdd} 80.01u 0)
 Vsrc src 0 0.3
 Rsrc src inp 10k
-Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 ribvane
+Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 lp ribvane
 Vforce force 0 pwl(0 0.3 50u 0.3 50.01u 0 60u 0 60.01u {vdd} 70u {vdd} 70.01u 0.3)
 RF force out 10k
 CL out 0 30p
@@ -35,7 +39,7 @@ Vt0 t0 0 0
 * The fast ramp's copy: trim at the same code, TRIM5 rising with its own supply.
 Vdd1 vdd1 0 pwl(0 0 1u {vdd})
 Rsrc1 src inp1 10k
-Xdut1 vdd1 0 inp1 out1 out1 0 vdd1 0 0 0 0 0 ribvane
+Xdut1 vdd1 0 inp1 out1 out1 0 vdd1 0 0 0 0 0 lp1 ribvane
 RL1 src out1 10k
 CL1 out1 0 30p
 .control

@@ -6,11 +6,14 @@
 * to step.dat in the run's folder, for the datasheet's curve; the figures do not read it.
 .include ../ip/ribvane.sp
 .param cload=30p
+* LP: 1 = low-power mode (deck parameter lp, 0 by default); it rises with the supply
+.param lp=0
+Vlp lp 0 pwl(0 0 10u {lp*vdd})
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 0
 Vsrc src 0 pwl(0 0.1 40u 0.1 40.01u 0.5 50u 0.5 50.01u 0.1 60u 0.1)
 Rsrc src inp 10k
-Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 ribvane
+Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 lp ribvane
 RL out 0 10k
 CL out 0 {cload}
 * mid-code

@@ -6,11 +6,14 @@
 * step_uv: the largest |off(n+1) - off(n)| between neighbours in signed order, never sorted.
 * Each operating point is checked for a running reference (I*RB over 55 mV, half its 110 mV design value).
 .include ../ip/ribvane.sp
+* LP: 1 = low-power mode (deck parameter lp, 0 by default)
+.param lp=0
+Vlp lp 0 {lp*vdd}
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vsrc src 0 0.3
 Rsrc src inp 10k
-Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 ribvane
+Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 lp ribvane
 RL out 0 10k
 Vt5 t5 0 0
 Vt4 t4 0 0

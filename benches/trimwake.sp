@@ -3,11 +3,14 @@
 * released at 2 us. wake_us is the time from the release until OUT stays within 0.2 mV (2 % of the
 * trim's 10 mV range) of its value 58 us later, when the DAC's gate line GD has long settled.
 .include ../ip/ribvane.sp
+* LP: 1 = low-power mode (deck parameter lp, 0 by default)
+.param lp=0
+Vlp lp 0 {lp*vdd}
 Vdd vdd 0 {vdd}
 Vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 Vsrc src 0 0.3
 Rsrc src inp 10k
-Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 ribvane
+Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 lp ribvane
 RL out 0 10k
 CL out 0 30p
 Vt5 t5 0 {vdd}

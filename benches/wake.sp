@@ -10,15 +10,18 @@
 * excursion to show: wake_mv gets no value unless both final values lie within 10 mV of 0.1 V.
 .include ../ip/ribvane.sp
 .param cload=30p
+* LP: 1 = low-power mode (deck parameter lp, 0 by default); it rises with the supply
+.param lp=0
+Vlp lp 0 pwl(0 0 10u {lp*vdd})
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 pwl(0 0 10u {vdd} 15u {vdd} 15.01u 0)
 Vsrc src 0 0.1
 Rsup src inup 10k
-Xup vdd 0 inup outup outup 0 t5 0 0 0 0 0 ribvane
+Xup vdd 0 inup outup outup 0 t5 0 0 0 0 0 lp ribvane
 RLup outup 0 10k
 CLup outup 0 {cload}
 Rspd src inpd 10k
-Xpd vdd 0 inpd outpd outpd pd t5 0 0 0 0 0 ribvane
+Xpd vdd 0 inpd outpd outpd pd t5 0 0 0 0 0 lp ribvane
 RLpd outpd 0 10k
 CLpd outpd 0 {cload}
 * mid-code: TRIM5 rises with the supply

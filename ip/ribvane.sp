@@ -10,12 +10,12 @@
 * Only the blocks and the estimated wire loads between them; the blocks are listed cells of the
 * sign-off configuration, whose schematics (or extracted netlists) the benches load, so this file
 * includes none of them.
-.subckt ribvane VDD VSS INP INN OUT PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt ribvane VDD VSS INP INN OUT PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LP
 * The core's power-down is PDC and PDCB from rv_bias (released a little after the reference runs);
 * WAKEB lifts node A for a moment as the core wakes (see rv_bias).
-Xbias VDD VSS PD PDB PB NB PDC PDCB WAKEB rv_bias
-Xinput VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB rv_input
-Xcore VDD VSS A D3 OUT PB NB PDC PDCB rv_core
+Xbias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB PR LPI LPIB rv_bias
+Xinput VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB PR LPIB KB rv_input
+Xcore VDD VSS A D3 OUT PB NB PDC PDCB LPI rv_core
 * Estimated wire loads between the blocks (about 0.1 fF/um of metal 1-2 over a ~150 um macro).
 * A runs from the input stage into the drawn core and is the high-impedance node, so it is counted.
 CWA A VSS 15f

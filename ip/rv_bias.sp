@@ -26,7 +26,7 @@
 *   down to its level and OUT to its target at the first stage's pace. The timing is a ramp R: a
 *   fraction of the P unit charges CR, so nothing moves until the reference carries current; INV1
 *   releases the core, and a second, shorter ramp R2 started then ends the lift.
-.subckt rv_bias VDD VSS PD PDB PB NB PDC PDCB WAKEB
+.subckt rv_bias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB PR LPI LPIB
 * --- core ---
 * MP1: the P unit itself (w=20 l=2, 0.25 uA/square at 5 uA: moderate inversion, gm/Id about 12); long L
 * for output resistance so the current moves little with VDD.
@@ -36,7 +36,9 @@ XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21
 XMP2 ND PB SP SP sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
 * RB: res_high_po (325 ohm/sq), w=1 for matching and a small head share; l=80 gives about 26 kOhm,
 * the value that puts 5 uA through the K = 4 loop at tt, 27 C (I*R about 110 mV: MP1 sits in moderate inversion).
-XRB VDD SP VSS sky130_fd_pr__res_high_po w=1 l=80
+XRB RM SP VSS sky130_fd_pr__res_high_po w=1 l=80
+XRBL VDD RM VSS sky130_fd_pr__res_high_po w=1 l=200
+XMLS RM LPI VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.32 ps=44.64
 * MN2: diode of the N unit (w=10 l=2, 0.5 uA/square): NB is its gate; long L as MP1.
 XMN2 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * MN1: mirror of MN2 under MP1, equal size, so both branches carry the same current.
@@ -55,10 +57,12 @@ XMSN2 ND PDB NB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 * MSE cuts the pull-up in power-down, so the start-up draws nothing then.
 XMSE XE PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MSU is two l=8 halves in series: one l=16 device has no valid bin of the ss model (negative pclm).
-XMSU1 XM VSS XE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSU2 XS VSS XM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU1 XM1 VSS XE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU2 XM2 VSS XM1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU3 XM3 VSS XM2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU4 XS VSS XM3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MSD: senses NB; w=4 l=0.5 LVT sinks far more than MSU can source once NB passes about 0.4 V.
-XMSD XS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD XS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * MSS: the kick; w=1 l=1 draws tens of uA from PB when XS is at VDD, ample to leave the zero state.
 XMSS PB XS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MSP: holds XS low in power-down so MSS cannot fight the PD pull-up on PB.
@@ -106,6 +110,21 @@ XWP1 WAKEB PDCD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XWP2 WAKEB N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XWN1 WAKEB PDCD WM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XWN2 WM N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* --- low-power mode ---
+XNIP N3B N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNIN N3B N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLP1 LPIB LP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLP2 LPIB N3B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLP3 LPIB KB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLN1 LPIB LP LM1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLN2 LM1 N3B LM2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLN3 LM2 KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLIP LPI LPIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLIN LPI LPIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- the DAC's reference line PR ---
+XMNR PR NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMPR PR PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+XMPDR PR PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- estimated wire loads (schematic only) ---
 CWPB PB VSS 20f
 CWNB NB VSS 20f

@@ -13,11 +13,14 @@
 * cascode saturated. The top source's current less its twin's is what lands on A (R3, R14).
 * Device quantities are read from the schematic (with an extracted core: signoff sim --schematic).
 .include ../../ip/ribvane.sp
+* LP: 1 = low-power mode (deck parameter lp, 0 by default)
+.param lp=0
+Vlp lp 0 {lp*vdd}
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vsrc src 0 0.3
 Rsrc src inp 10k
-Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 ribvane
+Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 lp ribvane
 RL out 0 10k
 Vt5 t5 0 {vdd}
 Vt4 t4 0 0
