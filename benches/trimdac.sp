@@ -24,6 +24,11 @@ Vt0 t0 0 0
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 .control
 let vs = @vdd[dc]
+* the deck's mode and the other one (LP's level), kept as variables: each op starts a new plot
+let lpnow = @vlp[dc]/vs
+let lpo = (1 - lpnow)*vs
+set lpother = "$&lpo"
+set lpmode = "$&lpnow"
 set prev = 0
 set havep = 0
 set maxstep = 0
@@ -83,6 +88,41 @@ foreach sign 0 1
     set havep = 1
   end
 end
+* the other power mode: the four end codes again, for the LSB's ratio between the modes (R19)
+alter vlp dc = $lpother
+foreach sc 0 1 2 3
+  let v5 = 0
+  let vm = vs
+  if $sc = 1
+    let vm = 0
+  end
+  if $sc = 2
+    let vm = 0
+  end
+  if $sc > 1
+    let v5 = vs
+  end
+  alter vt5 dc = $&v5
+  alter vt4 dc = $&vm
+  alter vt3 dc = $&vm
+  alter vt2 dc = $&vm
+  alter vt1 dc = $&vm
+  alter vt0 dc = $&vm
+  op
+  let off = (v(out) - v(inp))*1e6
+  let vrb = v(vdd) - v(xdut.xbias.sp)
+  if vrb < 0.055
+    set dead = 1
+  end
+  set o$sc = "$&off"
+end
+let span_this = $offp31 - $offm31
+let span_other = $o3 - $o0
+echo "other mode: -31 $o0 uV, -0 $o1 uV, +0 $o2 uV, +31 $o3 uV"
+let lsb_ratio = span_other/span_this
+if $lpmode > 0.5
+  let lsb_ratio = span_this/span_other
+end
 let rp = ($offp31 - $offp0)/1e3
 let rm = ($offm0 - $offm31)/1e3
 let range_mv = rp
@@ -94,9 +134,11 @@ echo "range_minus_mv = $&rm"
 if $dead = 0
   echo "range_mv = $&range_mv"
   echo "step_uv = $maxstep"
+  echo "lsb_ratio = $&lsb_ratio"
 else
   echo "range_mv = nan"
   echo "step_uv = nan"
+  echo "lsb_ratio = nan"
   echo "the reference was not running at some code (I*RB under 55 mV)"
 end
 .endc

@@ -49,7 +49,7 @@ XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.5
 * of W/L = 2.57: 3.2 uA at tt (48 units of 67 nA); 3080 um2: sigma(I)/I about 0.4 %, which sets the
 * LSB's spread between dies together with the tail's own mismatch.
 XMR GD PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=154.2 l=20 nf=3 ad=22.4 as=29.8 pd=156.4 ps=208.5
-XMRX RX PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=51.4 l=20 nf=1 ad=7.5 as=7.5 pd=54 ps=54
+XMRX RX PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=20 nf=1 ad=3.2 as=3.2 pd=23 ps=23
 XMXS GD LPIB RX VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MD: the DAC's diode, 48 unit cells: 2880 um2, its mismatch moves the LSB by about 0.1 %. 48 and not
 * 16: GD's time constant after a power-down release (see above).
