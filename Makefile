@@ -12,45 +12,55 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: bench trim model offset-record pm-record test pytest layout-gds layout signoff pending datasheet bias-bench input-bench core-bench crossings clean
 
+# The drawn core's GDS: every target that simulates reads the core extracted from it (signoff/ribvane.toml
+# names it as rv_core's layout), so each depends on this file. layout/rv_core.py makes it from the kit's
+# Magic device generators (the Magic start-up file and its Tcl) and its own placement and wiring.
+GDS := build/layout/rv_core.gds
+KIT_MAGIC := $(PDK_ROOT)/sky130A/libs.tech/magic
+
 # Gain, phase margin and settling at one process corner and temperature, 10 kOhm and 30 pF.
-bench:
+bench: $(GDS)
 	signoff sim $(CONFIG) ac step --corner $(CORNER) $(AT)
 
 # The tester procedure on SEEDS mismatch samples at typical: each seed's code and offset left.
-trim:
+trim: $(GDS)
 	$(PYTHON) -m ribvane.report_trim --config $(CONFIG) --seeds $(SEEDS)
 
 # The offset-versus-code model (ribvane/model.py) at one corner: its parameters from the block
 # simulations, then the table of codes, model and transistors and err_uv.
-model:
+model: $(GDS)
 	signoff sim $(CONFIG) model --corner $(CORNER) $(AT)
 
 # Record by the model, outside CI: the trimmed offset of 1,000 dice a corner (ribvane/offset_record.py),
 # from the law's parameters at each corner and the 20 dice a corner of the last sign-off run's trim
 # bench (build/signoff/ribvane); writes build/records/trimmed_offset.json.
-offset-record:
+offset-record: $(GDS)
 	signoff sim $(CONFIG) offset_record --corner tt,ss,ss_hot,ff -j 2
 	$(PYTHON) -m ribvane.offset_record collect build/signoff/ribvane.sim.offset_record build/signoff/ribvane build/records/trimmed_offset.json
 
-# Everything CI runs: unit tests, the drawn core, the whole sign-off of each configuration in
-# signoff/ (the core's DRC, LVS and extraction, then the buffer with the core extracted), then the
-# list of what is still open.
-test: pytest layout-gds signoff pending
+# Everything CI runs: unit tests, the drawn core (built when its GDS is missing or older than its
+# script), the whole sign-off of each configuration in signoff/ (the core's DRC, LVS and extraction,
+# then the buffer with the core extracted), then the list of what is still open.
+test: pytest $(GDS) signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
 	signoff run signoff/rv_core.toml
 	signoff run $(CONFIG)
 
 # The drawn core: layout/rv_core.py writes build/layout/rv_core.gds (devices from the kit's Magic
-# generators, placed and wired by the script).
+# generators, placed and wired by the script). The file target runs the script only when the GDS is
+# missing or older than what it is made from; layout-gds runs it every time (the planted layout fault
+# of signoff/rv_core.toml builds a patched copy with it, whatever the copy's file times say).
+$(GDS): layout/rv_core.py $(KIT_MAGIC)/sky130A.magicrc $(KIT_MAGIC)/sky130A.tcl
+	$(LAYOUT_PYTHON) layout/rv_core.py
 layout-gds:
 	$(LAYOUT_PYTHON) layout/rv_core.py
 
 # The core's layout, its DRC, LVS and extraction through the sign-off, and its picture in docs/.
-layout: layout-gds
+layout: $(GDS)
 	signoff run signoff/rv_core.toml
 	$(LAYOUT_PYTHON) layout/rv_core_png.py docs/rv_core_layout.png
 
@@ -71,10 +81,11 @@ pending:
 	@echo "---- signoff/pending: open rows and parts not built yet ----"
 	@cat signoff/pending
 
-# Each block's own bench at one corner.
-bias-bench:
+# Each block's own bench at one corner. The core's bench runs on the schematics (--schematic) and
+# reads no GDS.
+bias-bench: $(GDS)
 	signoff sim $(CONFIG) bias_op --corner $(CORNER) $(AT)
-input-bench:
+input-bench: $(GDS)
 	signoff sim $(CONFIG) input_op --corner $(CORNER) $(AT)
 core-bench:
 	signoff sim $(CONFIG) core_op --corner $(CORNER) $(AT) --schematic
@@ -83,7 +94,7 @@ core-bench:
 # the five crossing corners of crossings/crossings.toml.
 CROSSINGS := ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh
 CROSSING_BENCHES ?= ac step idd startup follow bias_op input_op trimdac trimwake wake
-crossings:
+crossings: $(GDS)
 	for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --corner $(CROSSINGS) -j 2 || exit 1; done
 	signoff sim crossings/crossings.toml core_op --corner $(CROSSINGS) -j 2 --schematic
 
@@ -95,7 +106,7 @@ crossings:
 PM_RUNS := build/signoff/ribvane.sim.pm_record/spec/pm_record
 PM_KEEP := build/records/pm_record
 PM_OUT := build/records/pm_vs_load.json
-pm-record:
+pm-record: $(GDS)
 	rm -rf $(PM_KEEP) $(PM_OUT)
 	signoff sim $(CONFIG) pm_record --corner tt,ss,ss_hot,ff -j 3
 	$(PYTHON) -m ribvane.smallsignal collect $(PM_RUNS) $(PM_KEEP) $(PM_OUT)

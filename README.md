@@ -100,10 +100,16 @@ KLayout and Magic DRC decks and LVS (netgen); its picture is docs/rv_core_layout
 procedure on that many mismatch samples at typical and prints each sample's code and the offset
 left. `make bias-bench`, `make input-bench` and `make core-bench` run each block's own bench
 (operating point, headroom margins, k) at one corner; the core's bench reads device quantities, so
-it runs on the core's schematic (`--schematic`). `make layout` writes build/layout/rv_core.gds with
-`layout/rv_core.py`, runs `signoff run signoff/rv_core.toml` on it (DRC, LVS, extraction, the core's
-own row and its planted layout fault) and writes docs/rv_core_layout.png. `make crossings` runs the
-blocks' benches at the five crossing corners (outside CI; docs/crossings.md).
+it runs on the core's schematic (`--schematic`). The benches simulate the core extracted from its
+GDS, so each target that runs them (bench, trim, model, bias-bench, input-bench, crossings,
+offset-record, pm-record, signoff and test) first makes build/layout/rv_core.gds with
+`layout/rv_core.py` (run by $PYTHON_EXE, which has klayout) when the file is missing or older than the
+script or the kit's Magic start-up files, and leaves it alone otherwise; a fresh clone runs
+`make bench` as it is. `make core-bench` runs on the schematics and needs no GDS. `make layout-gds`
+runs the script every time. `make layout` makes the GDS in the same way, runs
+`signoff run signoff/rv_core.toml` on it (DRC, LVS, extraction, the core's own row and its planted
+layout fault) and writes docs/rv_core_layout.png. `make crossings` runs the blocks' benches at the
+five crossing corners (outside CI; docs/crossings.md).
 
 `make model` runs the offset-versus-code model's bench (ribvane/model.py) at one corner (CORNER=tt
 by default): the law's parameters from the block simulations, the table of the 64 codes with the
@@ -126,11 +132,11 @@ the file's name, and nothing is written (`make datasheet RUN=FOLDER` reads anoth
 
 The project needs the sign-off command `signoff` (installed on the machine, with ngspice, Magic,
 netgen and the SKY130 kit under `$PDK_ROOT`; the layout script needs the klayout Python module);
-`.ci/run` fails if any is missing. `make test` runs the unit tests, builds the core's GDS, then
-`signoff run signoff/rv_core.toml` (the drawn core: DRC, LVS, extraction, its row and layout fault)
-and `signoff run signoff/ribvane.toml`, which simulates every bench at the four corners of the
-locked limits with the core extracted, with mismatch seeds for the trim rows, and holds each figure
-to the specification. Each run's last line is its verdict: only SIGNOFF PASS is signed off. While
+`.ci/run` fails if any is missing. `make test` runs the unit tests, builds the core's GDS where it is
+missing or out of date, then `signoff run signoff/rv_core.toml` (the drawn core: DRC, LVS,
+extraction, its row and layout fault) and `signoff run signoff/ribvane.toml`, which simulates every
+bench at the four corners of the locked limits with the core extracted, with mismatch seeds for the
+trim rows, and holds each figure to the specification. Each run's last line is its verdict: only SIGNOFF PASS is signed off. While
 items stand in `signoff/pending` the buffer's run ends SIGNOFF OPEN.
 
 ## Layout of the repository
