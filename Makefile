@@ -10,7 +10,7 @@ PYTHON ?= python3
 # The layout script needs the klayout module: the kit tools' Python has it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: bench trim model offset-record pm-record test pytest layout-gds layout signoff pending datasheet bias-bench input-bench core-bench crossings clean
+.PHONY: bench trim model offset-record pm-record test pytest layout-gds layout layout-png signoff pending datasheet bias-bench input-bench core-bench crossings clean
 
 # The drawn core's GDS: every target that simulates reads the core extracted from it (signoff/ribvane.toml
 # names it as rv_core's layout), so each depends on this file. layout/rv_core.py makes it from the kit's
@@ -40,7 +40,8 @@ offset-record: $(GDS)
 
 # Everything CI runs: unit tests, the drawn core (built when its GDS is missing or older than its
 # script), the whole sign-off of each configuration in signoff/ (the core's DRC, LVS and extraction,
-# then the buffer with the core extracted), then the list of what is still open.
+# then the buffer with the core extracted), then the list of what is still open. It writes nothing
+# in docs/.
 test: pytest $(GDS) signoff pending
 
 pytest:
@@ -62,6 +63,11 @@ layout-gds:
 # The core's layout, its DRC, LVS and extraction through the sign-off, and its picture in docs/.
 layout: $(GDS)
 	signoff run signoff/rv_core.toml
+	$(MAKE) --no-print-directory layout-png
+
+# The core's picture, docs/rv_core_layout.png, from its GDS. Not part of `make test`, so CI writes
+# nothing in docs/; the picture names no commit, so the same GDS gives the same bytes.
+layout-png: $(GDS)
 	$(LAYOUT_PYTHON) layout/rv_core_png.py docs/rv_core_layout.png
 
 # The datasheet, from the last whole sign-off run (not part of `make test`). ribvane/datasheet.py reads

@@ -48,7 +48,7 @@ COMMAND = "make datasheet"
 CURVE_CORNERS = ("tt", "ss_hot", "ff")
 CURVE_CLOAD = "30p"
 TYPICAL = "tt"
-LAYOUT_PNG = "docs/rv_core_layout.png"  # written by make layout
+LAYOUT_PNG = "docs/rv_core_layout.png"  # written by make layout-png
 MODEL_BENCHES = ("model",)
 # Rows of the power-down and start-up section (signoff/ribvane.toml and the locked limits).
 POWER_ROWS = ("startup_supply", "startup_power_down", "power_down_supply", "power_down_out_leakage", "trim_wake")
@@ -1294,7 +1294,7 @@ def core_section(s, names):
             for f in s.core_figures]
     out += [table(["Row", "Limit", "Typical (tt)", "Worst (where)", "Status", "Mark"], rows), "",
             f"![Layout of rv_core]({names['layout']})", "",
-            "The layout's picture is written by `make layout` (layout/rv_core_png.py), whose PNG says from which commit.", ""]
+            "The layout's picture is written by `make layout-png` (layout/rv_core_png.py) from the GDS of layout/rv_core.py; it names no commit, so the same GDS gives the same picture.", ""]
     return out
 
 
@@ -1329,7 +1329,7 @@ def generate(run_folder, core_folder, records, out, readme, root="."):
     readme = pathlib.Path(readme)
     layout = pathlib.Path(root) / LAYOUT_PNG
     if not layout.is_file():
-        fail(layout, "no picture of the core's layout (make layout writes it)")
+        fail(layout, "no picture of the core's layout (make layout-png writes it)")
     names = {"loop": "loop_gain.png", "step": "step.png", "offset": "offset_vs_code.png",
              "histogram": "trimmed_offset.png", "layout": os.path.relpath(layout, out)}
     run = sources.run

@@ -87,7 +87,7 @@ of the specification) against the transistors' own loop gain, both at OUT = 0.3 
 ss_hot is ss at 125 C) the model's UGB is 1.0 to 2.2 % high and its PM 1.4 to 3.3 deg low
 (`make pm-record` at commit 80364db, build/records/pm_vs_load.json). The drawn core passes the
 KLayout and Magic DRC decks and LVS (netgen); its picture is docs/rv_core_layout.png (written by
-`make layout`).
+`make layout-png`).
 
 ## Use
 
@@ -108,8 +108,10 @@ script or the kit's Magic start-up files, and leaves it alone otherwise; a fresh
 `make bench` as it is. `make core-bench` runs on the schematics and needs no GDS. `make layout-gds`
 runs the script every time. `make layout` makes the GDS in the same way, runs
 `signoff run signoff/rv_core.toml` on it (DRC, LVS, extraction, the core's own row and its planted
-layout fault) and writes docs/rv_core_layout.png. `make crossings` runs the blocks' benches at the
-five crossing corners (outside CI; docs/crossings.md).
+layout fault) and writes docs/rv_core_layout.png through `make layout-png`, which draws the
+picture alone: it names no commit, so the same GDS gives the same bytes, and `make test` does not
+write it. `make crossings` runs the blocks' benches at the five crossing corners (outside CI;
+docs/crossings.md).
 
 `make model` runs the offset-versus-code model's bench (ribvane/model.py) at one corner (CORNER=tt
 by default): the law's parameters from the block simulations, the table of the 64 codes with the

@@ -188,7 +188,7 @@ rv_core (the class-AB bias, the output stage and the compensation network with i
 
 ![Layout of rv_core](rv_core_layout.png)
 
-The layout's picture is written by `make layout` (layout/rv_core_png.py), whose PNG says from which commit.
+The layout's picture is written by `make layout-png` (layout/rv_core_png.py) from the GDS of layout/rv_core.py; it names no commit, so the same GDS gives the same picture.
 
 ## Logic
 
