@@ -40,7 +40,7 @@ from dataclasses import asdict, dataclass
 
 from ribvane import smallsignal, trim
 from ribvane.trim import (ERROR, MID_CODE, MeasureError, checked, parse_value, position,
-                          signed_value, split)
+                          signed_value, split, startup_file)
 
 DV = 0.5e-3  # V, the input step for gm1: small against the pair's 2*n*Vt linear range
 V_IN = 0.3  # V, the follower's input level (the trim's, in trim.FOLLOWER)
@@ -194,7 +194,12 @@ RUNNING_RB = 0.055  # V across rv_bias's RB when its reference runs (half of the
 
 
 def run_ngspice(deck_text, workdir, name, timeout=900):
-    """Write a deck, run ngspice in batch in workdir, return its output; raise on any error line."""
+    """Write a deck, run ngspice in batch in workdir, return its output; raise on any error line.
+    Refused without the sign-off's start-up file, as the trim's sessions are (trim.startup_file())."""
+    try:
+        startup_file()
+    except MeasureError as e:
+        raise ModelError(str(e)) from None
     path = os.path.join(workdir, f"{name}.sp")
     with open(path, "w") as f:
         f.write(deck_text)

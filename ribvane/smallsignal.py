@@ -541,15 +541,11 @@ def worst(points, key):
 # ---- ngspice: one process for one operating point -------------------------------------------
 
 class Follower(Session):
-    """The follower deck in one interactive ngspice process, at one supply and temperature."""
+    """The follower deck in one interactive ngspice process, at one supply and temperature. Like every
+    Session it refuses to start without the sign-off's start-up file (trim.startup_file())."""
 
     def __init__(self, header, netlist, workdir, vdd, temp, top=TOP, timeout=600):
         self.timeout, self.count, self.workdir = timeout, 0, os.path.abspath(workdir)
-        # the sign-off's start-up file (ngbehavior=hsa for the kit, one thread): without it the kit's
-        # models read differently, so a run outside the sign-off's environment is refused
-        init = os.environ.get("SPICE_USERINIT_DIR", "")
-        if not os.path.isfile(os.path.join(init, ".spiceinit")):
-            raise MeasureError("no sign-off start-up file ($SPICE_USERINIT_DIR/.spiceinit): run it through signoff")
         self.vdd, self.temp = checked(float(vdd), "vdd"), checked(float(temp), "temp")
         os.makedirs(self.workdir, exist_ok=True)
         deck = os.path.join(self.workdir, "smallsignal_follower.sp")

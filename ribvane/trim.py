@@ -197,11 +197,25 @@ set num_threads=1
 """
 
 
+def startup_file():
+    """The sign-off's ngspice start-up file, $SPICE_USERINIT_DIR/.spiceinit; MeasureError without it.
+
+    It sets ngbehavior=hsa for the kit and one thread: without it the kit's models read differently,
+    so a run outside the sign-off's environment is refused rather than measured on other models."""
+    init = os.environ.get("SPICE_USERINIT_DIR", "")
+    path = os.path.join(init, ".spiceinit")
+    if not init or not os.path.isfile(path):
+        raise MeasureError("no sign-off start-up file ($SPICE_USERINIT_DIR/.spiceinit): run it through signoff")
+    return path
+
+
 class Session:
     """An interactive ngspice process (self.proc) with its log (self.log), closed on leaving a `with`.
-    A subclass sets self.timeout (seconds, a guard that fails) and self.count before start()."""
+    A subclass sets self.timeout (seconds, a guard that fails) and self.count before start(), which
+    refuses to start ngspice without the sign-off's start-up file (startup_file())."""
 
     def start(self, deck, workdir, log_name):
+        startup_file()
         self.log = open(os.path.join(workdir, log_name), "w")
         self.proc = subprocess.Popen(["ngspice", "-p", deck], stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -244,7 +258,8 @@ class Session:
 
 
 class Die(Session):
-    """One die (the header's process and seed) in one interactive ngspice process.
+    """One die (the header's process and seed) in one interactive ngspice process; like every Session
+    it refuses to start without the sign-off's start-up file.
 
     Its mismatch is drawn once, when the deck is read; codes, supply and temperature change by
     `alter` and `option temp`, with no reset, so every measurement sees the same die."""

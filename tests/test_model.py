@@ -171,12 +171,20 @@ else:
 '''
 
 
-def fake_ngspice(tmp_path, monkeypatch, mode):
+def fake_ngspice(tmp_path, monkeypatch, mode, startup=True):
     exe = tmp_path / "bin" / "ngspice"
     exe.parent.mkdir()
     exe.write_text(FAKE_NGSPICE.format(python=sys.executable, mode=mode, dv=DV))
     exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{exe.parent}{os.pathsep}{os.environ['PATH']}")
+    # the sign-off's start-up file, which run_ngspice requires
+    if startup:
+        init = tmp_path / "init"
+        init.mkdir()
+        (init / ".spiceinit").write_text("set num_threads=1\n")
+        monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    else:
+        monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     for f in ("header.spice", "cells.spice", "ribvane.sp"):
         (tmp_path / f).write_text("* empty\n")
 
@@ -204,3 +212,11 @@ def test_simulate_missing_or_garbled_result_raises(tmp_path, monkeypatch, mode):
     sweep short of 64 codes: each raises (ModelError is a MeasureError)."""
     with pytest.raises(MeasureError):
         run_simulate(tmp_path)
+
+
+def test_simulate_refuses_a_run_outside_the_signoff(tmp_path, monkeypatch):
+    """No sign-off start-up file: the stand-in answers well, but nothing is simulated."""
+    fake_ngspice(tmp_path, monkeypatch, "good", startup=False)
+    with pytest.raises(ModelError, match="signoff"):
+        run_simulate(tmp_path)
+    assert not (tmp_path / "run" / "model_follower.log").exists()

@@ -171,6 +171,10 @@ def test_die_reads_ngspice_through_the_pipe(tmp_path, monkeypatch, reply, rb, va
     exe.write_text(FAKE_NGSPICE.format(python=sys.executable, reply=reply, rb=rb))
     exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{exe.parent}{os.pathsep}{os.environ['PATH']}")
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
     for f in ("header.spice", "cells.spice", "ribvane.sp"):
         (tmp_path / f).write_text("* empty\n")
     with Die(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "ribvane.sp",
@@ -181,6 +185,29 @@ def test_die_reads_ngspice_through_the_pipe(tmp_path, monkeypatch, reply, rb, va
         else:
             assert die.measure(MID_CODE) == value
             assert die.measure(MID_CODE) == value
+
+
+@pytest.mark.parametrize("init", ["unset", "no_file"])
+def test_die_refuses_a_run_outside_the_signoff(tmp_path, monkeypatch, init):
+    """Without the sign-off's start-up file ($SPICE_USERINIT_DIR/.spiceinit) the kit's models read
+    differently: Die raises before ngspice starts (the stand-in on PATH would leave a file)."""
+    exe = tmp_path / "bin" / "ngspice"
+    exe.parent.mkdir()
+    started = tmp_path / "started"
+    exe.write_text(f"#!{sys.executable}\nopen({str(started)!r}, 'w').close()\n")
+    exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{exe.parent}{os.pathsep}{os.environ['PATH']}")
+    if init == "unset":
+        monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    else:
+        (tmp_path / "init").mkdir()
+        monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "init"))
+    for f in ("header.spice", "cells.spice", "ribvane.sp"):
+        (tmp_path / f).write_text("* empty\n")
+    with pytest.raises(MeasureError, match="signoff"):
+        Die(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "ribvane.sp",
+            workdir=tmp_path / "run", timeout=20)
+    assert not started.exists(), "ngspice was started without the start-up file"
 
 
 # ---- worst over corners ----
