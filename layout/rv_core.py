@@ -14,7 +14,7 @@ script places them and wires them by hand with straight straps and vias:
     TG's V_GS needs. The script prints each group's centroid offsets;
   - inside a device, via1 and a met2 bar join its sources (bar at the bottom of the fingers) and its
     drains (bar at the top); a met1 bar joins its gate contacts;
-  - each terminal drops by a straight met3 strap (met4 for the resistor, which lies under the bottom
+  - each terminal drops by a straight met3 strap (met4 for the resistors, which lie under the bottom
     row) to its own net's met2 track in the channel, with a via2 where the two meet;
   - Cc (four equal MIM units in parallel, 2 x 2) sits at the channel's left end, beside node A, its
     met3 bottom plate on the OUT track and its joined met4 top plate on the CX track.
@@ -79,6 +79,8 @@ MOS = {
     "TG_b": (NL, 10, 0.25, 10, 0, "A", "VG", "CX", "VSS"),   # two halves as MN
     "MTP":  (PL, 0.42, 1, 1, 0, "A", "VSS", "CX", "VDD"),
     "PDG":  (N, 0.42, 0.15, 1, 0, "VG", "PD", "VSS", "VSS"),
+    # rv_classab's low-power switch: it shorts XRCL at full speed (LPI = 0).
+    "MLC":  (P, 4, 0.15, 1, 0, "RCM", "LPI", "VDD", "VDD"),
 }
 
 # Rows, left to right. The nets of node A, GP, CX and OUT are kept short: the output pair, the
@@ -92,19 +94,20 @@ MOS = {
 #    fewer fingers stands further out (centred() below), which puts the centroid on the middle's to
 #    within the 10 nm placement grid. Each of D2, D1 alone is one device pitch from the centre.
 # The loop partners MNa (of MFN) and MPb (of MFP) come next. The top source quad ends both rows.
+# MLC, a PMOS in its own n-well ring, takes the bottom row's free end, which costs no width.
 TOP = ["MTP", (["MPa"], ("MP_a", "MP_b")), "MPb", "MFP", "SW", "MCP", "MTC", "MT2C", "PDP", "MTN", "MR", "MCB"]
-BOTTOM = [(["D2", "MNb", "D1"], ("MN_a", "MN_b"), ("TG_a", "TG_b")), "MNa", "MFN", "SN", "SP", "PDN", "PDG", "MSP", "CBN"]
+BOTTOM = [(["D2", "MNb", "D1"], ("MN_a", "MN_b"), ("TG_a", "TG_b")), "MNa", "MFN", "SN", "SP", "PDN", "PDG", "MSP", "CBN", "MLC"]
 QUAD = (["MT_a", "MT2_a"], ["MT2_b", "MT_b"])   # top row A B over bottom row B A
 
 # Channel tracks, bottom to top (met2): net -> width. VSS and VDD run next to their rows' sources;
 # the wide ones carry the output stage's current.
 TRACKS = [("VSS", 1.6), ("OUT", 1.0), ("A", 0.4), ("CX", 0.4), ("Y1", 0.4), ("VG", 0.4), ("XN", 0.4),
-          ("VBN", 0.4), ("NB", 0.4), ("PD", 0.4), ("PDB", 0.4), ("D3", 0.4), ("TC", 0.4), ("TC2", 0.4),
-          ("TW", 0.4), ("VCP", 0.4), ("RCB", 0.4), ("PB", 0.4), ("VBP", 0.4), ("YP", 0.4), ("GP", 0.4),
-          ("VDDO", 1.0), ("VDD", 1.6)]
-PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB"]
+          ("VBN", 0.4), ("NB", 0.4), ("PD", 0.4), ("PDB", 0.4), ("LPI", 0.4), ("D3", 0.4), ("TC", 0.4),
+          ("TC2", 0.4), ("TW", 0.4), ("VCP", 0.4), ("RCM", 0.4), ("RCB", 0.4), ("PB", 0.4), ("VBP", 0.4),
+          ("YP", 0.4), ("GP", 0.4), ("VDDO", 1.0), ("VDD", 1.6)]
+PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB", "LPI"]
 # Straps that would run beside another net's strap across the channel are moved along their bar.
-NUDGE = {("TG_a", "g"): 0.6, ("SW", "d"): -2.0, ("SW", "g"): 1.5, ("MTC", "s"): 0.6, ("MTC", "g"): 0.15, ("MT2C", "g"): 1.0, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56, ("MFP", "d"): -0.08}
+NUDGE = {("TG_a", "g"): 0.6, ("SW", "d"): -2.0, ("SW", "g"): 1.5, ("MTC", "s"): 0.6, ("MTC", "g"): 0.15, ("MT2C", "g"): 1.0, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56, ("MFP", "d"): -0.08, ("MLC", "s"): -1.0}
 GAP = 2.5          # between guard rings of neighbouring devices
 STUB = 0.4         # met3/met4 strap width
 CC_UNIT = 25.7     # four units of 25.7 x 25.7 in parallel = one 51.4 x 51.4 Cc
@@ -119,11 +122,12 @@ def generate():
     for name, (model, w, l, nf, dum, *_) in MOS.items():
         lines.append((name, f"{model} x w {w} l {l} nf {nf + 2 * dum} {rings}"))
     lines.append(("CC", f"sky130_fd_pr__cap_mim_m3_1 x w {CC_UNIT} l {CC_UNIT}"))
-    # The kit's generator draws res_high_po only at its fixed widths; XRC (w=1 l=110) is drawn at
-    # 0.69 and widened to 1.0 below.
+    # The kit's generator draws res_high_po only at its fixed widths; XRC (w=1 l=110) and XRCL
+    # (w=1 l=275, one strip) are drawn at 0.69 and widened to 1.0 below.
     # No guard ring: a poly resistor on field oxide needs none, and its body is VSS through the
     # substrate, which the NMOS rings tie.
     lines.append(("XRC", "sky130_fd_pr__res_high_po_0p69 x w 0.69 l 110 guard 0"))
+    lines.append(("XRCL", "sky130_fd_pr__res_high_po_0p69 x w 0.69 l 275 guard 0"))
     with open(f"{OUT_DIR}/dev/gen.tcl", "w") as tcl:
         for name, args in lines:
             tcl.write(f"load {name}\nbox 0 0 0 0\nmagic::gencell sky130::{args}\n"
@@ -396,16 +400,30 @@ if __name__ == "__main__":
     for d in devices.values():
         for key, (x, y) in d.terminals.items():
             strap(x, y, key.split("#")[0], who=d.name)
-    # XRC (VDD to RCB) lies on its side under the bottom row; its heads rise in met4 across it.
+    # XRC (RCM to RCB) lies on its side under the bottom row; its heads rise in met4 across it.
     res = load("XRC", stretch=1.0 - 0.69)
     heads = boxes(res, "m1")
     y_low = min(d.ring.bottom for d in devices.values()) - 3.0
     x_res = x0 + 62.5
     top.insert(db.DCellInstArray(res.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(x_res, y_low))))
-    for head, net in zip(sorted(heads, key=lambda b: b.center().y), ("VDD", "RCB")):
+    for head, net in zip(sorted(heads, key=lambda b: b.center().y), ("RCB", "RCM")):
         x, y = x_res - head.center().y, y_low + head.center().x
         via(x, y, 1, 4)
         strap(x, y, net, lay="m4", who="XRC")
+        if net == "RCM":
+            x_rcm = x
+    # XRCL (VDD to RCM, 275 squares) lies in a second lane 2.5 um lower (rpm spacing 0.84), below Cc
+    # at its left end: its right head rises in met4 to VDD, and its left head joins XRC's RCM head by
+    # a met2 wire along the lane.
+    resl = load("XRCL", stretch=1.0 - 0.69)
+    y_lp, x_lp = y_low - 2.5, x0 + 95.0
+    top.insert(db.DCellInstArray(resl.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(x_lp, y_lp))))
+    x_vdd, x_left = [x_lp - h.center().y for h in sorted(boxes(resl, "m1"), key=lambda b: b.center().y)]
+    via(x_vdd, y_lp, 1, 4)
+    strap(x_vdd, y_lp, "VDD", lay="m4", who="XRCL")
+    via(x_left, y_lp, 1, 2)
+    rect("m2", x_left - 0.16, y_lp - 0.16, x_rcm + 0.16, y_lp + 0.16)
+    rect("m2", x_rcm - 0.16, y_lp - 0.16, x_rcm + 0.16, y_low + 0.16)
     # Cc: four units of 25.7 x 25.7 in two columns; the left column is mirrored so that both
     # columns' bottom-plate contacts lie on the outer sides, and one met4 plate joins the four top
     # plates (CX) while one met3 plate joins the bottom plates (OUT). The rows are 27.2 apart so
@@ -438,4 +456,5 @@ if __name__ == "__main__":
         pad("m2pin", x, track_y[net], 0.3)
         top.shapes(layer["m2txt"]).insert(db.Text(net, db.Trans(um(x), um(track_y[net]))))
     ly.write(GDS)
-    print(f"wrote {GDS}")
+    bb = top.dbbox()
+    print(f"wrote {GDS}: {bb.width():.1f} x {bb.height():.1f} um, {bb.area():.0f} um2")
