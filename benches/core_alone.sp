@@ -3,7 +3,7 @@
 * from a diode-connected N unit (nfet_01v8_lvt w=10 l=2), each fed by a 5 uA bench source. D3 ends in
 * a diode-connected nfet_01v8_lvt as the fold of rv_input would (its load XM3, w=20 l=4). Node A is
 * driven by a high-gain behavioural loop (1e4 V/V) that holds OUT at 0.3 V into 10 kOhm; the loop
-* also takes the class-AB current that the fold takes in the buffer. PD = 0.
+* also takes the class-AB current that the fold takes in the buffer. PD = 0, LPI = 0 (full speed).
 * Prints: idd_ua, the core's supply current (output stage quiescent current, the 30 uA of the load
 * and the class-AB, cascode-bias and replica branches); iq_ua, idd_ua less the load's V(OUT)/10 kOhm; va_mv, V(A) = V_GS of the output NMOS;
 * itwin_ua, the twin's current into D3; ia_ua, the current the loop takes from A.
@@ -12,6 +12,8 @@ Vdd vdd 0 {vdd}
 Vmeas vdd vddc 0
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
+* LPI = 0: full speed, XMLC shorts the cascode bias's low-power segment XRCL.
+Vlpi lpi 0 0
 * P unit: diode from VDD, 5 uA pulled out of PB.
 XPU pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=22.32 ps=44.64
 Ipb pb 0 5u
@@ -24,7 +26,7 @@ XD3 d3m d3m 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=22.32
 * A: the loop holds OUT at 0.3 V (A up pulls OUT down, so the sign is plus).
 Ba a 0 V = 0.5 + 1e4*(v(out) - 0.3)
 RL out 0 10k
-Xcore vddc 0 a d3 out pb nb pd pdb rv_core
+Xcore vddc 0 a d3 out pb nb pd pdb lpi rv_core
 .control
 op
 let idd_ua = i(vmeas)*1e6
