@@ -1,12 +1,14 @@
 * ribvane: trimmed class-AB output buffer, the top of the hard macro.
 *
-* Pins: VDD VSS INP INN OUT PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+* Pins: VDD VSS INP INN OUT PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LP
 *   VDD, VSS   1.62 to 1.98 V; VSS is the substrate.
 *   INP        from the DAC or reference, 0.1 to 0.5 V; a MOS gate.
 *   INN        inverting input; tied to OUT at the pad (Kelvin sense) for the follower.
 *   OUT        the pin: 10 kOhm and 10 to 50 pF to ground.
 *   PD         1 = power-down: bias off, both output devices off, OUT high-impedance.
 *   TRIM5..0   sign-magnitude trim: TRIM5 = 1 raises OUT, TRIM4..0 = magnitude in LSBs; 100000 is mid-code.
+*   LP         1 = low-power mode: every bias current scaled down together (about a third), one trim code
+*              for both modes; the macro always wakes at full speed and rv_bias applies LP after the wake-up.
 * Only the blocks and the estimated wire loads between them; the blocks are listed cells of the
 * sign-off configuration, whose schematics (or extracted netlists) the benches load, so this file
 * includes none of them.
@@ -27,6 +29,12 @@ CWNB NB VSS 30f
 CWPDC PDC VSS 15f
 CWPDCB PDCB VSS 10f
 CWWK WAKEB VSS 10f
+* PR (the DAC's reference line), LPIB and KB run from the bias to the input stage's DAC and back;
+* LPI from the bias into the core.
+CWPR PR VSS 20f
+CWLPIB LPIB VSS 10f
+CWKB KB VSS 10f
+CWLPI LPI VSS 15f
 * OUT and INN are pad-side nets; their loads are the bench's (10 kOhm, 10 to 50 pF).
 CWINN INN VSS 10f
 .ends ribvane

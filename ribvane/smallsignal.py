@@ -80,7 +80,8 @@ VSUP vdd 0 {vdd}
 VPD pd 0 0
 VIN src 0 {vin}
 RIN src inp {rsrc}
-XDUT vdd 0 inp inn out pd trim5 trim4 trim3 trim2 trim1 trim0 ribvane
+XDUT vdd 0 inp inn out pd trim5 trim4 trim3 trim2 trim1 trim0 lp ribvane
+VLP lp 0 0
 VINJ inn out dc 0 ac 1
 IINJ 0 xdut.a dc 0 ac 0
 RL out 0 {rl}

@@ -170,7 +170,7 @@ def parse_value(name, text):
 
 
 # The follower at the trim conditions' input, shared by the trim and the offset model (ribvane/model.py);
-# the trim pins trim5 .. trim0 are the user's to drive.
+# the trim pins trim5 .. trim0 are the user's to drive, and so is the mode pin lp (VLP, full speed at 0 V).
 FOLLOWER = """\
 .include {header}
 .include {netlist}
@@ -180,9 +180,10 @@ VSUP vdd 0 {vdd}
 VPD pd 0 0
 VIN src 0 0.3
 RIN src inp 10k
-XDUT vdd 0 inp out out pd trim5 trim4 trim3 trim2 trim1 trim0 ribvane
+XDUT vdd 0 inp out out pd trim5 trim4 trim3 trim2 trim1 trim0 lp ribvane
 RL out 0 10k
 CL out 0 30p
+VLP lp 0 0
 """
 
 DECK = """\
@@ -268,6 +269,7 @@ class Die(Session):
         self.timeout = timeout
         self.count = 0
         self.vdd = TRIM_VDD
+        self.lp = False  # the power mode: the trim is always taken at full speed
         os.makedirs(workdir, exist_ok=True)
         deck = os.path.join(workdir, "trim_follower.sp")
         sources = "\n".join(f"VTRIM{b} trim{b} 0 0" for b in range(5, -1, -1))
@@ -292,6 +294,10 @@ class Die(Session):
         self.vdd = float(vdd)
         self.run(f"alter VSUP dc = {self.vdd}\noption temp={float(temp)}")
 
+    def mode(self, lp):
+        """The power mode for the next measurements: LP at VDD (low power) or at VSS (full speed)."""
+        self.lp = bool(lp)
+
     def measure(self, code):
         """Signed OUT - INP (volts) at a code, from the operating point; raises unless the bias's
         reference runs there (I*RB, V(VDD) - V(SP) of rv_bias, over RUNNING_RB volts)."""
@@ -300,6 +306,7 @@ class Die(Session):
         name = f"vos_{self.count + 1}"
         text = self.run("\n".join(
             [f"alter VTRIM{b} dc = {levels[b]}" for b in range(6)]
+            + [f"alter VLP dc = {self.vdd if self.lp else 0.0}"]
             + ["op", f"let {name} = v(out) - v(inp)", f"let {name}_rb = v(vdd) - v(xdut.xbias.sp)",
                f"print {name} {name}_rb", "destroy all"]))
         rb = parse_value(f"{name}_rb", text)
@@ -310,7 +317,9 @@ class Die(Session):
 
 
 def bench():
-    """Signoff command bench: trim at 27 C / 1.8 V, then measure at the corner's supply and temperature."""
+    """Signoff command bench: trim at 27 C / 1.8 V at full speed, then measure with that code at the
+    corner's supply and temperature, at full speed (vos_uv) and in low-power mode (vos_lp_uv): one trim
+    serves both modes."""
     env = os.environ
     workdir = env["SIGNOFF_DIR"]
     with Die(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], workdir=workdir) as die:
@@ -318,12 +327,15 @@ def bench():
         result = trim(die.measure)
         die.conditions(env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"])
         final = die.measure(result.code)
+        die.mode(lp=True)
+        final_lp = die.measure(result.code)
     for code, volts in result.measurements:
         print(f"* code {code:2d} ({signed_value(code):+3d}): OUT - INP {volts * 1e6:+.1f} uV")
     print(f"* full scale: {'yes' if result.full_scale else 'no'}")
     print(f"code = {result.code}")
     print(f"vos_trim_uv = {abs(result.offset) * 1e6:.2f}")
     print(f"vos_uv = {abs(final) * 1e6:.2f}")
+    print(f"vos_lp_uv = {abs(final_lp) * 1e6:.2f}")
 
 
 if __name__ == "__main__":
