@@ -15,8 +15,8 @@
 .subckt ribvane VDD VSS INP INN OUT PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LP
 * The core's power-down is PDC and PDCB from rv_bias (released a little after the reference runs);
 * WAKEB lifts node A for a moment as the core wakes (see rv_bias).
-Xbias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB PR LPI LPIB rv_bias
-Xinput VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB PR LPIB KB rv_input
+Xbias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB LPI LPIB rv_bias
+Xinput VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB LPIB KB rv_input
 Xcore VDD VSS A D3 OUT PB NB PDC PDCB LPI rv_core
 * Estimated wire loads between the blocks (about 0.1 fF/um of metal 1-2 over a ~150 um macro).
 * A runs from the input stage into the drawn core and is the high-impedance node, so it is counted.
@@ -29,9 +29,7 @@ CWNB NB VSS 30f
 CWPDC PDC VSS 15f
 CWPDCB PDCB VSS 10f
 CWWK WAKEB VSS 10f
-* PR (the DAC's reference line), LPIB and KB run from the bias to the input stage's DAC and back;
-* LPI from the bias into the core.
-CWPR PR VSS 20f
+* LPIB and KB run between the bias and the input stage's DAC, LPI from the bias into the core.
 CWLPIB LPIB VSS 10f
 CWKB KB VSS 10f
 CWLPI LPI VSS 15f

@@ -26,7 +26,7 @@
 *   down to its level and OUT to its target at the first stage's pace. The timing is a ramp R: a
 *   fraction of the P unit charges CR, so nothing moves until the reference carries current; INV1
 *   releases the core, and a second, shorter ramp R2 started then ends the lift.
-.subckt rv_bias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB PR LPI LPIB
+.subckt rv_bias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB LPI LPIB
 * --- core ---
 * MP1: the P unit itself (w=20 l=2, 0.25 uA/square at 5 uA: moderate inversion, gm/Id about 12); long L
 * for output resistance so the current moves little with VDD.
@@ -121,10 +121,6 @@ XLN2 LM1 N3B LM2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XLN3 LM2 KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLIP LPI LPIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLIN LPI LPIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* --- the DAC's reference line PR ---
-XMNR PR NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMPR PR PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-XMPDR PR PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- estimated wire loads (schematic only) ---
 CWPB PB VSS 20f
 CWNB NB VSS 20f

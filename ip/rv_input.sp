@@ -21,7 +21,7 @@
 * The pair's n-well is tied to VDD: body effect raises |V_TP|, which keeps the pair saturated at
 *   INP = 0.1 V when fast and hot. Matched devices are single instances (nf fingers, never m).
 .include rv_trimdac.sp
-.subckt rv_input VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB PR LPIB KB
+.subckt rv_input VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB LPIB KB
 * XMT: tail, 6 P units (w=120 = 6 x 20, same l=2 and finger width as the unit on PB): 30 uA.
 XMT S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 * XM1, XM2: the pair, 15 uA each at the P unit's density (W/L = 60), gm/Id about 15. l=2, 240 um2
@@ -51,7 +51,7 @@ XMC4 A NC X4 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41
 XMRC NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMB NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * trim DAC: its own diode fed from PB; units steered to A (TRIM5 = 1) or D3 (TRIM5 = 0).
-XDAC VDD VSS PR PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPIB KB rv_trimdac
+XDAC VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPIB KB rv_trimdac
 * --- wake-up lift of node A (see rv_bias): as the core leaves power-down, A is pulled to VDD for
 * about 60 ns at tt, ahead of the class-AB's VBN and of the charge that Cc draws from A when the
 * core's transmission gate turns on, so the floating NMOS cannot pull GP down; GP follows A up and the

@@ -43,13 +43,13 @@
 XMA D G M VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends rv_trimunit
-.subckt rv_trimdac VDD VSS PR PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPIB KB
+.subckt rv_trimdac VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPIB KB
 * --- reference branch ---
 * MR: l=20 so that its share of I_U tracks the pair's I/gm over the process (see above); three fingers
 * of W/L = 2.57: 3.2 uA at tt (48 units of 67 nA); 3080 um2: sigma(I)/I about 0.4 %, which sets the
 * LSB's spread between dies together with the tail's own mismatch.
-XMR GD PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=154.2 l=20 nf=3 ad=22.4 as=29.8 pd=156.4 ps=208.5
-XMRX RX PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=20 nf=1 ad=3.2 as=3.2 pd=23 ps=23
+XMR GD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=154.2 l=20 nf=3 ad=22.4 as=29.8 pd=156.4 ps=208.5
+XMRX RX PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=20 nf=1 ad=3.2 as=3.2 pd=23 ps=23
 XMXS GD LPIB RX VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MD: the DAC's diode, 48 unit cells: 2880 um2, its mismatch moves the LSB by about 0.1 %. 48 and not
 * 16: GD's time constant after a power-down release (see above).
@@ -104,7 +104,7 @@ XD47 GD GD VSS rv_trimunit
 * --- wake-up kick (see above); off in power-down and once GD is up ---
 * MRS: half of 4/48 of MR (pfet_01v8_lvt w=6.425 l=20, MR's l so that the ratio holds over process):
 *   0.13 uA into the sense node X.
-XMRS X PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.425 l=20 nf=1 ad=1.86 as=1.86 pd=13.7 ps=13.7
+XMRS X PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.425 l=20 nf=1 ad=1.86 as=1.86 pd=13.7 ps=13.7
 * MS: sense, 4 unit cells on GD: 0.27 uA at GD's working level, twice MRS. X falls once the units
 *   carry half of their final current, since MS is the unit itself and MRS a fixed part of MR.
 XMS0 X GD VSS rv_trimunit

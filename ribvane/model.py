@@ -155,8 +155,8 @@ FIXTURE = """\
 VSUP vdd 0 {vdd}
 VPD pd 0 0
 VLP lp 0 0
-Xbias vdd 0 pd pdb pb nb pdc pdcb wakeb lp kb pr lpi lpib rv_bias
-Xinput vdd 0 inp inn pb nb pd trim5 trim4 trim3 trim2 trim1 trim0 a d3 wakeb pr lpib kb rv_input
+Xbias vdd 0 pd pdb pb nb pdc pdcb wakeb lp kb lpi lpib rv_bias
+Xinput vdd 0 inp inn pb nb pd trim5 trim4 trim3 trim2 trim1 trim0 a d3 wakeb lpib kb rv_input
 Xcore vdd 0 a d3 out pb nb pdc pdcb lpi rv_core
 VA a 0 {va}
 VINP inp 0 {vin}

@@ -1,14 +1,14 @@
-* bias_op: rv_bias alone, loaded by its next stages: one P unit (pfet_01v8_lvt w=20 l=2) on PB, one
-* on PR (the trim DAC's reference line) and one N unit (nfet_01v8_lvt w=10 l=2) on NB, each into a
-* fixed drain voltage. Started from a 10 us supply ramp; PD pulsed from 40 to 60 us. LP (deck
+* bias_op: rv_bias alone, loaded by its next stages: one P unit (pfet_01v8_lvt w=20 l=2) on PB and one
+* N unit (nfet_01v8_lvt w=10 l=2) on NB, each with its drain held at its own gate line's level (PB, NB),
+* so that each copies its diode exactly: iu_p_ua is the current of MP1's branch, iu_n_ua MN2's. Started from a 10 us supply ramp; PD pulsed from 40 to 60 us. LP (deck
 * parameter lp) and the DAC's KB (high: its wake-up kick has ended) rise with the supply.
-* Prints the unit currents (iu_p_ua, iu_n_ua, iu_r_ua on PR), PB and NB, I*RB (vrb_mv, about 110 mV
+* Prints the unit currents (iu_p_ua, iu_n_ua; their ratio iu_ratio, R18), PB and NB, I*RB (vrb_mv, about 110 mV
 * by design at tt at full speed), the start-up node (xs_mv, near 0 once running), the start-up
 * release margin (release_margin: the saturated sink of a copy of MSD on NB against the current of a
 * copy of the pull-up MSE + MSU with its drain at VSS; at least 3 in both modes, R18), the applied
-* mode (lpi_v), the bias block's own supply current (idd_bias_ua, the three units' currents excluded)
+* mode (lpi_v), the bias block's own supply current (idd_bias_ua, the units' currents excluded)
 * and in power-down (idd_pd_ua, averaged over 50 .. 59.9 us with the units' gates pulled off, the P
-* units' own leakage excluded; iu_p_pd_ua is that leakage). Averages, not single points: one time
+* unit's own leakage excluded; iu_p_pd_ua is that leakage). Averages, not single points: one time
 * point of i(vdd) carries the integrator's capacitive noise (+-20 nA).
 .include ../../ip/rv_bias.sp
 .param lp=0
@@ -16,13 +16,10 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
 Vlp lp 0 pwl(0 0 10u {lp*vdd})
 Vkb kb 0 pwl(0 0 10u {vdd})
-Xb vdd 0 pd pdb pb nb pdc pdcb wakeb lp kb pr lpi lpib rv_bias
+Xb vdd 0 pd pdb pb nb pdc pdcb wakeb lp kb lpi lpib rv_bias
 XPU pu0 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 Epu pu 0 pb 0 1
 Vpum pu0 pu 0
-XRU ru0 pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-Eru ru 0 pr 0 1
-Vrum ru0 ru 0
 XNU nu nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 Vnu nux nu 0
 Enux nux 0 nb 0 1
@@ -36,17 +33,15 @@ XSU3 sm3 0 sm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps
 XSU4 su 0 sm3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Vsu su 0 0
 .control
-save i(vdd) i(vpum) i(vrum) i(vnu) i(vsd) i(vsu) v(pb) v(nb) v(vdd) v(xb.sp) v(xb.xs) v(lpi)
+save i(vdd) i(vpum) i(vnu) i(vsd) i(vsu) v(pb) v(nb) v(vdd) v(xb.sp) v(xb.xs) v(lpi)
 tran 10n 80u
 meas tran ip find i(vpum) at=39.9u
-meas tran ir find i(vrum) at=39.9u
 meas tran in find i(vnu) at=39.9u
 meas tran isd find i(vsd) at=39.9u
 meas tran isu find i(vsu) at=39.9u
 meas tran idd find i(vdd) at=39.9u
 meas tran iddpd avg i(vdd) from=50u to=59.9u
 meas tran ippd avg i(vpum) from=50u to=59.9u
-meas tran irpd avg i(vrum) from=50u to=59.9u
 meas tran pb_v find v(pb) at=39.9u
 meas tran nb_v find v(nb) at=39.9u
 meas tran xs_v find v(xb.xs) at=39.9u
@@ -54,16 +49,16 @@ meas tran lpi_v find v(lpi) at=39.9u
 let vrb = v(vdd) - v(xb.sp)
 meas tran vrb_end find vrb at=39.9u
 let iu_p_ua = abs(ip)*1e6
-let iu_r_ua = abs(ir)*1e6
 let iu_n_ua = abs(in)*1e6
+let iu_ratio = iu_p_ua/iu_n_ua
 let release_margin = abs(isd)/abs(isu)
 meas tran isupd avg i(vsu) from=50u to=59.9u
-let idd_bias_ua = (-idd - abs(ip) - abs(ir) - abs(isu))*1e6
-let idd_pd_ua = (-iddpd - ippd - irpd - abs(isupd))*1e6
-let iu_p_pd_ua = (ippd + irpd)*1e6
+let idd_bias_ua = (-idd - abs(ip) - abs(isu))*1e6
+let idd_pd_ua = (-iddpd - ippd - abs(isupd))*1e6
+let iu_p_pd_ua = ippd*1e6
 let xs_mv = xs_v*1e3
 let vrb_mv = vrb_end*1e3
 let isu_na = abs(isu)*1e9
-print iu_p_ua iu_n_ua iu_r_ua vrb_mv xs_mv release_margin isu_na lpi_v idd_bias_ua idd_pd_ua iu_p_pd_ua
+print iu_p_ua iu_n_ua iu_ratio vrb_mv xs_mv release_margin isu_na lpi_v idd_bias_ua idd_pd_ua iu_p_pd_ua
 .endc
 .end
