@@ -56,13 +56,12 @@ XMSN2 ND PDB NB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 * it only has to charge MSS's gate, and leaks well under 1 uA into MSD once the core runs.
 * MSE cuts the pull-up in power-down, so the start-up draws nothing then.
 XMSE XE PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSE2 XE2 PDCB XE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MSU is two l=8 halves in series: one l=16 device has no valid bin of the ss model (negative pclm).
-XMSU1 XM1 VSS XE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSU2 XM2 VSS XM1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSU3 XM3 VSS XM2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSU4 XS VSS XM3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU1 XM VSS XE2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU2 XS VSS XM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MSD: senses NB; w=4 l=0.5 LVT sinks far more than MSU can source once NB passes about 0.4 V.
-XMSD XS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMSD XS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MSS: the kick; w=1 l=1 draws tens of uA from PB when XS is at VDD, ample to leave the zero state.
 XMSS PB XS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MSP: holds XS low in power-down so MSS cannot fight the PD pull-up on PB.

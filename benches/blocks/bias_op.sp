@@ -24,16 +24,15 @@ XNU nu nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 
 Vnu nux nu 0
 Enux nux 0 nb 0 1
 * copies of the start-up's sense MSD (saturated, drain at 0.9 V) and pull-up MSE + MSU (drain at VSS)
-XSD sd nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XSD sd nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vsd sd 0 0.9
 XSE se 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSU1 sm1 0 se vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSU2 sm2 0 sm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSU3 sm3 0 sm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSU4 su 0 sm3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSE2 se2 0 se vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSU1 sm 0 se2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSU2 su 0 sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Vsu su 0 0
 .control
-save i(vdd) i(vpum) i(vnu) i(vsd) i(vsu) v(pb) v(nb) v(vdd) v(xb.sp) v(xb.xs) v(lpi)
+save v(xb.xe2) i(vdd) i(vpum) i(vnu) i(vsd) i(vsu) v(pb) v(nb) v(vdd) v(xb.sp) v(xb.xs) v(lpi)
 tran 10n 80u
 meas tran ip find i(vpum) at=39.9u
 meas tran in find i(vnu) at=39.9u
@@ -45,6 +44,7 @@ meas tran ippd avg i(vpum) from=50u to=59.9u
 meas tran pb_v find v(pb) at=39.9u
 meas tran nb_v find v(nb) at=39.9u
 meas tran xs_v find v(xb.xs) at=39.9u
+meas tran xe2_v find v(xb.xe2) at=39.9u
 meas tran lpi_v find v(lpi) at=39.9u
 let vrb = v(vdd) - v(xb.sp)
 meas tran vrb_end find vrb at=39.9u
@@ -57,8 +57,9 @@ let idd_bias_ua = (-idd - abs(ip) - abs(isu))*1e6
 let idd_pd_ua = (-iddpd - ippd - abs(isupd))*1e6
 let iu_p_pd_ua = ippd*1e6
 let xs_mv = xs_v*1e3
+let pullup_mv = xe2_v*1e3
 let vrb_mv = vrb_end*1e3
 let isu_na = abs(isu)*1e9
-print iu_p_ua iu_n_ua iu_ratio vrb_mv xs_mv release_margin isu_na lpi_v idd_bias_ua idd_pd_ua iu_p_pd_ua
+print iu_p_ua iu_n_ua iu_ratio vrb_mv xs_mv pullup_mv release_margin isu_na lpi_v idd_bias_ua idd_pd_ua iu_p_pd_ua
 .endc
 .end
