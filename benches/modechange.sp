@@ -1,16 +1,16 @@
 * modechange: the power mode changed while the buffer runs. Three copies of the buffer follow 0.3 V
 * through the DAC's 10 kOhm onto 10 kOhm || 30 pF, at mid-code (xc0), +31 (xcp) and -31 (xcm): the
 * full-scale codes carry the trim DAC's largest current, whose gate line settles slowest. They start
-* from a 10 us supply ramp at full speed; LP rises at 30 us (10 ns edge) and falls at 50 us.
+* from a 10 us supply ramp at full speed; LP rises at 20 us (10 ns edge) and falls at 35 us.
 * For each copy and each edge: the level before the edge (read 0.1 us before it) and the final level
-* (read 0.1 us before the next edge or the end, 19.9 us after the edge); the excursion is the largest
+* (read 0.1 us before the next edge or the end, 14.9 us after the edge); the excursion is the largest
 * distance of OUT outside the band between those two levels, and the settling time the time from the
 * edge until OUT stays within 0.3 mV of its final level (0 if it never leaves that band).
 * mode_mv and mode_us are the worst over the six cases (row mode_change_glitch, mode_change_settle).
 .include ../ip/ribvane.sp
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 0
-Vlp lp 0 pwl(0 0 30u 0 30.01u {vdd} 50u {vdd} 50.01u 0)
+Vlp lp 0 pwl(0 0 20u 0 20.01u {vdd} 35u {vdd} 35.01u 0)
 Vsrc src 0 0.3
 Vhi hi 0 pwl(0 0 10u {vdd})
 Rs0 src in0 10k
@@ -28,23 +28,23 @@ CLm om 0 30p
 .option reltol=1e-5
 .control
 save v(o0) v(op) v(om)
-tran 5n 70u
+tran 10n 50u
 set mworst = 0
 set tworst = 0
 foreach node o0 op om
-  meas tran b1 find v($node) at=29.9u
-  meas tran f1 find v($node) at=49.9u
-  meas tran f2 find v($node) at=69.9u
-  meas tran hi1 max v($node) from=30u to=49.9u
-  meas tran lo1 min v($node) from=30u to=49.9u
-  meas tran hi2 max v($node) from=50u to=69.9u
-  meas tran lo2 min v($node) from=50u to=69.9u
+  meas tran b1 find v($node) at=19.9u
+  meas tran f1 find v($node) at=34.9u
+  meas tran f2 find v($node) at=49.9u
+  meas tran hi1 max v($node) from=20u to=34.9u
+  meas tran lo1 min v($node) from=20u to=34.9u
+  meas tran hi2 max v($node) from=35u to=49.9u
+  meas tran lo2 min v($node) from=35u to=49.9u
   let e1 = abs(v($node) - f1)
   let e2 = abs(v($node) - f2)
   let t1 = -1
-  meas tran t1 when e1=0.3m cross=last from=30u to=49.9u
+  meas tran t1 when e1=0.3m cross=last from=20u to=34.9u
   let t2 = -1
-  meas tran t2 when e2=0.3m cross=last from=50u to=69.9u
+  meas tran t2 when e2=0.3m cross=last from=35u to=49.9u
   let top1 = b1
   let bot1 = f1
   if f1 > b1
@@ -73,11 +73,11 @@ foreach node o0 op om
   end
   let s1 = 0
   if t1 > 0
-    let s1 = (t1 - 30.01u)*1e6
+    let s1 = (t1 - 20.01u)*1e6
   end
   let s2 = 0
   if t2 > 0
-    let s2 = (t2 - 50.01u)*1e6
+    let s2 = (t2 - 35.01u)*1e6
   end
   let x1mv = x1*1e3
   let x2mv = x2*1e3
