@@ -790,7 +790,8 @@ def read_core(folder, config, root="."):
 # ---- the project's own files ---------------------------------------------------------------
 
 def read_pins(path):
-    """[(pins, meaning)] from the header of ip/ribvane.sp, checked against the subcircuit's ports."""
+    """[(pins, meaning)] from the header of ip/ribvane.sp, checked against the subcircuit's ports. A
+    meaning may run on over lines indented to its column."""
     text = read_text(path, "top netlist")
     lines = text.splitlines()
     try:
@@ -800,12 +801,18 @@ def read_pins(path):
     ports = re.search(r"(?im)^\.subckt\s+ribvane\s+(.*)$", text)
     if not ports:
         fail(path, "no .subckt ribvane line")
-    pins, described = [], []
+    pins, described, column = [], [], None
     for line in lines[start + 1:]:
+        more = re.match(r"\*(\s+)(\S.*)$", line)
+        if pins and more and len(more[1]) + 1 >= column:
+            # a line indented to the meaning's column goes on with the pin above
+            pins[-1] = (pins[-1][0], f"{pins[-1][1]} {more[2].strip()}")
+            continue
         match = re.match(r"\*\s{2,}(\S+(?:, \S+)*)\s{2,}(\S.*)$", line)
         if not match:
             break
         pins.append((match[1], match[2].strip()))
+        column = match.start(2)
         for name in match[1].split(", "):
             if many := re.fullmatch(r"([A-Z]+)(\d+)\.\.(\d+)", name):
                 step = 1 if int(many[3]) >= int(many[2]) else -1
@@ -1197,7 +1204,7 @@ def write_datasheet(sources, names):
     out += model_section(s, names)
     out += core_section(s, names)
     out += ["## Logic", "",
-            "Ribvane has no logic: the six trim bits and PD are pins, so there is no logic bench, no OpenROAD flow "
+            "Ribvane has no logic: the six trim bits, PD and LP are pins, so there is no logic bench, no OpenROAD flow "
             "and no logic fault.", "",
             "## Open items", "",
             "Quoted from signoff/pending (key, then reason), as they stood when this datasheet was generated:", ""]

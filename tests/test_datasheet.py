@@ -206,10 +206,23 @@ def test_garbled_pm_record_raises(tmp_path, change, says):
 
 def test_pins_trim_steps_and_pending():
     pins = dict(ds.read_pins("ip/ribvane.sp"))
-    assert set(pins) == {"VDD, VSS", "INP", "INN", "OUT", "PD", "TRIM5..0"}
+    assert set(pins) == {"VDD, VSS", "INP", "INN", "OUT", "PD", "TRIM5..0", "LP"}
+    # LP's meaning runs over two lines of the header: both are read, in order
+    assert pins["LP"].startswith("1 = low-power mode: every bias current scaled down together")
+    assert "one trim code for both modes; the macro always wakes at full speed" in pins["LP"]
+    assert pins["LP"].endswith("rv_bias applies LP after the wake-up.")
+    assert pins["PD"] == "1 = power-down: bias off, both output devices off, OUT high-impedance."
     steps = ds.trim_steps()
     assert steps[0].startswith("measure at mid-code") and len(steps) == 4
     assert all(key and reason for key, reason in ds.read_pending("signoff/pending"))
+
+
+def test_pin_meaning_over_two_lines(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text("* top\n* Pins: VDD VSS OUT LP\n*   VDD, VSS   supply\n*   LP         1 = low power,\n"
+                    "*              the second line\n*   OUT        the pin\n* Not a pin line.\n"
+                    ".subckt ribvane VDD VSS OUT LP\n.ends\n")
+    assert ds.read_pins(path) == [("VDD, VSS", "supply"), ("LP", "1 = low power, the second line"), ("OUT", "the pin")]
 
 
 def test_pins_not_described_raise(tmp_path):
