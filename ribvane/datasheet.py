@@ -11,13 +11,18 @@ named too, and the datasheet then says that it is not a sign-off and which rows 
   where it was taken;
 - each figure's run folder RUN/spec/BENCH/WHERE/: cells.spice (which cells are schematics and which
   are extracted), and for the curves ac/CORNER_cload_30p/loopgain.dat with its run.sp and run.log
-  and step/CORNER/step.dat, for CORNER in tt, ss_hot and ff; the trim bench's codes from
+  and step/CORNER/step.dat, for CORNER in tt, ss_hot and ff; the falling step's settling
+  (settle_fall_ns, no row) from step/WHERE/run.log at each place of the settling rows, in both modes;
+  the trim bench's codes and offsets (vos_lp_uv too, the low-power one) from
   trim/CORNER_sample_N/command.log;
 - the model's records: RUN/spec/model/tt*/model.json, RECORDS/trimmed_offset.json and
   RECORDS/pm_vs_load.json (RECORDS defaults to build/records);
 - the core's own run CORE (default build/signoff/rv_core): report.json, spec/table.md, values.csv;
 - the project's files: signoff/ribvane.toml and signoff/rv_core.toml with what they include,
   signoff/pending, ip/ribvane.sp's header (pins), ribvane/trim.py's docstring (trim procedure).
+
+The two power modes stand side by side: a full-speed row and its low-power twin (the row lp_NAME
+with the same figure, run with LP = 1) share a line of the tables.
 
 It writes OUT/datasheet.md and four PNGs in OUT (default docs/), and rewrites the section of the
 README between the markers BEGIN and END of `make datasheet`. A missing or garbled file, table,
@@ -53,6 +58,13 @@ MODEL_BENCHES = ("model",)
 # Rows of the power-down and start-up section (signoff/ribvane.toml and the locked limits).
 POWER_ROWS = ("startup_supply", "startup_power_down", "power_down_supply", "power_down_out_leakage", "trim_wake")
 TRIM_ROWS = ("offset_trimmed_tt", "offset_trimmed_corners")
+# Low-power mode (pin LP): the row lp_NAME with NAME's figure is NAME's low-power twin, run at LP = 1.
+LP_PREFIX = "lp_"
+LP_TRIM_ROWS = ("lp_offset_tt", "lp_offset_corners")  # the trim bench's vos_lp_uv, no twin
+# The rows' settling figure; the step bench prints the falling edge's beside it (no row reads it).
+SETTLE_FIGURE = "step.settle_ns"
+FALL_NAME = "settle_fall_ns"
+FALL_LABEL = "Follower step 0.5 to 0.1 V, to 0.1 % (falling edge)"
 # Short names of the rows, for the tables; a row not listed is named by its `about`.
 LABELS = {
     "offset_trimmed_tt": "Offset after trim, tt",
@@ -74,7 +86,26 @@ LABELS = {
     "power_down_supply": "Supply current in power-down (project row)",
     "power_down_out_leakage": "Current into OUT in power-down, OUT at 0 V or VDD (project row)",
     "trim_wake": "Trim wake-up: OUT within 0.2 mV after PD release, code +31 (project row)",
+    "wake_glitch": "Wake-up glitch on OUT, 0.1 V in, 30 pF (project row)",
     "core_quiescent": "Core alone: quiescent current at OUT = 0.3 V",
+    "lp_supply_current": "Low power: supply current, no load, mid-code (tt only)",
+    "lp_unity_gain_bandwidth": "Low power: unity-gain bandwidth, 30 pF",
+    "lp_phase_margin": "Low power: phase margin, 10 / 30 / 50 pF",
+    "lp_dc_gain": "Low power: open-loop DC gain, 10 kOhm, OUT = 0.1 .. 0.5 V",
+    "lp_settling": "Low power: follower step 0.1 to 0.5 V, to 0.1 %",
+    "lp_function_corners": "Low power: whole buffer follows a 0.1 .. 0.5 V staircase",
+    "lp_offset_tt": "Low power: offset at tt with the full-speed trim code",
+    "lp_offset_corners": "Low power: offset at every corner with the full-speed trim code",
+    "lp_startup_supply": "Low power: bias start-up after a 1 us and a 10 us supply ramp",
+    "lp_startup_power_down": "Low power: bias start-up after power-down release",
+    "lp_power_down_supply": "Low power: supply current in power-down",
+    "lp_power_down_out_leakage": "Low power: current into OUT in power-down, OUT at 0 V or VDD",
+    "lp_trim_wake": "Low power: trim wake-up, OUT within 0.2 mV after PD release, code +31",
+    "lp_wake_glitch": "Low power: wake-up glitch on OUT, 0.1 V in, 30 pF",
+    "lp_input_noise": "Low power: input noise at 10 kHz",
+    "lp_psrr": "Low power: PSRR at 10 kHz",
+    "mode_change_glitch": "Change of mode (LP raised and lowered while running): excursion of OUT, codes 0 and +-31",
+    "mode_change_settle": "Change of mode: OUT within 0.3 mV of its final level after LP's edge",
 }
 # The specification's ranges (Ribvane: specification, sections The product and How the rows are read).
 SUPPLY_V = (1.62, 1.98)
@@ -135,6 +166,7 @@ class SpecRow:
     unit: str = ""
     about: str = ""
     stretch: bool = False
+    lp: float = 0.0  # the LP pin's level of the row's runs (its at = {lp = ...}), 0: full speed
 
     @property
     def bench(self):
@@ -196,8 +228,12 @@ def read_config(path, root="."):
             fail(path, f"a [[spec]] row without a name or a BENCH.NAME figure: {entry}")
         if entry.get("min") is None and entry.get("max") is None and not entry.get("stretch"):
             fail(path, f"the row {entry['name']} has no limit")
+        at = entry.get("at", {})
+        lp = at.get("lp", 0) if isinstance(at, dict) else None
+        if isinstance(lp, bool) or not isinstance(lp, (int, float)):
+            fail(path, f"the row {entry['name']}: at = {at!r} gives LP no single number")
         rows.append(SpecRow(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
-                            entry.get("unit", ""), entry.get("about", ""), bool(entry.get("stretch", False))))
+                            entry.get("unit", ""), entry.get("about", ""), bool(entry.get("stretch", False)), float(lp)))
     names = [row.name for row in rows]
     titles = [row.title for row in rows]
     if len(set(names)) != len(names) or len(set(titles)) != len(titles):
@@ -300,6 +336,13 @@ class Value:
     def condition(self):
         return self.where.partition(" ")[2]
 
+    def lp(self, where):
+        """The LP level that the place names (its condition lp=X), 0 when it names none."""
+        said = re.findall(r"(?<!\S)lp=(\S+)", self.where)
+        if len(said) > 1:
+            fail(where, f"row {self.row}: the place {self.where!r} names LP twice")
+        return number(said[0], where, f"LP at {self.where!r}") if said else 0.0
+
 
 def read_values(path):
     """spec/values.csv: one Value a line; the header and every field are checked."""
@@ -388,6 +431,8 @@ def join_rows(config, table, values, where, complete):
             fail(where, f"row {spec.name}: the table's status {line.status!r} disagrees with the configuration on stretch")
         if bad := [one.where for one in mine if one.corner not in corners]:
             fail(where, f"row {spec.name}: values at {bad}, no corner of the configuration")
+        if bad := [one.where for one in mine if one.lp(where) != spec.lp]:
+            fail(where, f"row {spec.name}: values at {bad}, and the configuration runs the row at LP = {spec.lp:g}")
         if not line.measured:
             if mine:
                 fail(where, f"row {spec.name} is 'not measured' in table.md and has values in values.csv")
@@ -408,6 +453,35 @@ def join_rows(config, table, values, where, complete):
             fail(where, f"row {spec.name}: the table says {line.status!r} of a worst figure {chosen.value:g} against {spec.limit_text}")
         figures.append(Figure(spec, line.status, mine, chosen))
     return figures
+
+
+def twin_lines(figures, where):
+    """The rows side by side: [(full speed, low power)] in the configuration's order. A full-speed row
+    and its low-power twin (lp_NAME, the same figure) share a line at the full-speed row's place; a row
+    without a twin has None on the other side: a low-power row on the low-power side, any other row
+    (full speed, or the change of mode) on the first."""
+    by_name = {f.spec.name: f for f in figures}
+    twins = {}
+    for f in figures:
+        low = by_name.get(LP_PREFIX + f.spec.name)
+        if f.spec.name.startswith(LP_PREFIX) or not low or low.spec.figure != f.spec.figure:
+            continue
+        if f.spec.lp != 0 or low.spec.lp == 0:
+            fail(where, f"rows {f.spec.name} and {low.spec.name}: the twins are run at LP = {f.spec.lp:g} and "
+                        f"{low.spec.lp:g}, not at 0 and in low-power mode")
+        twins[f.spec.name] = low
+    placed = {low.spec.name for low in twins.values()}
+    lines = []
+    for f in figures:
+        if f.spec.name in placed:
+            continue
+        if f.spec.name in twins:
+            lines.append((f, twins[f.spec.name]))
+        elif f.spec.name.startswith(LP_PREFIX):
+            lines.append((None, f))
+        else:
+            lines.append((f, None))
+    return lines
 
 
 # ---- what each run simulated ---------------------------------------------------------------
@@ -475,6 +549,28 @@ def mark_figures(run, figures, cells):
             fail(run, f"row {figure.spec.name}: its runs simulated different netlists: {sorted(marks)}")
         figure.mark = marks.pop()
     return legend
+
+
+def read_falls(run, figure):
+    """The falling step's settling (settle_fall_ns, printed by the step bench; no row reads it) at each
+    place of a settling row: [Value], each from the run.log of the run folder of the rising figure."""
+    falls = []
+    for one in figure.values:
+        log = run / "spec" / figure.spec.bench / folder_name(one.where) / "run.log"
+        said = re.findall(rf"(?m)^{FALL_NAME}\s*=\s*(\S+)\s*$", read_text(log, "ngspice log"))
+        if len(said) != 1:
+            fail(log, f"{len(said)} lines '{FALL_NAME} = number', not one")
+        value = number(said[0], log, FALL_NAME)
+        if value < 0:
+            fail(log, f"{FALL_NAME} = {value:g} is no time after the falling edge")
+        falls.append(Value(figure.spec.name, one.where, value, figure.spec.unit, one.netlist))
+    return falls
+
+
+def slowest(values, corner=None):
+    """The longest of the falling edge's times (at one corner), ties to the first place in sorted order."""
+    here = [one for one in values if corner is None or one.corner == corner]
+    return min(here, key=lambda one: (-one.value, one.where)) if here else None
 
 
 # ---- the run and its commit ----------------------------------------------------------------
@@ -558,6 +654,7 @@ class TrimRun:
     vos_trim_uv: float  # left at 27 C and 1.8 V
     vos_uv: float  # at the corner's supply and temperature
     full_scale: bool
+    vos_lp_uv: float = None  # the same in low-power mode, same code (None: the log has no such line)
 
 
 def read_trim_runs(run, corners):
@@ -574,13 +671,17 @@ def read_trim_runs(run, corners):
             if len(lines) != 1:
                 fail(log, f"{len(lines)} lines '{name} = number', not one")
             got[name] = number(lines[0], log, name)
+        lp = re.findall(r"(?m)^vos_lp_uv = (\S+)$", text)
+        if len(lp) > 1:
+            fail(log, f"{len(lp)} lines 'vos_lp_uv = number', not one")
         scale = re.findall(r"(?m)^\* full scale: (yes|no)$", text)
         if len(scale) != 1:
             fail(log, "no line '* full scale: yes|no'")
         code = got["code"]
         if code != int(code) or not 0 <= code <= 63:
             fail(log, f"code = {code:g} is not a 6-bit code")
-        found.append(TrimRun(match[1], int(match[2]), int(code), got["vos_trim_uv"], got["vos_uv"], scale[0] == "yes"))
+        found.append(TrimRun(match[1], int(match[2]), int(code), got["vos_trim_uv"], got["vos_uv"], scale[0] == "yes",
+                             number(lp[0], log, "vos_lp_uv") if lp else None))
     return found
 
 
@@ -984,10 +1085,14 @@ def table(header, rows):
 def figure_text(figure, value, corner=None):
     """A value with its unit, where it was taken, and of how many values it is the worst (all of the
     row's, or those at one corner)."""
+    return value_text(value, figure.spec.unit, figure.values, corner)
+
+
+def value_text(value, unit, values, corner=None):
     if value is None:
         return "not run"
-    among = len([one for one in figure.values if corner is None or one.corner == corner])
-    return f"{fmt(value.value)} {figure.spec.unit} ({value.where}" + f"; worst of {among}" * (among > 1) + ")"
+    among = len([one for one in values if corner is None or one.corner == corner])
+    return f"{fmt(value.value)} {unit} ({value.where}" + f"; worst of {among}" * (among > 1) + ")"
 
 
 def status_text(figure):
@@ -1027,6 +1132,8 @@ class Sources:
     trimmed_path: pathlib.Path
     pm: dict
     pm_path: pathlib.Path
+    lines: list  # [(full speed, low power)], twin_lines
+    falls: dict  # {settling row: [Value]}, the falling edge's settling at each of its places
 
 
 def read_sources(run_folder, core_folder, records, root=".", config_path="signoff/ribvane.toml",
@@ -1052,6 +1159,8 @@ def read_sources(run_folder, core_folder, records, root=".", config_path="signof
     names = {figure.spec.name for figure in figures}
     if missing := [name for name in POWER_ROWS + TRIM_ROWS if name not in names]:
         fail(config.path, f"no rows {missing}")
+    lines = twin_lines(figures, config.path)
+    falls = {f.spec.name: read_falls(run_folder, f) for f in figures if f.spec.figure == SETTLE_FIGURE and f.measured}
     corners = [corner["name"] for corner in config.corners]
     reach = ({corner["vdd"] for corner in config.corners}, {corner["temp"] for corner in config.corners})
     if (min(reach[0]), max(reach[0])) != SUPPLY_V or (min(reach[1]), max(reach[1])) != TEMP_C:
@@ -1082,7 +1191,7 @@ def read_sources(run_folder, core_folder, records, root=".", config_path="signof
         read_pins(root / "ip" / "ribvane.sp"), pending, trim_steps(), trim_runs,
         {corner: read_loop_gain(run_folder, corner, cells) for corner in CURVE_CORNERS},
         {corner: read_step(run_folder, corner, cells) for corner in CURVE_CORNERS},
-        model, model_path, trimmed, trimmed_path, read_pm_vs_load(pm_path, corners), pm_path)
+        model, model_path, trimmed, trimmed_path, read_pm_vs_load(pm_path, corners), pm_path, lines, falls)
 
 
 def read_config_cells(path):
@@ -1097,14 +1206,22 @@ def read_config_cells(path):
 
 
 def check_trim_runs(trim_runs, figures, where):
-    """Each trim run's offset is the sign-off's figure at that place; every place has its run."""
+    """Each trim run's offset is the sign-off's figure at that place; every place has its run; each
+    low-power offset (vos_lp_uv) is that of the run at its place."""
     figure = next(f for f in figures if f.spec.name == "offset_trimmed_corners")
+    got = {f"{r.corner} sample {r.sample}": r for r in trim_runs}
+    # the low-power offsets come from the same runs (vos_lp_uv)
+    for one in (one for f in figures if f.spec.name in LP_TRIM_ROWS for one in f.values):
+        run = got.get(one.where)
+        if run is None or run.vos_lp_uv is None:
+            fail(where / "trim", f"values.csv gives vos_lp_uv {one.value} at {one.where}, and no trim run's command.log there does")
+        if abs(run.vos_lp_uv - one.value) > 0.01:
+            fail(where / "trim", f"at {one.where} command.log gives vos_lp_uv {run.vos_lp_uv} and values.csv {one.value}")
     if not figure.measured:
         if trim_runs:
             fail(where, "trim runs without a figure of offset_trimmed_corners")
         return
     wanted = {one.where: one.value for f in figures if f.spec.name in TRIM_ROWS for one in f.values}
-    got = {f"{r.corner} sample {r.sample}": r for r in trim_runs}
     if set(wanted) != set(got):
         fail(where / "trim", f"the trim runs are {sorted(got)}, and the figures are at {sorted(wanted)}")
     for place, value in wanted.items():
@@ -1168,29 +1285,41 @@ def write_datasheet(sources, names):
             f"(INP) {INPUT_V[0]:g} to {INPUT_V[1]:g} V; load {LOAD}. The rows are run at the corners of the locked "
             f"limits (signoff/ribvane.limits.toml), each row at those that it names:", "", corners_text(s.config), "",
             "## Specification table", "",
-            f"Every row of the sign-off configuration ({s.config.path}), from R1. 'Typical' is the row's figure at tt "
-            f"(the worst at tt where the row has several conditions or seeds there); 'Worst' is over every corner, "
-            f"condition and seed that the row runs. A row in signoff/pending says '(pending)'.", ""]
+            f"Every row of the sign-off configuration ({s.config.path}), from R1, the two power modes side by side: "
+            f"the first columns hold the full-speed row (LP = 0), the LP = 1 columns its low-power twin (the row "
+            f"lp_NAME with the same figure, run with LP = 1). A row of one mode only fills that mode's columns; the "
+            f"rows of the change of mode, which switch LP while the buffer runs, fill the first ones. 'Typical' is "
+            f"the row's figure at tt (the worst at tt where the row has several conditions or seeds there); 'Worst' "
+            f"is over every corner, condition and seed that the row runs. A row in signoff/pending says '(pending)'. "
+            f"Beside the settling rows, the falling step's settling ({FALL_NAME}, which the step bench prints in the "
+            f"same runs and no row reads).", ""]
     rows = []
-    for f in s.figures:
-        rows.append([f.spec.label, f.spec.limit_text, figure_text(f, f.at(TYPICAL), TYPICAL) if f.measured else "",
-                     figure_text(f, f.worst) if f.measured else "", status_text(f), "stretch" if f.spec.stretch else "binding",
-                     f.mark or "", f"R1, {f.spec.bench}" if f.measured else ""])
-    out += [table(["Row", "Limit", "Typical (tt)", "Worst (where)", "Status", "Row kind", "Mark", "Run, bench"], rows), ""]
+    for full, low in s.lines:
+        first = full or low
+        kind = " / ".join(dict.fromkeys("stretch" if f.spec.stretch else "binding" for f in (full, low) if f))
+        rows.append(side_by_side(first.spec.label, kind, spec_cells(full), spec_cells(low)))
+        if first.spec.figure == SETTLE_FIGURE:
+            rows.append(side_by_side(FALL_LABEL, "no row", fall_cells(full, s.falls), fall_cells(low, s.falls)))
+    out += [table(["Row", "Limit", "Typical (tt)", "Worst (where)", "Status", "Row kind", "Mark", "Run, bench",
+                   "LP = 1: Limit", "LP = 1: Typical (tt)", "LP = 1: Worst (where)", "LP = 1: Status", "LP = 1: Mark",
+                   "LP = 1: Run, bench"], rows), ""]
     corners = [c["name"] for c in s.config.corners]
+    twins = {full.spec.name: low for full, low in s.lines if full and low}
     out += ["## Power-down and start-up", "",
             f"The worst figure at each corner (R1, {', '.join(corners)}): the reference's start-up after the supply "
             f"ramps and after the release of PD, the supply current and the current into OUT with PD = 1, and the trim's "
-            f"own wake-up.", ""]
+            f"own wake-up; each at full speed (LP = 0) and, below it, in low-power mode (LP = 1) where the row has a twin.", ""]
     power = []
     for name in POWER_ROWS:
-        f = next(f for f in s.figures if f.spec.name == name)
-        cells = [f.spec.label, f.spec.limit_text]
-        for corner in corners:
-            one = f.at(corner)
-            cells.append(fmt(one.value) + (f" ({one.condition})" if one and one.condition else "") if one else "not run")
-        power.append(cells + [f.mark or status_text(f)])
-    out += [table(["Row", "Limit", *corners, "Mark"], power), ""]
+        for f in (next(f for f in s.figures if f.spec.name == name), twins.get(name)):
+            if f is None:
+                continue
+            cells = [f.spec.label, f"LP = {f.spec.lp:g}", f.spec.limit_text]
+            for corner in corners:
+                one = f.at(corner)
+                cells.append(fmt(one.value) + (f" ({one.condition})" if one and one.condition else "") if one else "not run")
+            power.append(cells + [f.mark or status_text(f)])
+    out += [table(["Row", "Mode", "Limit", *corners, "Mark"], power), ""]
     out += ["## Loop gain and step", "",
             f"![Loop gain at tt, ss_hot and ff]({names['loop']})", "",
             f"Loop gain T of the follower at mid-code, INP = 0.3 V, 10 kOhm || 30 pF, at {', '.join(CURVE_CORNERS)}: "
@@ -1200,6 +1329,7 @@ def write_datasheet(sources, names):
             f"Follower step of the source from 0.1 to 0.5 V and back, 10 kOhm || 30 pF, at {', '.join(CURVE_CORNERS)}: "
             f"bench step (R1, commit {run.commit}, run folders spec/step/CORNER), {curve_marks(s.step)}; the settling "
             f"times are the sign-off's figures of the row settling.", ""]
+    out += settling_section(s, corners)
     out += trim_section(s)
     out += model_section(s, names)
     out += core_section(s, names)
@@ -1210,6 +1340,59 @@ def write_datasheet(sources, names):
             "Quoted from signoff/pending (key, then reason), as they stood when this datasheet was generated:", ""]
     out += [f"- `{key}`: {reason}" for key, reason in s.pending] or ["- none"]
     return "\n".join(out) + "\n"
+
+
+def spec_cells(f):
+    """One mode's cells of a line of the specification table: limit, typical, worst, status, mark, run."""
+    if f is None:
+        return ["no row", "", "", "", "", ""]
+    return [f.spec.limit_text, figure_text(f, f.at(TYPICAL), TYPICAL) if f.measured else "",
+            figure_text(f, f.worst) if f.measured else "", status_text(f), f.mark or "",
+            f"R1, {f.spec.bench}" if f.measured else ""]
+
+
+def fall_cells(f, falls):
+    """The same cells for the falling edge of a settling row's runs."""
+    if f is None:
+        return ["no row", "", "", "", "", ""]
+    values = falls.get(f.spec.name)
+    if not values:
+        return ["no row", "", "", "not in this run" if f.status == "not in this run" else "not measured", "", ""]
+    return ["no row", value_text(slowest(values, TYPICAL), f.spec.unit, values, TYPICAL),
+            value_text(slowest(values), f.spec.unit, values), "printed by the bench", f.mark, f"R1, {f.spec.bench}"]
+
+
+def side_by_side(label, kind, first, low):
+    """A line of the specification table: the first side's cells with the row kind among them, then LP = 1's."""
+    return [label, *first[:4], kind, *first[4:], *low]
+
+
+def settling_section(s, corners):
+    """The step's settling at each corner, rising and falling edge, in both modes."""
+    twins = {full.spec.name: low for full, low in s.lines if full and low}
+    rising = [f for f in s.figures if f.spec.figure == SETTLE_FIGURE and not f.spec.name.startswith(LP_PREFIX)]
+    pairs = [(f, twins.get(f.spec.name)) for f in rising]
+    if not pairs:
+        return []
+    header, rows = ["Corner"], []
+    for full, low in pairs:
+        for f in (full, low):
+            if f is not None:
+                header += [f"LP = {f.spec.lp:g}: rising ({f.spec.unit})", f"LP = {f.spec.lp:g}: falling ({f.spec.unit})"]
+    for corner in corners:
+        cells = [corner]
+        for full, low in pairs:
+            for f in (full, low):
+                if f is None:
+                    continue
+                for one in (f.at(corner), slowest(s.falls.get(f.spec.name, []), corner)):
+                    cells.append(fmt(one.value) + (f" ({one.condition})" if one.condition else "") if one else "not run")
+        rows.append(cells)
+    names = " and ".join(f.spec.name for pair in pairs for f in pair if f)
+    return [f"The follower step's settling at each corner, the worst there (R1, bench step, the run folders of the "
+            f"rows {names}): the rising edge is the row's figure, the falling edge the bench's {FALL_NAME} from "
+            f"the same run's run.log; at full speed (LP = 0) and in low-power mode (LP = 1).", "",
+            table(header, rows), ""]
 
 
 def curve_marks(curves):
@@ -1231,17 +1414,24 @@ def trim_section(s):
     samples = sorted({r.sample for r in s.trim_runs})
     present = [c for c in corners if any(r.corner == c for r in s.trim_runs)]
     by = {(r.corner, r.sample): r for r in s.trim_runs}
+    low = any(r.vos_lp_uv is not None for r in s.trim_runs)  # the bench prints the low-power offset too
+    words = ("code", "left at 27 C, 1.8 V (uV)", "at the corner (uV)") + ("at the corner, LP = 1 (uV)",) * low
     rows = []
     for sample in samples:
         cells = [str(sample)]
         for corner in present:
             r = by.get((corner, sample))
-            cells += [signed_code(r.code) + " (full scale)" * r.full_scale, f"{r.vos_trim_uv:.1f}", f"{r.vos_uv:.1f}"] if r else ["not run"] * 3
+            if r is None:
+                cells += ["not run"] * len(words)
+                continue
+            cells += [signed_code(r.code) + " (full scale)" * r.full_scale, f"{r.vos_trim_uv:.1f}", f"{r.vos_uv:.1f}"]
+            cells += [f"{r.vos_lp_uv:.1f}" if r.vos_lp_uv is not None else "not printed"] * low
         rows.append(cells)
-    header = ["Seed"] + [f"{c}: {w}" for c in present for w in ("code", "left at 27 C, 1.8 V (uV)", "at the corner (uV)")]
+    header = ["Seed"] + [f"{c}: {w}" for c in present for w in words]
     out += ["", f"Codes that the trim bench recorded (R1, bench trim, one die a seed; each corner's process trimmed at "
-                f"27 C and 1.8 V, then measured at the corner's supply and temperature with the same code; offsets "
-                f"are |OUT - INP|):", "", table(header, rows), ""]
+                f"27 C and 1.8 V at full speed, then measured at the corner's supply and temperature with the same code"
+                + (", at full speed and in low-power mode (LP = 1, no second trim)" if low else "")
+                + "; offsets are |OUT - INP|):", "", table(header, rows), ""]
     return out
 
 
@@ -1310,22 +1500,30 @@ def write_readme(sources, text):
     s = sources
     if text.count(README_BEGIN) != 1 or text.count(README_END) != 1 or text.index(README_BEGIN) > text.index(README_END):
         fail("README.md", "no single pair of the markers of the generated results section")
+    def cells(f):
+        if f is None:
+            return ["no row", "", "", ""]
+        return [f.spec.limit_text, figure_text(f, f.worst) if f.measured else "", status_text(f), f.mark]
     rows = []
-    for f in s.figures:
-        rows.append([f.spec.label + (" (stretch)" if f.spec.stretch else ""), f.spec.limit_text,
-                     figure_text(f, f.worst) if f.measured else "", status_text(f), f.mark, f.spec.bench])
+    for full, low in s.lines:
+        first = full or low
+        stretch = any(f.spec.stretch for f in (full, low) if f)
+        rows.append([first.spec.label + (" (stretch)" if stretch else ""), *cells(full), *cells(low), first.spec.bench])
     for f in s.core_figures:
-        rows.append([f.spec.label + f" ({s.core_config.path})", f.spec.limit_text, figure_text(f, f.worst) if f.measured else "",
-                     status_text(f), f.mark, f.spec.bench])
+        rows.append([f.spec.label + f" ({s.core_config.path})", *cells(f), *cells(None), f.spec.bench])
     lines = [README_BEGIN, "",
              f"Each figure is the worst over the corners, conditions and seeds of its row, from `{s.run.command}` at commit "
              f"{s.run.commit} ({'SIGNOFF ' + s.run.verdict if s.run.verdict else 'not a sign-off'}), and the core's row from "
              f"`{s.core_run.command}` at commit {s.core_run.commit}. Marks: "
              + "".join(f"'{mark}' is the whole buffer with {mark_words(*what)}; " for mark, what in sorted(s.legend.items()))
              + "'extracted' is the drawn core alone, from its extracted netlist; 'model' is a figure of the offset-versus-code "
-             "model. The datasheet (Ribvane datasheet, sections Specification table and Power-down and start-up) gives the "
-             "typical figures, each corner and the curves.", "",
-             table(["Row", "Limit", "Worst figure (where)", "Status", "Mark", "Bench"], rows), "", README_END]
+             "model. The LP = 1 columns hold the low-power twin of each full-speed row (the row lp_NAME with the same "
+             "figure, run with LP = 1); a row of one mode only fills that mode's columns, and the rows of the change of "
+             "mode, which switch LP while the buffer runs, fill the first ones. The datasheet (Ribvane datasheet, sections "
+             "Specification table, Power-down and start-up, and Loop gain and step) gives the typical figures, each corner, "
+             "the falling step's settling and the curves.", "",
+             table(["Row", "Limit", "Worst figure (where)", "Status", "Mark", "LP = 1: Limit", "LP = 1: Worst figure (where)",
+                    "LP = 1: Status", "LP = 1: Mark", "Bench"], rows), "", README_END]
     return text[:text.index(README_BEGIN)] + "\n".join(lines) + text[text.index(README_END) + len(README_END):]
 
 

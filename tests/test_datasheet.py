@@ -39,13 +39,15 @@ def edited(tmp_path, name, change):
 def test_table_known_answer():
     rows = ds.read_table(CASES / "table.md")
     assert [row.status for row in rows] == ["met on the schematic", "met on the schematic", "met",
-                                            "missed on the schematic (stretch)", "not measured"]
+                                            "missed on the schematic (stretch)", "met on the schematic",
+                                            "met on the schematic", "met on the schematic", "not measured"]
     gain = rows[0]
     assert (gain.limit, gain.worst, gain.unit, gain.where, gain.least, gain.greatest) == \
         ("at least 55", "61.2", "dB", "ff", "61.2", "80.023")
     assert ds.parse_limit("at least 150, at most 450", "case") == (150.0, 450.0)
     assert ds.parse_limit("at most 600", "case") == (None, 600.0)
-    assert not rows[4].measured and rows[2].met and not rows[3].met
+    assert not rows[7].measured and rows[2].met and not rows[3].met
+    assert (rows[4].worst, rows[4].where) == ("58.3", "ss_hot lp=1")
 
 
 def test_rows_joined_with_values():
@@ -58,6 +60,61 @@ def test_rows_joined_with_values():
     assert f["input_noise"].worst.value == 41.7 and f["input_noise"].spec.stretch
     assert not f["model_agreement"].measured and f["model_agreement"].worst is None
     assert f["dc_gain"].spec.limit_text == "≥ 55 dB" and f["core_quiescent"].spec.limit_text == "≥ 150 and ≤ 450 uA"
+    assert (f["lp_dc_gain"].worst.value, f["lp_dc_gain"].worst.where) == (58.3, "ss_hot lp=1")
+    assert f["lp_dc_gain"].at("tt").value == 72.5 and f["lp_dc_gain"].spec.lp == 1 and f["dc_gain"].spec.lp == 0
+    assert (f["lp_offset_tt"].worst.value, f["mode_change_glitch"].worst.where) == (702.4, "ss_hot")
+
+
+# ---- the two power modes side by side ----
+
+def test_twins_side_by_side():
+    """Each full-speed row beside its low-power twin (lp_NAME, the same figure); a row without a twin on
+    its own side, in the configuration's order."""
+    f = figures()
+    lines = ds.twin_lines(list(f.values()), CASES)
+    names = [(full and full.spec.name, low and low.spec.name) for full, low in lines]
+    assert names == [("dc_gain", "lp_dc_gain"), ("offset_trimmed_tt", None), ("core_quiescent", None),
+                     ("input_noise", None), ("model_agreement", None), (None, "lp_offset_tt"), ("mode_change_glitch", None)]
+    full, low = lines[0]
+    assert (full.worst.value, full.worst.where) == (61.2, "ff"), "the full-speed figure is not in the first column"
+    assert (low.worst.value, low.worst.where) == (58.3, "ss_hot lp=1"), "the low-power figure is not in the LP = 1 column"
+    assert ds.spec_cells(full)[2] == "61.2 dB (ff; worst of 3)" and ds.spec_cells(low)[2] == "58.3 dB (ss_hot lp=1; worst of 3)"
+    assert ds.spec_cells(low)[1] == "72.5 dB (tt lp=1)" and ds.spec_cells(None)[0] == "no row"
+
+
+@pytest.mark.parametrize("change, says", [
+    # a low-power value at full speed, and a full-speed value in low-power mode
+    (lambda t: t.replace("lp_dc_gain,ss_hot lp=1,58.3", "lp_dc_gain,ss_hot,58.3"), "lp_dc_gain: values at .*ss_hot.* LP = 1"),
+    (lambda t: t.replace("dc_gain,ss_hot,70.5", "dc_gain,ss_hot lp=1,70.5"), "row dc_gain: values at .*ss_hot lp=1.* LP = 0"),
+    (lambda t: t.replace("lp_dc_gain,ff lp=1,64.0", "lp_dc_gain,ff lp=one,64.0"), "not a number"),
+    (lambda t: t.replace("lp_dc_gain,ff lp=1,64.0", "lp_dc_gain,ff lp=1 lp=1,64.0"), "names LP twice"),
+])
+def test_value_in_the_wrong_mode_raises(tmp_path, change, says):
+    with pytest.raises(DatasheetError, match=says):
+        figures(values=edited(tmp_path, "values.csv", change))
+
+
+def test_missing_low_power_value_raises(tmp_path):
+    """A low-power row measured in table.md with no value in values.csv, and one missing from a whole run's
+    table, fail as the full-speed rows do."""
+    values = edited(tmp_path, "values.csv", lambda t: "\n".join(line for line in t.splitlines() if not line.startswith("lp_dc_gain")))
+    with pytest.raises(DatasheetError, match="row lp_dc_gain has figures in table.md and none in values.csv"):
+        figures(values=values)
+    table = edited(tmp_path, "table.md", lambda t: "\n".join(line for line in t.splitlines() if "| 58.3 |" not in line))
+    with pytest.raises(DatasheetError, match=r"the row lp_dc_gain \('Low-power mode: .*'\) is not in table.md"):
+        figures(table, values)
+    with pytest.raises(DatasheetError, match=r"the row lp_dc_gain .* is not in table.md"):
+        figures(table)
+
+
+def test_twin_run_at_full_speed_raises(tmp_path):
+    """A twin whose configuration does not run it with LP = 1 would repeat the full-speed figure."""
+    config_path = edited(tmp_path, "config.toml", lambda t: t.replace("at = {lp = 1}\n", ""))
+    table = edited(tmp_path, "table.md", lambda t: t.replace(" lp=1", ""))
+    values = edited(tmp_path, "values.csv", lambda t: t.replace(" lp=1", ""))
+    rows = ds.join_rows(ds.read_config(config_path), ds.read_table(table), ds.read_values(values), tmp_path, True)
+    with pytest.raises(DatasheetError, match="dc_gain and lp_dc_gain: the twins are run at LP = 0 and 0"):
+        ds.twin_lines(rows, config_path)
 
 
 # ---- the worst figure, values in both orders ----
@@ -259,33 +316,66 @@ def tables(spec_rows, values, netlist="schematic"):
         limit = ", ".join(f"at {w} {b:g}" for w, b in (("least", spec.min), ("most", spec.max)) if b is not None)
         word = "met" if spec.margin(chosen[1]) >= 0 else "missed"
         word += " on the schematic" * (netlist == "schematic")
-        lines.append(f"| {spec.title} | {limit} | {chosen[1]:.5g} | {spec.unit} | {chosen[0]} | {min(numbers):.5g} | {max(numbers):.5g} | {word} |")
+        title = spec.title.replace("|", r"\|")
+        lines.append(f"| {title} | {limit} | {chosen[1]:.5g} | {spec.unit} | {chosen[0]} | {min(numbers):.5g} | {max(numbers):.5g} | {word} |")
         csv += [f"{spec.name},{where},{value},{spec.unit},{netlist}" for where, value in points]
     return "\n".join(lines) + "\n", "\n".join(csv) + "\n"
 
 
-def made_up_run(tmp_path):
-    """A `signoff sim` folder of the buffer with the rows settling and phase_margin at tt, ss_hot and ff,
-    their curves, and the model bench's record; the core's run; the records; a README."""
+# The made-up run's figures: each mode's settling on both edges (ns) and phase margin (deg), the change
+# of mode's excursion (mV), and the trim bench's offsets (uV) of two seeds at full speed and LP = 1.
+SETTLE = {"tt": 211.5, "ss_hot": 330.2, "ff": 180.4}
+SETTLE_FALL = {"tt": 250.5, "ss_hot": 402.7, "ff": 199.9}
+LP_SETTLE = {"tt": 655.0, "ss_hot": 1210.4, "ff": 540.2}
+LP_SETTLE_FALL = {"tt": 720.1, "ss_hot": 1388.8, "ff": 610.3}
+PM = {"tt": 71.1, "ss_hot": 74.0, "ff": 66.3}
+LP_PM = {"tt": 78.2, "ss_hot": 80.5, "ff": 75.9}
+MODE_MV = {"tt": 2.1, "ss_hot": 6.4, "ff": 3.3}
+TRIM = {("tt", 1): (33, 120.5, 130.25, 410.5), ("tt", 2): (2, 88.0, 95.5, 730.0),
+        ("ss_hot", 1): (33, 120.5, 602.0, 1250.75), ("ss_hot", 2): (2, 88.0, 480.0, 990.0)}  # code, left, corner, LP
+
+
+def made_up_run(tmp_path, trim=False):
+    """A `signoff sim` folder of the buffer with the rows settling, phase_margin, their low-power twins
+    and mode_change_glitch at tt, ss_hot and ff, the step's run.log (both edges), the curves, and the
+    model bench's record; with trim, the trim bench's rows and runs at tt and ss_hot, two seeds; the
+    core's run; the records; a README."""
     rows = {row.name: row for row in ds.read_config("signoff/ribvane.toml").rows}
-    run = tmp_path / "ribvane.sim.ac+step+model"
-    settle = {"tt": 211.5, "ss_hot": 330.2, "ff": 180.4}
-    pm = {"tt": 71.1, "ss_hot": 74.0, "ff": 66.3}
-    table, values = tables([rows["settling"], rows["phase_margin"]],
-                           [list(settle.items()), [(f"{c} cload=30p", v) for c, v in pm.items()]])
+    run = tmp_path / ("ribvane.sim.ac+model+modechange+step" + "+trim" * trim)
+    chosen = [("settling", list(SETTLE.items())), ("phase_margin", [(f"{c} cload=30p", v) for c, v in PM.items()]),
+              ("lp_settling", [(f"{c} lp=1", v) for c, v in LP_SETTLE.items()]),
+              ("lp_phase_margin", [(f"{c} cload=30p lp=1", v) for c, v in LP_PM.items()]),
+              ("mode_change_glitch", list(MODE_MV.items()))]
+    if trim:
+        places = [f"{c} sample {n}" for c, n in TRIM]
+        chosen += [("offset_trimmed_tt", [(p, v[2]) for p, v in zip(places, TRIM.values()) if p.startswith("tt ")]),
+                   ("offset_trimmed_corners", [(p, v[2]) for p, v in zip(places, TRIM.values())]),
+                   ("lp_offset_tt", [(p, v[3]) for p, v in zip(places, TRIM.values()) if p.startswith("tt ")]),
+                   ("lp_offset_corners", [(p, v[3]) for p, v in zip(places, TRIM.values())])]
+    table, values = tables([rows[name] for name, _ in chosen], [points for _, points in chosen])
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "table.md").write_text(table)
     (run / "spec" / "values.csv").write_text(values)
+    for name, points in chosen:
+        for where, _ in points:
+            folder = run / "spec" / rows[name].bench / ds.folder_name(where)
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "cells.spice").write_text(CELLS.format(bench=rows[name].bench))
+    for corner in SETTLE:
+        for folder, rise, fall in ((corner, SETTLE, SETTLE_FALL), (f"{corner}_lp_1", LP_SETTLE, LP_SETTLE_FALL)):
+            (run / "spec" / "step" / folder / "run.log").write_text(
+                f"Circuit: * run\n\nsettle_ns = {rise[corner]:.10e}\nsettle_fall_ns = {fall[corner]:.10e}\n")
+    for (corner, sample), (code, left, there, low) in TRIM.items() if trim else ():
+        (run / "spec" / "trim" / f"{corner}_sample_{sample}" / "command.log").write_text(
+            f"* code 32 (+0): OUT - INP -500.0 uV\n* full scale: no\ncode = {code}\nvos_trim_uv = {left:.2f}\n"
+            f"vos_uv = {there:.2f}\nvos_lp_uv = {low:.2f}\n")
     f = np.logspace(-1, 9, 401)
-    for corner in settle:
+    for corner in SETTLE:
         ac = run / "spec" / "ac" / f"{corner}_cload_30p"
         step = run / "spec" / "step" / corner
-        for folder, bench in ((ac, "ac"), (step, "step")):
-            folder.mkdir(parents=True)
-            (folder / "cells.spice").write_text(CELLS.format(bench=bench))
         (ac / "run.sp").write_text("* run\n.param cload=30p\n.param cload=30p\n")
         (ac / "run.log").write_text(f"case 0 vin=0.3: gain 86.8 dB (second stage 28.5 dB, v(GP)/v(A) 1.57), "
-                                    f"ugb 5.4 MHz, pm {pm[corner]} deg, gain margin in dB 17.1\n")
+                                    f"ugb 5.4 MHz, pm {PM[corner]} deg, gain margin in dB 17.1\n")
         t = 2e9 / ((1 + 1j * f / 1.0) * (1 + 1j * f / 15e6))
         rows_ac = [f"{a:.6e} {20 * math.log10(abs(b)):.6e} {math.degrees(np.angle(b)):.6e}" for a, b in zip(f, t)]
         (ac / "loopgain.dat").write_text(" frequency tdb tph\n" + "\n".join(rows_ac) + "\n")
@@ -335,8 +425,86 @@ def test_whole_datasheet_from_a_small_run(tmp_path):
         assert b"Generated by make datasheet" in data, f"{name} does not say what generated it"
     text = readme.read_text()
     assert text.startswith("# Ribvane\n\nBefore.") and text.endswith("\n\nAfter.\n") and "old table" not in text
-    assert "| Follower step 0.1 to 0.5 V, to 0.1 % | ≤ 1000 ns | 330.2 ns (ss_hot; worst of 3) | met | schematic + extracted core | step |" in text
+    assert ("| Follower step 0.1 to 0.5 V, to 0.1 % | ≤ 1000 ns | 330.2 ns (ss_hot; worst of 3) | met | schematic + extracted core "
+            "| ≤ 3000 ns | 1210 ns (ss_hot lp=1; worst of 3) | met | schematic + extracted core | step |") in text
     assert len(written) == 6
+
+
+MARK = "schematic + extracted core"
+
+
+def test_modes_side_by_side_in_datasheet_and_readme(tmp_path):
+    """Each mode's known worst figure lands in its own columns, with its mark and run; rows without a
+    twin fill one side."""
+    run, core, records, readme = made_up_run(tmp_path)
+    ds.generate(run, core, records, tmp_path / "docs", readme)
+    sheet, text = (tmp_path / "docs" / "datasheet.md").read_text(), readme.read_text()
+    assert (f"| Phase margin, 10 / 30 / 50 pF | ≥ 55 deg | 71.1 deg (tt cload=30p) | 66.3 deg (ff cload=30p; worst of 3) | met "
+            f"| binding | {MARK} | R1, ac | ≥ 55 deg | 78.2 deg (tt cload=30p lp=1) | 75.9 deg (ff cload=30p lp=1; worst of 3) "
+            f"| met | {MARK} | R1, ac |") in sheet
+    assert (f"| Follower step 0.1 to 0.5 V, to 0.1 % | ≤ 1000 ns | 211.5 ns (tt) | 330.2 ns (ss_hot; worst of 3) | met | binding "
+            f"| {MARK} | R1, step | ≤ 3000 ns | 655 ns (tt lp=1) | 1210 ns (ss_hot lp=1; worst of 3) | met | {MARK} | R1, step |") in sheet
+    assert (f"| Change of mode (LP raised and lowered while running): excursion of OUT, codes 0 and +-31 | ≤ 10 mV | 2.1 mV (tt) "
+            f"| 6.4 mV (ss_hot; worst of 3) | met | binding | {MARK} | R1, modechange | no row |  |  |  |  |  |") in sheet
+    assert "| Open-loop DC gain, 10 kOhm, OUT = 0.1 .. 0.5 V | ≥ 55 dB |  |  | not in this run | binding |  |  | ≥ 55 dB |  |  | not in this run |  |  |" in sheet
+    assert "| Low power: offset at tt with the full-speed trim code | no row |  |  |  | binding |  |  | ≤ 1000 uV |  |  | not in this run |  |  |" in sheet
+    assert not re.search(r"(?m)^\| Low power: (settling|phase margin)", sheet), "a twin has a line of its own"
+    assert (f"| Phase margin, 10 / 30 / 50 pF | ≥ 55 deg | 66.3 deg (ff cload=30p; worst of 3) | met | {MARK} "
+            f"| ≥ 55 deg | 75.9 deg (ff cload=30p lp=1; worst of 3) | met | {MARK} | ac |") in text
+    assert f"| Change of mode (LP raised and lowered while running): excursion of OUT, codes 0 and +-31 | ≤ 10 mV | 6.4 mV (ss_hot; worst of 3) | met | {MARK} | no row |  |  |  | modechange |" in text
+    assert "| LP = 1: Limit | LP = 1: Worst figure (where) | LP = 1: Status | LP = 1: Mark | Bench |" in text
+    assert ("| Bias start-up after power-down release | LP = 0 | ≤ 5 us | not run | not run | not run | not run | not in this run |\n"
+            "| Low power: bias start-up after power-down release | LP = 1 | ≤ 5 us | not run |") in sheet
+
+
+def test_falling_edge_settling_in_both_modes(tmp_path):
+    """The step's settle_fall_ns, from each settling run's run.log, beside the rising edge in both modes."""
+    run, core, records, readme = made_up_run(tmp_path)
+    ds.generate(run, core, records, tmp_path / "docs", readme)
+    sheet = (tmp_path / "docs" / "datasheet.md").read_text()
+    assert (f"| Follower step 0.5 to 0.1 V, to 0.1 % (falling edge) | no row | 250.5 ns (tt) | 402.7 ns (ss_hot; worst of 3) "
+            f"| printed by the bench | no row | {MARK} | R1, step | no row | 720.1 ns (tt lp=1) | 1389 ns (ss_hot lp=1; worst of 3) "
+            f"| printed by the bench | {MARK} | R1, step |") in sheet
+    assert sheet.index("| Follower step 0.1 to 0.5 V") < sheet.index("| Follower step 0.5 to 0.1 V") < sheet.index("| Supply current, no load")
+    assert "| Corner | LP = 0: rising (ns) | LP = 0: falling (ns) | LP = 1: rising (ns) | LP = 1: falling (ns) |" in sheet
+    for corner in SETTLE:
+        row = f"| {corner} | {ds.fmt(SETTLE[corner])} | {ds.fmt(SETTLE_FALL[corner])} | {ds.fmt(LP_SETTLE[corner])} (lp=1) | {ds.fmt(LP_SETTLE_FALL[corner])} (lp=1) |"
+        assert row in sheet, f"{corner}: {row} not in the settling table"
+    assert "| ss | not run | not run | not run | not run |" in sheet
+    sources = ds.read_sources(run, core, records)
+    falls = {name: {one.where: one.value for one in values} for name, values in sources.falls.items()}
+    assert falls == {"settling": SETTLE_FALL, "lp_settling": {f"{c} lp=1": v for c, v in LP_SETTLE_FALL.items()}}
+
+
+def test_trim_offsets_in_both_modes(tmp_path):
+    """The trim bench's runs give the full-speed and the low-power offset with the same code."""
+    run, core, records, readme = made_up_run(tmp_path, trim=True)
+    ds.generate(run, core, records, tmp_path / "docs", readme)
+    sheet = (tmp_path / "docs" / "datasheet.md").read_text()
+    assert "| Seed | tt: code | tt: left at 27 C, 1.8 V (uV) | tt: at the corner (uV) | tt: at the corner, LP = 1 (uV) | ss_hot: code |" in sheet
+    assert "| 1 | +1 | 120.5 | 130.2 | 410.5 | +1 | 120.5 | 602.0 | 1250.8 |" in sheet
+    assert "| 2 | -2 | 88.0 | 95.5 | 730.0 | -2 | 88.0 | 480.0 | 990.0 |" in sheet
+    assert (f"| Low power: offset at every corner with the full-speed trim code | no row |  |  |  | binding |  |  | ≤ 2000 uV "
+            f"| 730 uV (tt sample 2; worst of 2) | 1251 uV (ss_hot sample 1; worst of 4) | met | {MARK} | R1, trim |") in sheet
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda run: (run / "spec" / "trim" / "ss_hot_sample_2" / "command.log").write_text(
+        (run / "spec" / "trim" / "ss_hot_sample_2" / "command.log").read_text().replace("vos_lp_uv = 990.00\n", "")),
+     "vos_lp_uv 990.0 at ss_hot sample 2, and no trim run's command.log there does"),
+    (lambda run: (run / "spec" / "trim" / "tt_sample_1" / "command.log").write_text(
+        (run / "spec" / "trim" / "tt_sample_1" / "command.log").read_text().replace("vos_lp_uv = 410.50", "vos_lp_uv = 401.50")),
+     "at tt sample 1 command.log gives vos_lp_uv 401.5 and values.csv 410.5"),
+    (lambda run: (run / "spec" / "trim" / "tt_sample_2" / "command.log").write_text(
+        (run / "spec" / "trim" / "tt_sample_2" / "command.log").read_text() + "vos_lp_uv = 1.0\n"), "2 lines 'vos_lp_uv = number'"),
+])
+def test_garbled_low_power_trim_run_writes_nothing(tmp_path, damage, says):
+    run, core, records, readme = made_up_run(tmp_path, trim=True)
+    before = readme.read_text()
+    damage(run)
+    with pytest.raises(DatasheetError, match=says):
+        ds.generate(run, core, records, tmp_path / "docs", readme)
+    assert readme.read_text() == before and not (tmp_path / "docs").exists()
 
 
 @pytest.mark.parametrize("damage, says", [
@@ -351,6 +519,23 @@ def test_whole_datasheet_from_a_small_run(tmp_path):
         (records / "trimmed_offset.json").read_text().replace('"limit_uv": 600', '"limit_uv": 2000')), "limit_uv 2000 is not"),
     (lambda run, core, records: (core / "report.json").write_text(
         (core / "report.json").read_text().replace('"ip/rv_core.sp": "', '"ip/rv_core.sp": "1')), "other versions of ip/rv_core.sp"),
+    # low-power rows and the falling edge
+    (lambda run, core, records: (run / "spec" / "values.csv").write_text(
+        "".join(line for line in (run / "spec" / "values.csv").read_text().splitlines(True) if not line.startswith("lp_settling,"))),
+     "row lp_settling has figures in table.md and none in values.csv"),
+    (lambda run, core, records: (run / "spec" / "values.csv").write_text(
+        (run / "spec" / "values.csv").read_text().replace("lp_phase_margin,ff cload=30p lp=1,", "lp_phase_margin,ff cload=30p,")),
+     "row lp_phase_margin: values at .*ff cload=30p.* LP = 1"),
+    (lambda run, core, records: (run / "spec" / "ac" / "ss_hot_cload_30p_lp_1" / "cells.spice").unlink(), "ss_hot_cload_30p_lp_1/cells.spice: no such"),
+    (lambda run, core, records: (run / "spec" / "step" / "ss_hot_lp_1" / "run.log").unlink(), "ss_hot_lp_1/run.log: no such ngspice log"),
+    (lambda run, core, records: (run / "spec" / "step" / "tt_lp_1" / "run.log").write_text("settle_ns = 655.0\n"),
+     "tt_lp_1/run.log: 0 lines 'settle_fall_ns = number', not one"),
+    (lambda run, core, records: (run / "spec" / "step" / "ff" / "run.log").write_text("settle_ns = 180.4\nsettle_fall_ns = nan\n"),
+     "step/ff/run.log: settle_fall_ns is 'nan', not a finite number"),
+    (lambda run, core, records: (run / "spec" / "step" / "tt" / "run.log").write_text("settle_fall_ns = -3.1e+01\n"),
+     "step/tt/run.log: settle_fall_ns = -31 is no time after the falling edge"),
+    (lambda run, core, records: (run / "spec" / "step" / "ss_hot" / "run.log").write_text("settle_fall_ns = 4e2\nsettle_fall_ns = 4e2\n"),
+     "step/ss_hot/run.log: 2 lines"),
 ])
 def test_missing_or_garbled_run_writes_nothing(tmp_path, damage, says):
     run, core, records, readme = made_up_run(tmp_path)

@@ -1,5 +1,6 @@
-# A small sign-off configuration for the datasheet's tests: three corners and five rows of every kind
-# (a lower limit, an upper limit with seeds, a window, a stretch row, a row not measured).
+# A small sign-off configuration for the datasheet's tests: three corners and eight rows of every kind
+# (a lower limit, an upper limit with seeds, a window, a stretch row, a row not measured, a low-power
+# twin, a low-power row without a twin, a row of the change of mode).
 name = "ribvane"
 
 [[corner]]
@@ -63,3 +64,29 @@ max = 150
 unit = "uV"
 corners = ["tt"]
 about = "Largest difference between the model's offset and the transistors' offset over all 64 trim codes, at typical"
+
+# Low-power rows: a twin of dc_gain (the same figure at LP = 1), a low-power row without a twin, and a
+# row of the change of mode.
+[[spec]]
+name = "lp_dc_gain"
+figure = "ac.gain_db"
+min = 55
+unit = "dB"
+at = {lp = 1}
+about = "Low-power mode: open-loop DC gain into 10 kOhm, lowest over outputs 0.1, 0.3 and 0.5 V"
+
+[[spec]]
+name = "lp_offset_tt"
+figure = "trim.vos_lp_uv"
+max = 1000
+unit = "uV"
+samples = 3
+corners = ["tt"]
+about = "Offset in low-power mode with the code that the trim recorded at full speed, 3 seeds"
+
+[[spec]]
+name = "mode_change_glitch"
+figure = "modechange.mode_mv"
+max = 10
+unit = "mV"
+about = "LP raised and lowered while the follower runs at 0.3 V: largest excursion of OUT"
