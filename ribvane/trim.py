@@ -198,6 +198,26 @@ set num_threads=1
 """
 
 
+def power_mode(env):
+    """The power mode of a command bench's run, from the sign-off's deck parameter lp: True (low power,
+    LP at VDD) when $SIGNOFF_LP is 1 (signoff sim ... --at lp=1), False (full speed) when it is 0 or not
+    set. Any other value raises: a mode that cannot be read is not taken as full speed."""
+    text = env.get("SIGNOFF_LP")
+    if text is None:
+        return False
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LP = {text!r} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"SIGNOFF_LP = {text!r}: lp is 0 (full speed) or 1 (low power)")
+    return value == 1.0
+
+
+def mode_name(lp):
+    return "low power" if lp else "full speed"
+
+
 def startup_file():
     """The sign-off's ngspice start-up file, $SPICE_USERINIT_DIR/.spiceinit; MeasureError without it.
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from ribvane.trim import (MID_CODE, SIGNED_ORDER, Die, MeasureError, code_at, join, largest_step,
-                          parse_value, position, signed_value, split, trim, worst)
+                          parse_value, position, power_mode, signed_value, split, trim, worst)
 
 LSB = 0.33e-3  # volts per trim step, inside the design window 0.31 .. 0.35 mV
 
@@ -247,3 +247,18 @@ def test_largest_step_in_signed_order():
     offsets[5] = None
     with pytest.raises(MeasureError):
         largest_step(offsets)
+
+
+# ---- the power mode of a run ----
+
+@pytest.mark.parametrize("env, lp", [({}, False), ({"SIGNOFF_LP": "0"}, False), ({"SIGNOFF_LP": "0.0"}, False),
+                                     ({"SIGNOFF_LP": "1"}, True), ({"SIGNOFF_LP": "1.0"}, True)])
+def test_power_mode_from_the_signoff(env, lp):
+    """lp = 1 (signoff sim ... --at lp=1 sets SIGNOFF_LP = 1.0) is low power; 0 or none is full speed."""
+    assert power_mode(env) is lp
+
+
+@pytest.mark.parametrize("text", ["", "yes", "0.5", "2", "nan"])
+def test_power_mode_garbled_raises(text):
+    with pytest.raises(MeasureError, match="SIGNOFF_LP"):
+        power_mode({"SIGNOFF_LP": text})
