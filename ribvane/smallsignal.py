@@ -42,6 +42,10 @@ transistors, core extracted, at tt, ss and ff (ss_hot is ss at 125 C), each at -
 125 C, with 10, 30 and 50 pF, the model's UGB came out 1.0 to 2.2 % high and its phase margin
 1.4 to 3.3 deg low (make pm-record at commit 80364db): its lumped poles take a little more phase
 than the transistors lose.
+
+Both power modes: the follower runs with LP at VSS (full speed) or at VDD (low power, every bias
+current about a third), and the model is the same; only its operating point changes. The benches
+take the mode from the sign-off's deck parameter lp ($SIGNOFF_LP; full speed when it is not set).
 """
 
 import json
@@ -54,7 +58,7 @@ from dataclasses import asdict, dataclass, fields
 
 import numpy as np
 
-from ribvane.trim import RUNNING_RB, MeasureError, Session, checked
+from ribvane.trim import RUNNING_RB, MeasureError, Session, checked, mode_name, power_mode
 
 VIN = 0.3  # V: the follower's input, the offset and trim point
 R_SOURCE = 10e3  # Ohm: the DAC in front of INP
@@ -73,6 +77,7 @@ DECK = """\
 * ribvane follower for the small-signal model: INP = {vin} V through the DAC's 10 kOhm, the loop broken
 * for AC by a series source between OUT and INN (as the ac bench), 10 kOhm || CL on OUT, mid-code.
 * IINJ puts an AC current into node A for its conductance; it is zero in every other run.
+* LP at {vlp} V: 0 is full speed, VDD low power.
 .include {header}
 .include {netlist}
 .include {top}
@@ -81,7 +86,7 @@ VPD pd 0 0
 VIN src 0 {vin}
 RIN src inp {rsrc}
 XDUT vdd 0 inp inn out pd trim5 trim4 trim3 trim2 trim1 trim0 lp ribvane
-VLP lp 0 0
+VLP lp 0 {vlp}
 VINJ inn out dc 0 ac 1
 IINJ 0 xdut.a dc 0 ac 0
 RL out 0 {rl}
@@ -542,18 +547,20 @@ def worst(points, key):
 # ---- ngspice: one process for one operating point -------------------------------------------
 
 class Follower(Session):
-    """The follower deck in one interactive ngspice process, at one supply and temperature. Like every
-    Session it refuses to start without the sign-off's start-up file (trim.startup_file())."""
+    """The follower deck in one interactive ngspice process, at one supply, temperature and power mode
+    (lp: LP at VDD, else at VSS). Like every Session it refuses to start without the sign-off's
+    start-up file (trim.startup_file())."""
 
-    def __init__(self, header, netlist, workdir, vdd, temp, top=TOP, timeout=600):
+    def __init__(self, header, netlist, workdir, vdd, temp, top=TOP, timeout=600, lp=False):
         self.timeout, self.count, self.workdir = timeout, 0, os.path.abspath(workdir)
         self.vdd, self.temp = checked(float(vdd), "vdd"), checked(float(temp), "temp")
+        self.lp = bool(lp)
         os.makedirs(self.workdir, exist_ok=True)
         deck = os.path.join(self.workdir, "smallsignal_follower.sp")
         with open(deck, "w") as f:
             f.write(DECK.format(header=os.path.abspath(header), netlist=os.path.abspath(netlist),
                                 top=os.path.abspath(top), vdd=self.vdd, vin=VIN, rsrc=R_SOURCE, rl=RL,
-                                cload=f"{MAIN_CLOAD_PF}p"))
+                                cload=f"{MAIN_CLOAD_PF}p", vlp=self.vdd if self.lp else 0.0))
         self.start(deck, self.workdir, "smallsignal_ngspice.log")
         self.run("echo loaded")
         self.run(f"option temp={self.temp}")
@@ -707,9 +714,9 @@ def _measure(sim):
     return p
 
 
-def measure(header, netlist, workdir, vdd, temp):
-    """Params of the follower at OUT = 0.3 V, mid-code, simulated at this header's corner."""
-    with Follower(header, netlist, workdir, vdd, temp) as sim:
+def measure(header, netlist, workdir, vdd, temp, lp=False):
+    """Params of the follower at OUT = 0.3 V, mid-code, simulated at this header's corner in one mode."""
+    with Follower(header, netlist, workdir, vdd, temp, lp=lp) as sim:
         return _measure(sim)
 
 
@@ -717,23 +724,23 @@ def _transistor_loops(sim, cloads_pf):
     return {cl: ugb_and_pm(unity_crossings(*sim.loop(cl)[:2])) for cl in cloads_pf}
 
 
-def transistor_loop(header, netlist, workdir, vdd, temp, cload):
-    """The transistors' loop gain at OUT = 0.3 V, mid-code, 10 kOhm || cload (F): (ugb_hz, pm_deg)."""
+def transistor_loop(header, netlist, workdir, vdd, temp, cload, lp=False):
+    """The transistors' loop gain at OUT = 0.3 V, mid-code, 10 kOhm || cload (F), in one mode: (ugb_hz, pm_deg)."""
     cl_pf = positive(cload, "CL") * 1e12
-    with Follower(header, netlist, workdir, vdd, temp) as sim:
+    with Follower(header, netlist, workdir, vdd, temp, lp=lp) as sim:
         sim.operating_point()
         return _transistor_loops(sim, [cl_pf])[cl_pf]
 
 
 # ---- what the benches print -----------------------------------------------------------------
 
-def describe(model):
-    """Comment lines of the model's terms at its load."""
+def describe(model, lp=False):
+    """Comment lines of the model's terms at its load (lp: the mode of its operating point)."""
     m, p = model, model.params
     db = lambda x: 20 * math.log10(x)
     return [
         f"* small-signal model, follower at OUT = {p.vout_v:.3f} V, mid-code, {p.vdd_v:g} V, {p.temp_c:g} C,"
-        f" 10 kOhm || {m.cload * 1e12:g} pF",
+        f" {mode_name(lp)}, 10 kOhm || {m.cload * 1e12:g} pF",
         f"* A0 = A1*A2 = {db(m.a0):.1f} dB: A1 = Gm1*R1 = {db(m.a1):.1f} dB (terminal {db(p.a1_ac):.1f} dB),"
         f" A2 = gm_out*R2 = {db(m.a2):.1f} dB",
         f"* GBW = Gm1/Cm = {m.gbw_hz / 1e6:.3f} MHz: gm1 {p.gm1_s * 1e6:.1f} uS, Gm1 {m.gm1 * 1e6:.1f} uS,"
@@ -751,13 +758,13 @@ def describe(model):
     ]
 
 
-def bench_lines(header, netlist, workdir, vdd, temp):
-    """Lines to print: the model's terms, and for 10, 30 and 50 pF the model's and the transistors'
-    UGB and PM, then the figures at 30 pF. Writes smallsignal.json in workdir."""
-    with Follower(header, netlist, workdir, vdd, temp) as sim:
+def bench_lines(header, netlist, workdir, vdd, temp, lp=False):
+    """Lines to print, in one power mode: the model's terms, and for 10, 30 and 50 pF the model's and the
+    transistors' UGB and PM, then the figures at 30 pF. Writes smallsignal.json in workdir."""
+    with Follower(header, netlist, workdir, vdd, temp, lp=lp) as sim:
         params = _measure(sim)
         loops = _transistor_loops(sim, CLOADS_PF)
-    lines = describe(Model(params, MAIN_CLOAD_PF * 1e-12))
+    lines = describe(Model(params, MAIN_CLOAD_PF * 1e-12), lp)
     table = {}
     for cl in CLOADS_PF:
         model = Model(params, cl * 1e-12)
@@ -771,8 +778,9 @@ def bench_lines(header, netlist, workdir, vdd, temp):
     lines += [f"{name} = {value:.4f}" for name, value in main.items()]
     with open(os.path.join(workdir, "smallsignal.json"), "w") as f:
         json.dump({"what": "small-signal model parameters from the operating point of the follower (OUT 0.3 V,"
-                           " mid-code, 10 kOhm); model and transistor UGB and PM by load",
-                   "params": params.as_dict(), "by_load_pf": {str(k): v for k, v in table.items()}}, f, indent=1)
+                           f" mid-code, 10 kOhm, {mode_name(lp)}); model and transistor UGB and PM by load",
+                   "lp": int(bool(lp)), "params": params.as_dict(),
+                   "by_load_pf": {str(k): v for k, v in table.items()}}, f, indent=1)
     return lines
 
 
@@ -781,10 +789,10 @@ def bench_lines(header, netlist, workdir, vdd, temp):
 RECORD_CLOADS_PF = tuple(range(10, 51))  # 1 pF steps
 
 
-def record(header, netlist, workdir, vdd, temp, corner):
-    """The model's PM and UGB from 10 to 50 pF at one corner and temperature, with the transistors'
-    at 10, 30 and 50 pF as checks; writes pm_record.json in workdir and returns its content."""
-    with Follower(header, netlist, workdir, vdd, temp) as sim:
+def record(header, netlist, workdir, vdd, temp, corner, lp=False):
+    """The model's PM and UGB from 10 to 50 pF at one corner, temperature and power mode, with the
+    transistors' at 10, 30 and 50 pF as checks; writes pm_record.json in workdir and returns its content."""
+    with Follower(header, netlist, workdir, vdd, temp, lp=lp) as sim:
         params = _measure(sim)
         loops = _transistor_loops(sim, CLOADS_PF)
     points, checks = [], []
@@ -798,7 +806,7 @@ def record(header, netlist, workdir, vdd, temp, corner):
                        "pm_deg": round(loops[cl][1], 3), "ugb_mhz": round(loops[cl][0] / 1e6, 5),
                        "mark": "transistors (core extracted)",
                        "model_pm_deg": model["pm_deg"], "model_ugb_mhz": model["ugb_mhz"]})
-    data = {"corner": corner, "vdd": float(vdd), "temp": float(temp), "params": params.as_dict(),
+    data = {"corner": corner, "vdd": float(vdd), "temp": float(temp), "lp": int(bool(lp)), "params": params.as_dict(),
             "points": points, "checks": checks}
     with open(os.path.join(workdir, "pm_record.json"), "w") as f:
         json.dump(data, f, indent=1)
@@ -826,41 +834,64 @@ def commit_id():
 
 RECORD_COMMAND = ("make pm-record: signoff sim signoff/ribvane.toml pm_record --corner tt,ss,ss_hot,ff -j 3, then"
                   " the same with --at temp=-40, --at temp=27 and --at temp=125")
+RECORD_COMMAND_LP = ("signoff sim signoff/ribvane.toml pm_record with lp=1 in --at (low power; make pm-record runs"
+                     " full speed only), then python3 -m ribvane.smallsignal collect")
+
+
+def record_mode(data, where):
+    """The power mode of a pm_record.json: its "lp", 0 or 1; a missing or other value raises."""
+    lp = data.get("lp")
+    if isinstance(lp, bool) or lp not in (0, 1):
+        raise MeasureError(f"{where}: 'lp' is {lp!r}, not 0 (full speed) or 1 (low power)")
+    return lp
+
+
+def read_record(path):
+    """A pm_record.json and its power mode: (data, lp)."""
+    with open(path) as f:
+        data = json.load(f)
+    return data, record_mode(data, path)
 
 
 def collect(runs, keep, out):
-    """Copy each pm_record.json under runs/ into keep/ (CORNER_TEMP.json; a later run of the same
-    corner and temperature replaces it), then write out from everything kept."""
+    """Copy each pm_record.json under runs/ into keep/ (CORNER_TEMP.json, CORNER_TEMP_lp.json in low
+    power; a later run of the same corner, temperature and mode replaces it), then write out from
+    everything kept. The records kept must all be of one power mode."""
     os.makedirs(keep, exist_ok=True)
     found = sorted(p for p in (os.path.join(runs, d, "pm_record.json") for d in
                                (os.listdir(runs) if os.path.isdir(runs) else [])) if os.path.isfile(p))
     if not found:
         raise MeasureError(f"no pm_record.json under {runs}")
-    for path in found:
-        with open(path) as f:
-            data = json.load(f)
-        name = f"{data['corner']}_{data['temp']:g}.json"
+    new = [read_record(path) for path in found]
+    kept = [read_record(os.path.join(keep, name)) for name in sorted(os.listdir(keep))]
+    modes = {lp for _, lp in new + kept}
+    if len(modes) != 1:
+        raise MeasureError(f"the runs under {runs} and the records in {keep} are of both power modes:"
+                           " collect each mode into a folder of its own")
+    for data, lp in new:
+        name = f"{data['corner']}_{data['temp']:g}{'_lp' if lp else ''}.json"
         with open(os.path.join(keep, name), "w") as f:
             json.dump(data, f, indent=1)
-    records = []
-    for name in sorted(os.listdir(keep)):
-        with open(os.path.join(keep, name)) as f:
-            records.append(json.load(f))
+    records = [read_record(os.path.join(keep, name))[0] for name in sorted(os.listdir(keep))]
+    lp = modes.pop()
     points = [pt for r in records for pt in r["points"]]
     checks = [c for r in records for c in r["checks"]]
     simulated = sorted({(r["corner"], r["temp"], r["vdd"]) for r in records})
     low_pm, low_ugb = worst(points, "pm_deg"), worst(points, "ugb_mhz")
     summary = {
         "what": "Phase margin and unity-gain bandwidth of the follower loop against load capacitance (10 to 50 pF,"
-                " 10 kOhm) over temperature, by the two-stage small-signal model (ribvane/smallsignal.py)",
-        "simulated": "one operating point of the follower (OUT 0.3 V, mid-code, 10 kOhm; core extracted) at each of: "
+                f" 10 kOhm) over temperature, {mode_name(lp)}, by the two-stage small-signal model"
+                " (ribvane/smallsignal.py)",
+        "lp": lp,
+        "simulated": f"one operating point of the follower (OUT 0.3 V, mid-code, 10 kOhm, {mode_name(lp)}; core"
+                     " extracted) at each of: "
                      + ", ".join(f"{c} {t:g} C {v:g} V" for c, t, v in simulated)
                      + "; the model's parameters come from it, and the transistors' loop gain was simulated there at"
                        " 10, 30 and 50 pF (checks). ss and ss_hot differ only in temperature: at one temperature"
                        " they are the same conditions, simulated twice.",
         "extrapolated": "every point of the sweep in 1 pF steps is the model's (marked model): its parameters are"
                         " the operating point's, only CL changes; between and beyond the checks nothing is simulated",
-        "run": {"command": RECORD_COMMAND, "commit": commit_id()},
+        "run": {"command": RECORD_COMMAND_LP if lp else RECORD_COMMAND, "commit": commit_id()},
         "worst_pm": low_pm, "worst_ugb": low_ugb,
         "points": points, "checks": checks,
     }
@@ -873,12 +904,13 @@ def collect(runs, keep, out):
 def main(argv):
     if argv[:1] == ["bench"]:
         header, netlist, workdir, vdd, temp, _ = _signoff_env()
-        for line in bench_lines(header, netlist, workdir, vdd, temp):
+        for line in bench_lines(header, netlist, workdir, vdd, temp, lp=power_mode(os.environ)):
             print(line)
     elif argv[:1] == ["record"]:
         header, netlist, workdir, vdd, temp, corner = _signoff_env()
-        data = record(header, netlist, workdir, vdd, temp, corner)
-        for line in describe(Model(Params.from_dict(data["params"]), MAIN_CLOAD_PF * 1e-12)):
+        lp = power_mode(os.environ)
+        data = record(header, netlist, workdir, vdd, temp, corner, lp=lp)
+        for line in describe(Model(Params.from_dict(data["params"]), MAIN_CLOAD_PF * 1e-12), lp):
             print(line)
         for c in data["checks"]:
             print(f"* {c['cload_pf']} pF: transistors UGB {c['ugb_mhz']:.3f} MHz, PM {c['pm_deg']:.1f} deg;"

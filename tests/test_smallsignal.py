@@ -301,12 +301,7 @@ for line in sys.stdin:
 '''
 
 
-@pytest.mark.parametrize("reply, ok", [("{name} = 0.25", True), ("", False), ("{name} = garbage", False),
-                                       ("Error: no such vector", False), ("{name} = 0.01", False)],
-                         ids=["value", "missing", "garbled", "error", "reference_off"])
-def test_follower_reads_ngspice_through_the_pipe(tmp_path, monkeypatch, reply, ok):
-    """The operating point through the pipe: values are read; a missing or garbled one, an error, or a
-    bias reference that is not running (I*RB of 10 mV) raises."""
+def stand_in(tmp_path, monkeypatch, reply):
     exe = tmp_path / "bin" / "ngspice"
     exe.parent.mkdir()
     exe.write_text(FAKE_NGSPICE.format(python=sys.executable, reply=reply))
@@ -318,6 +313,15 @@ def test_follower_reads_ngspice_through_the_pipe(tmp_path, monkeypatch, reply, o
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
     for f in ("header.spice", "cells.spice", "ribvane.sp"):
         (tmp_path / f).write_text("* empty\n")
+
+
+@pytest.mark.parametrize("reply, ok", [("{name} = 0.25", True), ("", False), ("{name} = garbage", False),
+                                       ("Error: no such vector", False), ("{name} = 0.01", False)],
+                         ids=["value", "missing", "garbled", "error", "reference_off"])
+def test_follower_reads_ngspice_through_the_pipe(tmp_path, monkeypatch, reply, ok):
+    """The operating point through the pipe: values are read; a missing or garbled one, an error, or a
+    bias reference that is not running (I*RB of 10 mV) raises."""
+    stand_in(tmp_path, monkeypatch, reply)
     with Follower(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", 1.8, 27,
                   top=tmp_path / "ribvane.sp", timeout=20) as sim:
         if ok:
@@ -325,6 +329,17 @@ def test_follower_reads_ngspice_through_the_pipe(tmp_path, monkeypatch, reply, o
         else:
             with pytest.raises(MeasureError):
                 sim.operating_point()
+
+
+@pytest.mark.parametrize("lp, level", [(False, "0.0"), (True, "1.62")])
+def test_follower_deck_in_either_mode(tmp_path, monkeypatch, lp, level):
+    """LP at VSS for full speed, at the supply (1.62 V here) for low power."""
+    stand_in(tmp_path, monkeypatch, "{name} = 0.25")
+    with Follower(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", 1.62, 27,
+                  top=tmp_path / "ribvane.sp", timeout=20, lp=lp):
+        pass
+    deck = (tmp_path / "run" / "smallsignal_follower.sp").read_text().splitlines()
+    assert [line for line in deck if line.startswith("VLP ")] == [f"VLP lp 0 {level}"]
 
 
 def test_follower_refuses_a_run_outside_the_signoff(tmp_path, monkeypatch):
@@ -335,14 +350,15 @@ def test_follower_refuses_a_run_outside_the_signoff(tmp_path, monkeypatch):
 
 # ---- the record's collector ----
 
-def _run(folder, corner, temp, pm):
+def _run(folder, corner, temp, pm, lp=0):
     folder.mkdir(parents=True)
     points = [{"corner": corner, "temp": temp, "cload_pf": cl, "pm_deg": pm - cl / 10, "ugb_mhz": 5.0,
                "mark": "model"} for cl in range(10, 51)]
     checks = [{"corner": corner, "temp": temp, "cload_pf": cl, "pm_deg": pm, "ugb_mhz": 5.1,
                "mark": "transistors (core extracted)"} for cl in CLOADS_PF]
     (folder / "pm_record.json").write_text(json.dumps(
-        {"corner": corner, "vdd": 1.8, "temp": temp, "params": two_pole().as_dict(), "points": points, "checks": checks}))
+        {"corner": corner, "vdd": 1.8, "temp": temp, "lp": lp, "params": two_pole().as_dict(), "points": points,
+         "checks": checks}))
 
 
 def test_collect_keeps_every_run_and_says_what_was_simulated(tmp_path):
@@ -363,3 +379,24 @@ def test_collect_keeps_every_run_and_says_what_was_simulated(tmp_path):
     assert summary["worst_pm"]["corner"] == "ff" and summary["worst_pm"]["cload_pf"] == 50
     with pytest.raises(MeasureError):
         collect(str(tmp_path / "none"), str(keep), str(out))
+
+
+def test_collect_one_mode_at_a_time(tmp_path):
+    """Low-power runs are kept apart (CORNER_TEMP_lp.json) and said to be low power; runs of the other
+    mode than the records kept, or a record without its mode, raise and add nothing."""
+    runs, keep, out = tmp_path / "runs", tmp_path / "keep", tmp_path / "pm.json"
+    _run(runs / "tt_lp", "tt", 27.0, 60.0, lp=1)
+    summary = collect(str(runs), str(keep), str(out))
+    assert sorted(os.listdir(keep)) == ["tt_27_lp.json"]
+    assert summary["lp"] == 1 and "low power" in summary["what"] and "lp=1" in summary["run"]["command"]
+    _run(runs / "ff", "ff", 125.0, 64.0, lp=0)
+    with pytest.raises(MeasureError, match="both power modes"):
+        collect(str(runs), str(keep), str(out))
+    assert sorted(os.listdir(keep)) == ["tt_27_lp.json"]
+    lone = tmp_path / "lone"
+    _run(lone / "ff", "ff", 125.0, 64.0)
+    record = json.loads((lone / "ff" / "pm_record.json").read_text())
+    del record["lp"]
+    (lone / "ff" / "pm_record.json").write_text(json.dumps(record))
+    with pytest.raises(MeasureError, match="'lp'"):
+        collect(str(lone), str(tmp_path / "keep2"), str(out))
