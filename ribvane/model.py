@@ -28,6 +28,26 @@ comparison with the transistors finds.
 
 The bench then sweeps the transistor follower through all 64 codes in one ngspice process and
 prints err_uv, the largest |model - transistors| over the codes (row model_agreement).
+
+Both power modes. Every simulation runs with LP at VSS (full speed) or at VDD (low power: rv_bias
+scales every bias current to about a third), so the law has a set of parameters in each mode:
+Vos0, I_u[s] and gm1 at full speed, Vos0_LP, I_u_LP[s] and gm1_LP in low power. The bench takes its
+mode from the sign-off's deck parameter lp ($SIGNOFF_LP; full speed when it is not set): the fit,
+the 64-code sweep and err_uv are that mode's, so the row model_agreement reads the full-speed
+figure.
+
+One code serves both modes: the trim finds it at full speed, and the die then runs with it in low
+power. The law predicts what that leaves:
+
+    c            = the trim's search (trim.trim) run on offset_FS(code)
+    offset_LP(c) = Vos0_LP + s * sum_i bit_i * 2**i * I_u_LP[s] / gm1_LP
+
+The current part of the correction moves with I_u/gm1 between the modes, the Vth part of the offset
+does not (the architecture's risk 1); the ratio of the trim's spans, offset(+31) - offset(-31),
+between the modes is lsb_ratio_model = LSB_LP / LSB_FS. The bench fits the other mode's law from its
+own block simulations (the follower at mid-code and the fixture, no sweep) and prints, for its
+nominal die, c, offset_LP(c) and the transistors' low-power offset at c. The code comes from the law
+at the bench's supply and temperature, which are the trim's (27 C, 1.8 V) at tt.
 """
 
 import json
@@ -39,8 +59,8 @@ import sys
 from dataclasses import asdict, dataclass
 
 from ribvane import smallsignal, trim
-from ribvane.trim import (ERROR, MID_CODE, MeasureError, checked, parse_value, position,
-                          signed_value, split, startup_file)
+from ribvane.trim import (ERROR, FULL_SCALE, MID_CODE, MeasureError, checked, join, mode_name,
+                          parse_value, position, power_mode, signed_value, split, startup_file)
 
 DV = 0.5e-3  # V, the input step for gm1: small against the pair's 2*n*Vt linear range
 V_IN = 0.3  # V, the follower's input level (the trim's, in trim.FOLLOWER)
@@ -74,6 +94,45 @@ def offset(code, p):
 def lsb(p, s):
     """Input-referred LSB on side s: I_u[s] / gm1 (volts)."""
     return p.i_unit(s) / p.gm1
+
+
+def span(p):
+    """The trim's range, offset(+31) - offset(-31) = 31 * (I_u[+1] + I_u[-1]) / gm1 (volts)."""
+    return offset(join(1, FULL_SCALE), p) - offset(join(-1, FULL_SCALE), p)
+
+
+def check_params(p, what):
+    """p as a Params with finite values, gm1 and both unit currents positive; ModelError otherwise."""
+    if not isinstance(p, Params):
+        raise ModelError(f"no {what} parameters of the law: {p!r}")
+    for name in ("vos0", "gm1", "i_unit_up", "i_unit_down"):
+        value = checked(getattr(p, name), f"{what} {name}")
+        if name != "vos0" and not value > 0:
+            raise ModelError(f"{what} {name} = {value:.4g}: not positive")
+    return p
+
+
+@dataclass(frozen=True)
+class LowPowerPrediction:
+    code: int  # c: the code the trim's search finds on the full-speed law
+    vos_fs: float  # V, offset_FS(c): what the trim leaves at full speed
+    vos_lp: float  # V, offset_LP(c): the same die and code in low power
+    lsb_ratio: float  # LSB_LP / LSB_FS, as the ratio of the trim's spans
+
+
+def trim_on_law(p_fs):
+    """The trim's search (trim.trim) run on the full-speed law offset_FS(code): its TrimResult."""
+    check_params(p_fs, "full-speed")
+    return trim.trim(lambda code: offset(code, p_fs))
+
+
+def predict_low_power(p_fs, p_lp):
+    """The low-power offset of a die trimmed at full speed, by the law:
+    c = trim.trim(offset_FS), then offset_LP(c) = Vos0_LP + s * sum_i bit_i * 2**i * I_u_LP[s] / gm1_LP."""
+    check_params(p_lp, "low-power")
+    found = trim_on_law(p_fs)
+    return LowPowerPrediction(code=found.code, vos_fs=found.offset, vos_lp=offset(found.code, p_lp),
+                              lsb_ratio=span(p_lp) / span(p_fs))
 
 
 # ---- parameters from the block simulations ---------------------------------------------------
@@ -131,11 +190,13 @@ FOLLOWER = """\
 .control
 set num_threads=1
 {temp}
+{mode}
 op
 let vos_mid = v(out) - v(inp)
 let va_mid = v(xdut.a)
 let rb_mid = v(vdd) - v(xdut.xbias.sp)
 print vos_mid va_mid rb_mid
+{ops}
 {sweep}
 .endc
 .end
@@ -154,7 +215,7 @@ FIXTURE = """\
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 VSUP vdd 0 {vdd}
 VPD pd 0 0
-VLP lp 0 0
+VLP lp 0 {lp}
 Xbias vdd 0 pd pdb pb nb pdc pdcb wakeb lp kb lpi lpib rv_bias
 Xinput vdd 0 inp inn pb nb pd trim5 trim4 trim3 trim2 trim1 trim0 a d3 wakeb lpib kb rv_input
 Xcore vdd 0 a d3 out pb nb pdc pdcb lpi rv_core
@@ -243,18 +304,31 @@ def read_sweep(path):
     return vos, rb
 
 
+# The follower at single codes, each an operating point (without the sweep).
+CODE_OP = """alter VCODE dc = {code}
+op
+let vos_c{code} = v(out) - v(inp)
+let rb_c{code} = v(vdd) - v(xdut.xbias.sp)
+print vos_c{code} rb_c{code}"""
+
 SWEEP = """dc VCODE 0 63 1
 let vos = v(out) - v(inp)
 let rb = v(vdd) - v(xdut.xbias.sp)
 wrdata code_sweep.txt vos rb"""
 
 
-def simulate(header, netlist, workdir, vdd, temp=None, sweep=True, top="ip/ribvane.sp"):
-    """Run the follower (its mid-code point, and the 64-code sweep when sweep is set) and the
-    block fixture, at supply vdd and at temperature temp (the header's when None).
+def simulate(header, netlist, workdir, vdd, temp=None, sweep=True, top="ip/ribvane.sp", lp=False, codes=()):
+    """Run the follower (its mid-code point, and the 64-code sweep when sweep is set, or an operating
+    point at each of codes without it) and the block fixture, at supply vdd, at temperature temp (the
+    header's when None) and in one power mode (lp: LP at VDD, else at VSS).
 
-    Returns (params, transistors): the law's parameters and the transistor offsets by code
-    (None without the sweep)."""
+    Returns (params, transistors): the law's parameters in that mode and the transistor offsets by
+    code (all 64 with the sweep, those of codes without it, None when neither)."""
+    codes = [int(c) for c in codes]
+    if sweep and codes:
+        raise ValueError("codes are taken one by one only without the sweep")
+    for c in codes:
+        split(c)
     os.makedirs(workdir, exist_ok=True)
     header, netlist, top = (os.path.abspath(x) for x in (header, netlist, top))
     sources = CODE_SOURCES.format(mid=MID_CODE)
@@ -262,8 +336,11 @@ def simulate(header, netlist, workdir, vdd, temp=None, sweep=True, top="ip/ribva
     result = os.path.join(workdir, "code_sweep.txt")
     if os.path.exists(result):
         os.remove(result)
+    level = vdd if lp else 0.0  # LP at VDD: low power
     text = run_ngspice(FOLLOWER.format(header=header, netlist=netlist, top=top, vdd=vdd,
-                                       code_sources=sources, temp=at, sweep=SWEEP if sweep else ""),
+                                       code_sources=sources, temp=at, mode=f"alter VLP dc = {level}",
+                                       ops="\n".join(CODE_OP.format(code=c) for c in codes),
+                                       sweep=SWEEP if sweep else ""),
                        workdir, "model_follower")
     if parse_value("rb_mid", text) < RUNNING_RB:
         raise ModelError("the follower's reference is not running at mid-code")
@@ -275,7 +352,13 @@ def simulate(header, netlist, workdir, vdd, temp=None, sweep=True, top="ip/ribva
         stopped = [c for c in CODES if rb[c] < RUNNING_RB]
         if stopped:
             raise ModelError(f"the follower's reference is not running at codes {stopped}")
-    text = run_ngspice(FIXTURE.format(header=header, netlist=netlist, vdd=vdd, va=f"{va:.9f}",
+    elif codes:
+        transistors = {}
+        for c in codes:
+            if parse_value(f"rb_c{c}", text) < RUNNING_RB:
+                raise ModelError(f"the follower's reference is not running at code {c}")
+            transistors[c] = parse_value(f"vos_c{c}", text)
+    text = run_ngspice(FIXTURE.format(header=header, netlist=netlist, vdd=vdd, va=f"{va:.9f}", lp=level,
                                       vin=V_IN, vin_hi=V_IN + DV, vin_lo=V_IN - DV, mid=MID_CODE,
                                       code_sources=sources, temp=at), workdir, "model_fixture")
     if parse_value("rb_mid", text) < RUNNING_RB:
@@ -294,41 +377,86 @@ def table(rows):
     return out
 
 
+def params_line(p):
+    """The law's parameters on one line of text."""
+    return (f"Vos0 {p.vos0 * 1e6:+.1f} uV, gm1 {p.gm1 * 1e6:.2f} uS, I_u[+1] {p.i_unit_up * 1e9:.3f} nA, "
+            f"I_u[-1] {p.i_unit_down * 1e9:.3f} nA, LSB {lsb(p, 1) * 1e6:.1f} / {lsb(p, -1) * 1e6:.1f} uV")
+
+
+def params_record(p):
+    return {"vos0_uv": p.vos0 * 1e6, "gm1_us": p.gm1 * 1e6,
+            "i_unit_na": {"+": p.i_unit_up * 1e9, "-": p.i_unit_down * 1e9}}
+
+
 def bench():
-    """Signoff command bench `model`: fit the law at the corner, compare at all 64 codes."""
+    """Signoff command bench `model`, in the mode of the deck parameter lp (full speed without it): fit
+    the law at the corner, compare at all 64 codes (err_uv); fit the other mode's law from its block
+    simulations and predict the low-power offset left by the full-speed code."""
     env = os.environ
     workdir = env["SIGNOFF_DIR"]
-    p, transistors = simulate(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], workdir,
-                              float(env["SIGNOFF_VDD"]))
+    header, netlist, vdd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])
+    lp = power_mode(env)
+    mode = mode_name(lp)
+    p, transistors = simulate(header, netlist, workdir, vdd, lp=lp)
     rows, worst = compare(transistors, p)
-    print(f"* offset model at {env.get('SIGNOFF_CORNER', '?')}: Vos0 {p.vos0 * 1e6:+.1f} uV, "
-          f"gm1 {p.gm1 * 1e6:.2f} uS, I_u[+1] {p.i_unit_up * 1e9:.3f} nA, "
-          f"I_u[-1] {p.i_unit_down * 1e9:.3f} nA, LSB {lsb(p, 1) * 1e6:.1f} / {lsb(p, -1) * 1e6:.1f} uV")
+    print(f"* offset model at {env.get('SIGNOFF_CORNER', '?')}, {mode}: {params_line(p)}")
     for line in table(rows):
         print(line)
     code, t, m, d = worst
     print(f"* worst code {code} ({signed_value(code):+d}): model {m * 1e6:+.1f} uV, "
           f"transistors {t * 1e6:+.1f} uV")
+
+    # The low-power offset with the full-speed code: the other mode's law from its block simulations
+    # (in a folder of its own); the transistors at that code from this mode's sweep in low power, else
+    # from one more operating point of the low-power follower.
+    other = os.path.join(workdir, mode_name(not lp).replace(" ", "_"))
+    if lp:
+        p_fs, _ = simulate(header, netlist, other, vdd, sweep=False, lp=False)
+        p_lp, p_other = p, p_fs
+        pred = predict_low_power(p_fs, p_lp)
+        tran_lp = transistors[pred.code]
+    else:
+        p_fs = p
+        c = trim_on_law(p_fs).code
+        p_lp, at_code = simulate(header, netlist, other, vdd, sweep=False, lp=True, codes=[c])
+        p_other = p_lp
+        pred = predict_low_power(p_fs, p_lp)
+        tran_lp = at_code[pred.code]
+    print(f"* offset model at {env.get('SIGNOFF_CORNER', '?')}, {mode_name(not lp)}: {params_line(p_other)}")
+    print(f"* trim on the full-speed law: code {pred.code} ({signed_value(pred.code):+d}), "
+          f"offset {pred.vos_fs * 1e6:+.1f} uV at full speed")
+    print(f"* low power at that code: law {pred.vos_lp * 1e6:+.1f} uV, transistors {tran_lp * 1e6:+.1f} uV; "
+          f"LSB_LP / LSB_FS = {pred.lsb_ratio:.4f}")
+
     by_code = sorted(rows)  # the record lists the codes 0 .. 63 in order; the table above is in signed order
     record = {
         "mark": "model",
         "corner": env.get("SIGNOFF_CORNER"),
+        "mode": mode,
+        "lp": int(lp),
         "codes": [r[0] for r in by_code],
         "signed": [signed_value(r[0]) for r in by_code],
         "transistor_uv": [r[1] * 1e6 for r in by_code],
         "model_uv": [r[2] * 1e6 for r in by_code],
         "err_uv": abs(d) * 1e6,
         "worst_code": code,
-        "params": {"vos0_uv": p.vos0 * 1e6, "gm1_us": p.gm1 * 1e6,
-                   "i_unit_na": {"+": p.i_unit_up * 1e9, "-": p.i_unit_down * 1e9}},
+        "params": params_record(p),
+        "low_power_prediction": {
+            "code": pred.code, "signed": signed_value(pred.code),
+            "vos_fs_uv": pred.vos_fs * 1e6, "vos_lp_pred_uv": pred.vos_lp * 1e6,
+            "vos_lp_tran_uv": tran_lp * 1e6, "lsb_ratio_model": pred.lsb_ratio,
+            "params_fs": params_record(p_fs), "params_lp": params_record(p_lp)},
     }
     with open(os.path.join(workdir, "model.json"), "w") as f:
         json.dump(record, f, indent=1)
     print(f"err_uv = {abs(d) * 1e6:.2f}")
-    # The two-stage small-signal model at the same corner, beside the transistors' loop gain (no row).
-    for line in smallsignal.bench_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                        os.path.join(workdir, "smallsignal"), float(env["SIGNOFF_VDD"]),
-                                        float(env["SIGNOFF_TEMP"])):
+    print(f"lsb_ratio_model = {pred.lsb_ratio:.4f}")
+    print(f"vos_lp_pred_uv = {abs(pred.vos_lp) * 1e6:.2f}")
+    print(f"vos_lp_tran_uv = {abs(tran_lp) * 1e6:.2f}")
+    print(f"lp_pred_err_uv = {abs(pred.vos_lp - tran_lp) * 1e6:.2f}")
+    # The two-stage small-signal model at the same corner and mode, beside the transistors' loop gain (no row).
+    for line in smallsignal.bench_lines(header, netlist, os.path.join(workdir, "smallsignal"), vdd,
+                                        float(env["SIGNOFF_TEMP"]), lp=lp):
         print(line)
 
 

@@ -9,8 +9,10 @@ import sys
 
 import pytest
 
-from ribvane.model import (DV, ModelError, Params, compare, fit, lsb, offset, read_sweep,
-                           simulate)
+from dataclasses import replace
+
+from ribvane.model import (DV, ModelError, Params, compare, fit, lsb, offset, predict_low_power,
+                           read_sweep, simulate, span)
 from ribvane.trim import MID_CODE, MeasureError, join, position
 
 # Synthetic parameters: unequal LSBs on the two sides so that a swapped sign shows.
@@ -135,28 +137,36 @@ def test_read_sweep_known_and_garbled(tmp_path):
 FAKE_NGSPICE = r'''#!{python}
 import sys
 # Stand-in for `ngspice -b DECK`: answers the model's two decks from a known law, or as told by MODE.
+import re
 mode = {mode!r}
 deck = open(sys.argv[-1]).read()
 vos0, gm1, up, down, va = -40e-6, 200e-6, 66e-9, 64e-9, 0.55
+if "alter VLP dc = 1.8" in deck or "VLP lp 0 1.8" in deck:  # LP at VDD: the low-power law
+    vos0, gm1, up, down, va = 25e-6, 80e-6, 20e-9, 22e-9, 0.52
+
+def law(c):
+    s = 1 if c & 32 else -1
+    return vos0 + s * (c & 31) * (up if s > 0 else down) / gm1
+
 if mode == "error":
     print("Error: unknown subckt: rv_core")
     sys.exit(1)
-if "code_sweep.txt" in deck:
+if "let vos_mid" in deck:  # the follower
     print("vos_mid = %.10e" % vos0)
     if mode != "no_va":
         print("va_mid = %.10e" % va)
     print("rb_mid = %.10e" % (0.002 if mode == "dead" else 0.11))
-    rows = []
-    for c in range(64):
-        s = 1 if c & 32 else -1
-        m = c & 31
-        v = vos0 + s * m * (up if s > 0 else down) / gm1
-        rows.append(" %.8e %.8e %.8e %.8e" % (c, v, c, 0.11))
+    rows = [" %.8e %.8e %.8e %.8e" % (c, law(c), c, 0.11) for c in range(64)]
     if mode == "short_sweep":
         rows = rows[:40]
-    open("code_sweep.txt", "w").write("\n".join(rows) + "\n")
+    if "dc VCODE 0 63 1" in deck:
+        open("code_sweep.txt", "w").write("\n".join(rows) + "\n")
+    for c in map(int, re.findall(r"^print vos_c(\d+) rb_c", deck, re.MULTILINE)):
+        if mode != "no_code":
+            print("vos_c%d = %.10e" % (c, law(c)))
+        print("rb_c%d = %.10e" % (c, 0.002 if mode == "dead_code" else 0.11))
 else:
-    assert "VA a 0 %.9f" % va in deck, "the fixture must hold A at the follower's level"
+    assert "VA a 0 %.9f" % va in deck, "the fixture must hold A at the follower's level, in its mode"
     i0 = vos0 * gm1
     dv = {dv!r}
     out = {{"mid": i0, "up1": i0 + up, "down1": i0 - down,
@@ -189,9 +199,9 @@ def fake_ngspice(tmp_path, monkeypatch, mode, startup=True):
         (tmp_path / f).write_text("* empty\n")
 
 
-def run_simulate(tmp_path):
+def run_simulate(tmp_path, **kw):
     return simulate(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", 1.8,
-                    top=tmp_path / "ribvane.sp")
+                    top=tmp_path / "ribvane.sp", **kw)
 
 
 def test_simulate_through_the_pipe(tmp_path, monkeypatch):
@@ -220,3 +230,85 @@ def test_simulate_refuses_a_run_outside_the_signoff(tmp_path, monkeypatch):
     with pytest.raises(ModelError, match="signoff"):
         run_simulate(tmp_path)
     assert not (tmp_path / "run" / "model_follower.log").exists()
+
+
+def test_simulate_in_either_mode_through_the_pipe(tmp_path, monkeypatch):
+    """LP at VDD in both decks gives the stand-in's low-power law (gm1 80 uS, 20 and 22 nA), LP at 0 V
+    its full-speed law; without the sweep, the follower's offset at the codes asked."""
+    fake_ngspice(tmp_path, monkeypatch, "good")
+    p, at_code = run_simulate(tmp_path, lp=True, sweep=False, codes=[2, 53])
+    follower = (tmp_path / "run" / "model_follower.sp").read_text()
+    fixture = (tmp_path / "run" / "model_fixture.sp").read_text()
+    assert "alter VLP dc = 1.8" in follower and "VLP lp 0 1.8" in fixture
+    assert p.vos0 == pytest.approx(25e-6, rel=1e-6) and p.gm1 == pytest.approx(80e-6, rel=1e-6)
+    assert p.i_unit_up == pytest.approx(20e-9, rel=1e-6)
+    assert p.i_unit_down == pytest.approx(22e-9, rel=1e-6)
+    # -2: 25 uV - 2 * 275 uV; +21: 25 uV + 21 * 250 uV
+    assert set(at_code) == {2, 53}
+    assert at_code[2] == pytest.approx(-525e-6, abs=1e-9)
+    assert at_code[53] == pytest.approx(5275e-6, abs=1e-9)
+    p, _ = run_simulate(tmp_path, lp=False)
+    assert "alter VLP dc = 0.0" in (tmp_path / "run" / "model_follower.sp").read_text()
+    assert "VLP lp 0 0.0" in (tmp_path / "run" / "model_fixture.sp").read_text()
+    assert p.gm1 == pytest.approx(200e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("mode", ["no_code", "dead_code"])
+def test_simulate_missing_code_result_raises(tmp_path, monkeypatch, mode):
+    """An offset not printed at a code asked for, or a reference not running there, raises."""
+    fake_ngspice(tmp_path, monkeypatch, mode)
+    with pytest.raises(MeasureError):
+        run_simulate(tmp_path, lp=True, sweep=False, codes=[2])
+
+
+def test_codes_one_by_one_only_without_the_sweep(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "good")
+    with pytest.raises(ValueError):
+        run_simulate(tmp_path, codes=[2])
+    with pytest.raises(ValueError):
+        run_simulate(tmp_path, sweep=False, codes=[64])
+
+
+# ---- the low-power offset with the full-speed code ----
+
+# Made-up laws: full speed LSBs 330 / 320 uV; low power 250 / 275 uV (22 nA / 80 uS on the mirror side).
+P_FS = Params(vos0=500e-6, gm1=200e-6, i_unit_up=66e-9, i_unit_down=64e-9)
+P_LP = Params(vos0=520e-6, gm1=80e-6, i_unit_up=20e-9, i_unit_down=22e-9)
+
+
+def test_low_power_prediction_known_answer():
+    """Worked by hand. Full speed, +500 uV at mid-code: TRIM5 = 0; the search keeps bit 0 alone
+    (-1 leaves +180 uV, -2 already -140 uV), and the neighbours -2 (-140), -1 (+180), -0 (+500) give
+    c = -2 = code 2. In low power the same code leaves 520 - 2 * 275 = -30 uV. The spans are
+    31 * 42 nA / 80 uS and 31 * 130 nA / 200 uS: LSB_LP / LSB_FS = 0.525 / 0.65 = 0.80769."""
+    pred = predict_low_power(P_FS, P_LP)
+    assert pred.code == join(-1, 2) == 2
+    assert pred.vos_fs == pytest.approx(-140e-6, abs=1e-12)
+    assert pred.vos_lp == pytest.approx(-30e-6, abs=1e-12), "the mirror side's low-power LSB is 275 uV"
+    assert pred.lsb_ratio == pytest.approx(0.525 / 0.65, rel=1e-12)
+    assert span(P_FS) == pytest.approx(31 * 650e-6, rel=1e-12)
+
+
+def test_low_power_prediction_uses_each_mode_on_its_side():
+    """Negative offset at full speed: TRIM5 = 1, units on A. -700 uV: +2 leaves -40 uV, +3 +290 uV,
+    so c = +2 = code 34; low power: -650 + 2 * 250 = -150 uV (the low-power law, not the full-speed one)."""
+    pred = predict_low_power(replace(P_FS, vos0=-700e-6), replace(P_LP, vos0=-650e-6))
+    assert pred.code == join(1, 2) == 34
+    assert pred.vos_fs == pytest.approx(-40e-6, abs=1e-12)
+    assert pred.vos_lp == pytest.approx(-150e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("p_lp", [None, replace(P_LP, gm1=math.nan), replace(P_LP, vos0=None),
+                                  replace(P_LP, i_unit_down=0.0), replace(P_LP, i_unit_up="2e-8")],
+                         ids=["none", "nan", "missing_vos0", "no_unit", "text"])
+def test_low_power_prediction_missing_or_garbled_parameter_raises(p_lp):
+    with pytest.raises(MeasureError):
+        predict_low_power(P_FS, p_lp)
+
+
+def test_low_power_prediction_needs_the_full_speed_law():
+    with pytest.raises(MeasureError):
+        predict_low_power(replace(P_FS, gm1=-200e-6), P_LP)
+    with pytest.raises(MeasureError):
+        predict_low_power(None, P_LP)
+
