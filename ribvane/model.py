@@ -47,7 +47,10 @@ does not (the architecture's risk 1); the ratio of the trim's spans, offset(+31)
 between the modes is lsb_ratio_model = LSB_LP / LSB_FS. The bench fits the other mode's law from its
 own block simulations (the follower at mid-code and the fixture, no sweep) and prints, for its
 nominal die, c, offset_LP(c) and the transistors' low-power offset at c. The code comes from the law
-at the bench's supply and temperature, which are the trim's (27 C, 1.8 V) at tt.
+at the bench's supply and temperature, which are the trim's (27 C, 1.8 V) at tt. A die whose
+full-speed offset is under half an LSB keeps mid-code, where offset_LP(c) is Vos0_LP, read at the
+same operating point as the transistors' figure: there the two agree by construction, and the
+low-power law's LSB is checked by the low-power run's err_uv at all 64 codes.
 """
 
 import json
