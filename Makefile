@@ -27,7 +27,8 @@ trim: $(GDS)
 	$(PYTHON) -m ribvane.report_trim --config $(CONFIG) --seeds $(SEEDS)
 
 # The offset-versus-code model (ribvane/model.py) at one corner: its parameters from the block
-# simulations, then the table of codes, model and transistors and err_uv.
+# simulations, then the table of codes, model and transistors and err_uv, and the law's low-power
+# offset with the full-speed code. At full speed; signoff sim ... model --at lp=1 runs it in low power.
 model: $(GDS)
 	signoff sim $(CONFIG) model --corner $(CORNER) $(AT)
 
