@@ -15,9 +15,9 @@
 .subckt ribvane VDD VSS INP INN OUT PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LP
 * The core's power-down is PDC and PDCB from rv_bias (released a little after the reference runs);
 * WAKEB lifts node A for a moment as the core wakes (see rv_bias).
-Xbias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB LPI LPIB rv_bias
+Xbias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB LPC LPIB rv_bias
 Xinput VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB LPIB KB rv_input
-Xcore VDD VSS A D3 OUT PB NB PDC PDCB LPI rv_core
+Xcore VDD VSS A D3 OUT PB NB PDC PDCB LPC rv_core
 * Estimated wire loads between the blocks (about 0.1 fF/um of metal 1-2 over a ~150 um macro).
 * A runs from the input stage into the drawn core and is the high-impedance node, so it is counted.
 CWA A VSS 15f
@@ -32,7 +32,7 @@ CWWK WAKEB VSS 10f
 * LPIB and KB run between the bias and the input stage's DAC, LPI from the bias into the core.
 CWLPIB LPIB VSS 10f
 CWKB KB VSS 10f
-CWLPI LPI VSS 15f
+CWLPC LPC VSS 15f
 * OUT and INN are pad-side nets; their loads are the bench's (10 kOhm, 10 to 50 pF).
 CWINN INN VSS 10f
 .ends ribvane

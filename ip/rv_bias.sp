@@ -26,7 +26,7 @@
 *   down to its level and OUT to its target at the first stage's pace. The timing is a ramp R: a
 *   fraction of the P unit charges CR, so nothing moves until the reference carries current; INV1
 *   releases the core, and a second, shorter ramp R2 started then ends the lift.
-.subckt rv_bias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB LPI LPIB
+.subckt rv_bias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB LPC LPIB
 * --- core ---
 * MP1: the P unit itself (w=20 l=2, 0.25 uA/square at 5 uA: moderate inversion, gm/Id about 12); long L
 * for output resistance so the current moves little with VDD.
@@ -40,16 +40,16 @@ XRB RM SP VSS sky130_fd_pr__res_high_po w=1 l=80
 XRBL VDD RM VSS sky130_fd_pr__res_high_po w=1 l=200
 XMLS RM LPI VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.32 ps=44.64
 * MN2: diode of the N unit (w=10 l=2, 0.5 uA/square): NB is its gate; long L as MP1.
-XMN2 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMN2 NBD NBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * MN1: mirror of MN2 under MP1, equal size, so both branches carry the same current.
-XMN1 PB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMN1 PB NBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * MSN2: power-down switch in MP2's drain, regular Vt, gate on PDB. With PB at VDD, MP2 (80 um of LVT
 * at V_SG = 0) still leaks from RB into NB, which MND holds at VSS: 0.13 uA at ff, 125 C. Open, it
 * lets ND rise until MP2 has no V_SD, and passes only its own regular-Vt leakage. Running, it is on
 * with V_GS = VDD - V(NB) >= 1 V and drops 9 to 12 mV (bias_op at ss and ff), which MP2, at a V_SD
 * of 1 V or more, does not feel. l=0.5 rather than the minimum keeps its own off-state leakage low
 * when fast and hot (46 pA at ff, 125 C).
-XMSN2 ND PDB NB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN2 ND PDB NBD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- start-up ---
 * XS is high while NB is low (no current): MSS pulls PB down, which starts MP1 and so both branches.
 * Once NB rises, MSD pulls XS to VSS and MSS is off. The pull-up MSU is a long, narrow, regular-Vt PMOS:
@@ -61,7 +61,7 @@ XMSE2 XE2 PDCB XE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 XMSU1 XM VSS XE2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSU2 XS VSS XM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MSD: senses NB; w=4 l=0.5 LVT sinks far more than MSU can source once NB passes about 0.4 V.
-XMSD XS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD XS NBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MSS: the kick; w=1 l=1 draws tens of uA from PB when XS is at VDD, ample to leave the zero state.
 XMSS PB XS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MSP: holds XS low in power-down so MSS cannot fight the PD pull-up on PB.
@@ -73,7 +73,7 @@ XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26
 XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MPD pulls PB to VDD (every P mirror off), MND pulls NB to VSS (every N mirror off).
 XMPD PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMND NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND NBD PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- wake-up sequence (see above) ---
 * MWR: an eighth of the P unit (pfet_01v8_lvt w=2.5 l=2, the unit's density), I_U/8 = 0.6 uA at tt,
 *   several times that while the start-up kick holds PB low.
@@ -120,9 +120,15 @@ XLN2 LM1 N3B LM2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2
 XLN3 LM2 KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLIP LPI LPIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLIN LPI LPIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- LPC: LPI for the core, slowed ---
+XRLC LPI LPC VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XCLC VDD LPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+* --- NB's filter ---
+XRNF NBD NB VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XCNF NB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * --- estimated wire loads (schematic only) ---
 CWPB PB VSS 20f
-CWNB NB VSS 20f
+CWNB NBD VSS 20f
 CWR R VSS 5f
 CWR2 R2 VSS 5f
 .ends rv_bias
