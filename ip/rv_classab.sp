@@ -1,11 +1,12 @@
 * rv_classab: Monticelli floating class-AB control between GP and GN of the Ribvane output stage,
 * and the top current source of the folded first stage's output branch.
 *
-* Ports: VDD VSS GP GN D3 PB NB PD PDB
+* Ports: VDD VSS GP GN D3 PB NB PD PDB LPI
 *   GP  out  gate of the output PMOS.   GN  in/out  gate of the output NMOS = node A.
 *   D3  out  the twin of the top source feeds the fold's diode side (rv_input's D3) with the same current.
 *   PB, NB  bias gate lines of rv_bias (P unit pfet_01v8_lvt w=20 l=2, N unit nfet_01v8_lvt w=10 l=2, I_U = 5 uA).
 *   PD, PDB power-down (1 = off) and its inverse: VBN pulled to VSS, VBP to VDD, so the floating pair is off.
+*   LPI  1 = low-power mode (rv_bias's LPC): RC's low-power segment in, so MT's V_SD holds (R19).
 * Currents (tt, 27 C): top source 10 uA into GP, through the floating pair (MFN and MFP about 5 uA each)
 *   into A, where the fold's A-side cascode takes it; the twin 10 uA into D3; N stack 7.5 uA; P stack
 *   7.5 uA; cascode bias 5 uA. Total about 40 uA.
@@ -53,6 +54,11 @@ XMFN GP VBN GN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd
 XCBN VCP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XMCB VCP VCP RCB VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XRC RCM RCB VSS sky130_fd_pr__res_high_po w=1 l=110
+* XRCL + XMLC: RC's low-power segment in RB's ratio (275 squares = 2.5 x 110, as RB's 200 = 2.5 x 80),
+*   shorted at full speed: with RC alone MT's V_SD fell with I_U and MT left saturation in low-power
+*   mode (V_SD - V_DSAT = -16 mV at tt), its current fell, the floating pair's with it, and Iq rose to
+*   0.42 of its full-speed value against 0.32 for I_U (core_op, tt); with the segment MT keeps +74 mV.
+*   XMLC: regular-Vt, w=4 l=0.15, about 600 ohm against RC's 36 kOhm.
 XRCL VDD RCM VSS sky130_fd_pr__res_high_po w=1 l=275
 XMLC RCM LPI VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * --- N translinear loop (sets the output NMOS) ---

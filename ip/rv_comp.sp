@@ -9,8 +9,10 @@
 * Job: Cc, about 5.3 pF of plate (cap_mim_m3_1 at 2 fF/um^2, bottom plate on OUT), sets UGB = gm1/(2 pi Cc). The TG's NMOS half MTN
 *   carries Rc: its gate VG sits at V(D1) + V_GS(D2), where D1 and D2 are replicas of the output NMOS at
 *   its current density, so V(D1) = V(A) and V_GS(MTN) = V_GS(out NMOS): its channel conductance (V_DS = 0)
-*   is a fixed multiple of gm_outN at every corner; the plan asks k = Rc*(gm_outP + gm_outN) in 1.2..3 (R9),
-*   core_op reads 1.82 to 4.78 over the four corners (commit b498407; a budget still open: Iq does not track I_U).
+*   is a fixed multiple of gm_outN at every corner; the plan asks k = Rc*(gm_outP + gm_outN) >= 1.5 at
+*   every corner with a spread of at most 2 : 1 (budget k). core_op reads 1.82 to 4.79 over the four
+*   corners at full speed and 2.16 to 10.4 in low-power mode (signoff sim core_op --schematic, schematic
+*   core): the floor holds, the spread does not (Iq does not track I_U; still open in signoff/pending).
 *   The PMOS half MTP (gate at VSS, well at VDD) is small: it adds at most a quarter when fast and hot.
 * Drawn: layout/rv_core.py draws the core; the drawn blocks carry no estimated wire loads, and the
 *   netlist extracted from the layout carries the wiring's capacitance.
@@ -23,7 +25,7 @@ XD2 VG VG Y1 VSS sky130_fd_pr__nfet_01v8_lvt w=11.4 l=0.25 ad=3.306 as=3.306 pd=
 * D1: bottom replica diode, as D2: V(Y1) = V_GS of the output NMOS = V(A).
 XD1 Y1 Y1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11.4 l=0.25 ad=3.306 as=3.306 pd=23.96 ps=23.96
 * MTN: NMOS half of the TG, l=0.25 as the output NMOS, w=190 (19 fingers of 10 um): at V_GS(out), V_DS = 0 its conductance
-*   is about n*gm of the same device saturated, so w sets k = Rc*gm_out near 2.
+*   is about n*gm of the same device saturated, so w sets k's floor (ss) near 2.
 XMTN A VG CX VSS sky130_fd_pr__nfet_01v8_lvt w=190 l=0.25 nf=19 ad=27.55 as=30.45 pd=201.58 ps=222.74
 * MTP: PMOS half, gate at VSS, well at VDD; w=0.42 l=1.0: long and narrow so it stays a small
 *   part of the conductance when fast and hot (|V_TP| lowest) and is off when slow and cold.

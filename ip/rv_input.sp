@@ -1,7 +1,7 @@
 * rv_input: input stage of Ribvane: pfet_01v8_lvt differential pair, cascoded nfet_01v8_lvt mirror
 * load, and the 6-bit sign-magnitude trim DAC (rv_trimdac) on the load.
 *
-* Ports: VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB
+* Ports: VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB LPIB KB
 *   INP    in   non-inverting input (0.1 to 0.5 V); gate of XM1, which drains into X4 below A.
 *   INN    in   inverting input (tied to OUT at the pad); gate of XM2, which drains into X3 below D3.
 *   PB     in   gate line of the P unit (rv_bias: pfet_01v8_lvt w=20 l=2, I_U = 5 uA at tt, 27 C).
@@ -11,6 +11,8 @@
 *   A      out  first-stage output, the output NMOS gate (GN); V(A) is set by the next stage.
 *   D3     in   the mirror's diode side, fed 10 uA by the class-AB top source's twin in the core (R16).
 *   WAKEB  in   0 = node A is lifted, for a moment after the core leaves power-down (rv_bias).
+*   LPIB   in   0 = low-power mode applied (rv_bias); only the trim DAC uses it (its low-power share).
+*   KB     out  the trim DAC's kick, inverted: rv_bias applies the low-power mode once it is high.
 * Bias (all from PB): tail 30 uA = 6 P units (scales with I_U: 3.6 uA at ss, -40 C, 6 uA at ff, 125 C),
 *   15 uA each side; cascode gate 1.9 uA; DAC 3.2 uA + 31 LSB units (about 5.3 uA), see rv_trimdac.
 *   gm1 about 200 to 300 uS over the corners (input_op); it tracks the constant-gm bias because the

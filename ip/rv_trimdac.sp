@@ -1,6 +1,6 @@
 * rv_trimdac: 6-bit sign-magnitude current trim DAC for the rv_input active load.
 *
-* Ports: VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+* Ports: VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPIB KB
 *   PB     in   gate line of the P unit (rv_bias: pfet_01v8_lvt w=20 l=2, I_U = 5 uA at tt, 27 C).
 *   PD     in   power-down, 1 = off: holds the wake-up kick's gate low (PB is off then, so is the DAC).
 *   D3     i/o  the load's diode node in rv_input (INN side); a unit steered here lowers OUT.
@@ -8,6 +8,9 @@
 *   TRIM5  in   sign: 1 = units sink from A (OUT up), 0 = units sink from D3 (OUT down).
 *   TRIM4..TRIM0 in  magnitude, binary weights 16, 8, 4, 2, 1 LSB. 1.8 V CMOS levels.
 *   TRIM = 100000 is mid-code: every unit dumped to VDD, no correction.
+*   LPIB   in   0 = low-power mode applied (rv_bias): the reference's low-power share MRX joins MR.
+*   KB     out  the wake-up kick's gate (X inverted): low while the kick runs; rv_bias applies the
+*               low-power mode only once it is high again.
 * Law: the input-referred LSB is I_LSB / Gm1, Gm1 = gm1 less the fold's loss (gds4 / gm of the
 *   cascode, about 6 %), so Gm1 is about 0.94 gm1 (204 uS at tt, 27 C). I_LSB = 67 nA at tt: LSB
 *   about 0.33 mV, 31 LSB about 10.3 mV, between the range (at least 9 mV) and the step (at most
@@ -49,7 +52,13 @@ XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.5
 * of W/L = 2.57: 3.2 uA at tt (48 units of 67 nA); 3080 um2: sigma(I)/I about 0.4 %, which sets the
 * LSB's spread between dies together with the tail's own mismatch.
 XMR GD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=154.2 l=20 nf=3 ad=22.4 as=29.8 pd=156.4 ps=208.5
+* MRX + MXS: the reference's low-power share (R19). In low-power mode the pair's gm1 falls less than
+*   its current (gm/Id rises), so with MR alone the LSB (I_LSB/Gm1) fell to 0.86 of its full-speed
+*   value at tt (trimdac's lsb_ratio); MRX adds 22/154.2 of MR (same l=20, one finger) through the
+*   switch MXS while LPIB is low, which holds the ratio at 1.00 at tt. The ratio still follows how
+*   much I*RB changes between modes, which differs by corner: 1.08 at ss and 0.92 at ff.
 XMRX RX PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=20 nf=1 ad=3.2 as=3.2 pd=23 ps=23
+* MXS: regular-Vt, off (gate at VDD) at full speed and in power-down, so MRX adds no leakage to GD.
 XMXS GD LPIB RX VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MD: the DAC's diode, 48 unit cells: 2880 um2, its mismatch moves the LSB by about 0.1 %. 48 and not
 * 16: GD's time constant after a power-down release (see above).
