@@ -3,7 +3,9 @@
 CORNER ?= tt
 # TEMP defaults to the corner's own temperature (27 C at tt); VDD is always the corner's.
 TEMP ?=
-AT := $(if $(TEMP),--at temp=$(TEMP))
+# LP=1 runs the same benches in low-power mode (the decks' parameter lp); full speed by default.
+LP ?= 0
+AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(filter-out 0,$(LP)),--at lp=$(LP))
 SEEDS ?= 20
 CONFIG := signoff/ribvane.toml
 PYTHON ?= python3
@@ -100,10 +102,10 @@ core-bench:
 # The crossings of the ranges (outside CI; see docs/crossings.md): each block's shortest bench at
 # the five crossing corners of crossings/crossings.toml.
 CROSSINGS := ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh
-CROSSING_BENCHES ?= ac step idd startup follow bias_op input_op trimdac trimwake wake
+CROSSING_BENCHES ?= ac step idd startup follow bias_op input_op trimdac trimwake wake modechange
 crossings: $(GDS)
-	for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --corner $(CROSSINGS) -j 2 || exit 1; done
-	signoff sim crossings/crossings.toml core_op --corner $(CROSSINGS) -j 2 --schematic
+	for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --corner $(CROSSINGS) -j 2 $(AT) || exit 1; done
+	signoff sim crossings/crossings.toml core_op --corner $(CROSSINGS) -j 2 --schematic $(AT)
 
 # A record by the model (outside CI): phase margin and UGB against load, 10 to 50 pF in 1 pF steps, at
 # tt, ss, ss_hot and ff, each at its own temperature and at -40, 27 and 125 C. Each run of the pm_record

@@ -326,3 +326,83 @@ others name their run.
   the codes agree on 19 or 20 of 20, but the offset left at the corner differs by up to some hundreds
   of uV at the cold corner (the current-factor part of a die's mismatch moves with temperature); the
   record carries that check beside its 1,000 dice.
+
+## Revision 3: the low-power mode
+
+Figures from `signoff sim signoff/ribvane.toml BENCH --corner C [--at lp=1]` with the core extracted
+unless marked (schematic core: `--schematic`); "a copy of commit X" is that commit's tree with the one
+change named, run the same way and not kept.
+
+- **RB alone sets the mode's current, but not in proportion.** RB x 3 (a segment of 2 RB shorted at
+  full speed) gave 145.6 uA of supply at tt in low-power mode against 341.7 uA at full speed (idd,
+  tt, a copy of commit 0ee87d7 without RC's segment), while the P unit's current fell to 0.32 of its
+  full-speed value. Cause: RC is not switched, so the top source MT's V_SD (I_U * RC) fell with I_U and
+  MT left saturation (V_SD - V_DSAT = -16 mV, core_op, tt, lp = 1, schematic core); its current fell,
+  the floating pair's with it, and the translinear loop raised Iq to 0.42 of its full-speed value
+  (98.5 against 232.8 uA). Fix: RC's segment in RB's ratio (R19): MT keeps +74 mV, Iq 85 uA and the
+  supply 133 uA at RB x 3; then RB x 3.5 (x 4: 106 uA but 1.04 MHz at ss_hot): 117.7 uA at tt and
+  1.17 MHz at ss_hot (idd and ac, schematic core, commit 0ee87d7 with XRBL l=200 and XRCL l=275).
+- **The start-up branch held the reference in low-power mode (R18).** At RB x 3 the start-up node XS
+  sat at 591 mV with a release margin (MSD's saturated sink against the pull-up MSU, from copies in
+  bias_op) of 1.10, and the P and N branches carried 2.06 and 1.60 uA (bias_op, tt, lp = 1, commit
+  0ee87d7's first cut). First fix: MSD w=10 and MSU of four l=8 halves: margins of 4.0 to 8.8 in both
+  modes at the four corners, but the full-speed start-up after the 1 us ramp at ff went to 5.88 us
+  (row: 5; startup, ff, commit 5f0ad75): at 125 C, leakage lifts NB to 0.3 V during the ramp and the
+  wide MSD held XS down before the kick could start the reference. Fix: MSE2 (gate PDCB) in series with
+  the pull-up, so that it runs only until the core is released, which is before a mode can be applied;
+  MSD and MSU back at their old sizes: XS sits under 5 uV in both modes, and the start-up after the
+  supply ramp is 3.67 us worst at full speed (startup, ff, commit 85b4776).
+- **The two branch currents do not agree within 2 % (R18's figure).** With each unit copy's drain held
+  at its own diode's level (so that it copies the branch exactly), P against N is 1.06 to 1.11 at full
+  speed and 1.12 to 1.20 in low-power mode (bias_op, four corners, commit 85b4776): MN1 works at the
+  V_DS of PB (about 1.2 V), MN2 at its diode's (0.5 V), and the l=2 LVT devices' DIBL grows as they go
+  deeper into weak inversion. Attempt: diode-connected cascodes in MN1's and MP2's drains: 1.02 at tt at
+  full speed and 1.065 in low-power mode, but I_U fell from 4.57 to 3.71 uA (the loop's balance moved),
+  which would need RB retuned and the whole buffer rerun (a copy of commit 0ee87d7); not kept. The
+  tail, the top source, MT2 and the DAC's reference are all on PB (the P branch), so the LSB and the
+  first stage do not see the ratio; the N side sets the class-AB's P stack and the cascode bias. Open
+  (pending, budget_bias_balance).
+- **The DAC's reference on a line of its own (R20) slowed the trim's wake-up.** MR (and the sense copy
+  MRS) on PR, a P unit diode fed by an N unit copy, took PB's load down by 3,080 um2: the start-up after
+  the supply ramp fell to 2.81 us at ff (startup, four corners, commit dec831d). But PR's 24 pF is
+  slewed by one unit current, about 5 us at ss: the DAC's kick began only then, and the trim's wake-up
+  rose to 5.11 us at ss (trimwake, row 5; commit dec831d) and 11.5 us in low-power mode; PR's N copy also leaked 0.3 uA in power-down at ff. MR went back on PB (commit
+  5f0ad75); the start-up budget of 2 us stays open (pending, budget_startup).
+- **One trim code, two modes: the LSB follows I*RB's change (R19).** The pair's gm1 falls less than its
+  current as the mode lowers it, so with MR alone the LSB fell to 0.86 of its full-speed value. A share
+  MRX of a third of MR over-corrected: 1.168 at tt. At 22/154.2 of MR: 1.001 at tt, but 1.080 at ss and
+  0.918 at ff (trimdac's lsb_ratio, `--samples 0`, schematic core, commit e69e373): with gm1 = c/RB,
+  the LSB goes as I*RB, whose change between modes differs by corner (110 to 97 mV at tt, 82 to 77 at
+  ss, 145 to 121 at ff, bias_op). The offset rows hold (lp_offset_tt, lp_offset_corners); the plan's
+  +-5 % does not (pending, budget_lsb_ratio).
+- **The mode logic leaked in power-down.** Minimum-length gates on LP, N3 and KB passed 0.3 uA at ff,
+  125 C with PD high (the power-down supply read 1.05 uA, row 1; startup, ff, commit 85b4776; device
+  currents from the operating point with PD high). Fix: l=0.5, as the other gates that sit off in
+  power-down: 0.76 uA.
+- **A change of mode kicked the pin by 32 mV (R20).** With RB's and RC's switches driven straight from
+  LPI, OUT moved 22 to 32 mV at the edge, even at mid-code (modechange, four corners, `signoff run`
+  at commit f9321b6). Cause, from the waveforms (tt and ss_hot): RB's step moves the reference's N side
+  (a few pF) within 50 ns while PB (about 25 pF) takes a microsecond, so the class-AB's P stack and the
+  cascode bias (both on NB) move ahead of the top source (on PB): OUT -11 mV at tt when LP rises; and
+  RC's step moves the cascode bias VCP at once, which pushes GP: +9 mV at ss_hot when LP falls. Attempts:
+  NB to the core through 150 kOhm and a 5 pF MOS capacitor to VDD: 6.8 mV at tt, but the wake-up
+  excursion rose from 5.6 to 9.6 mV at tt; half that capacitor: 10.2 mV at ss_hot; with RC's switch
+  also on a slowed line (LPC): 8.6 mV at ss_hot, but the capacitor to VDD carried the supply ramp into
+  NB and held the start-up kick off (7.35 us at ss_hot); RB's switch on LPC as well, without the NB
+  filter: 25.1 mV (a 20 um switch still turns over within a few mV of gate swing). Kept: NB through
+  RNF (370 kOhm) into a 1 pF MIM to VSS, and LPC: 8.55 mV at ss_hot, start-up 2.85 us, wake-up 6.7 mV
+  (commit 563c903 at ss_hot and tt; the sign-off run gives every corner).
+- **Back within 0.3 mV takes 7 to 9 us at full-scale codes (R20's 0.8 us budget).** At mid-code the
+  pin settles within 3.1 us; at +-31 the trim DAC's gate line GD lags the tail: its time constant is
+  C/gm of 48 diode units, about 0.6 us at full speed and 1.3 us in low-power mode, and PB itself takes
+  about a microsecond, so the DAC's current and gm1 differ by more than 3 % (0.3 mV of a 10 mV
+  correction) for several time constants. Attempts: the abrupt switches, 9.1 us (ss_hot); NB filtered,
+  9.4 us; NB filtered and LPC, 9.4 us. The budget needs a faster DAC line (more diode units or a shorter
+  unit, which moves the LSB's matching) or a slower first stage; open (pending).
+- **The low-power start-up and trim wake-up miss 5 us.** The macro wakes at full speed and then moves to
+  low power, and the reference settles to 2 % of its low-power level at the low-power pace (about four
+  time constants of 1.2 us at ss_hot). Attempts: LP applied after the wake sequence and the kick (R20),
+  6.94 us after the supply ramp and 6.85 us after PD release at ss_hot; LP applied at the lift's end
+  without waiting for the kick, 6.95 and 7.04 us (a copy of commit b66bdf4); the DAC's reference on its
+  own line (above), 7.17 us. The trim wake-up at code +31 follows the DAC's line after the change:
+  8.4 to 11.9 us. Both stay open with their figures (pending).
