@@ -9,8 +9,7 @@
 *   WAKEB out 0 = node A is lifted (rv_input's XWS): from the core's release until the wake ramp
 *             reaches INV2's threshold; 1 otherwise, and always in power-down.
 *   PB   out  gate line of the P unit: pfet_01v8_lvt w=20 l=2, source and n-well at VDD, carries I_U.
-*   NB   out  gate line of the N unit: nfet_01v8_lvt w=10 l=2, source and body at VSS, carries I_U;
-*             the core's only N line, taken through a filter (below) from the reference's own NBD.
+*   NB   out  gate line of the N unit: nfet_01v8_lvt w=10 l=2, source and body at VSS, carries I_U.
 *   LP   in   the macro's pin: 1 = low-power mode.
 *   KB   in   the trim DAC's kick, inverted (rv_trimdac): low while the kick charges the DAC's gate line.
 *   LPIB out  0 = low-power mode applied (the DAC's low-power share on); LPI, its inverse, switches
@@ -37,17 +36,18 @@
 *   as long every current of the macro falls to about a third (117 uA of supply at tt against 340),
 *   and the core's RC gets a segment in the same ratio (R19). The macro always wakes at full speed:
 *   LPI = LP and (the lift has ended: N3 low) and (the DAC's kick has ended: KB high), so the wake
-*   sequence and the kick run at full current (R20). A change of mode steps RB at once, which moves
-*   the reference's N side (NBD, a few pF) within 50 ns while PB (about 25 pF) takes a microsecond:
-*   so the core's NB comes through RNF and CNF (about 0.4 us) and its mode line LPC through RLC and
-*   CLC, and the class-AB's P stack and the cascode bias move with PB rather than ahead of it.
+*   sequence and the kick run at full current (R20). The core's mode line LPC is LPI slowed (RLC, CLC),
+*   so RC's segment does not step the cascode bias. A change of mode still steps RB at once, which
+*   moves NB (a few pF) within 50 ns while PB (about 25 pF) takes a microsecond: the class-AB's P stack
+*   and the cascode bias (on NB) move ahead of the top source (on PB) and the pin moves by up to 28 mV
+*   (the mode-change row is open; see the design notes for the filters tried on NB).
 .subckt rv_bias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP KB LPC LPIB
 * --- core ---
 * MP1: the P unit itself (w=20 l=2, 0.25 uA/square at 5 uA: moderate inversion, gm/Id about 12); long L
 * for output resistance so the current moves little with VDD.
 XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 * MP2: K = 4 copies of the unit, one instance so that it draws one mismatch of its whole area.
-* Its drain reaches NBD through the power-down switch MSN2 (below).
+* Its drain reaches NB through the power-down switch MSN2 (below).
 XMP2 ND PB SP SP sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
 * RB: res_high_po (325 ohm/sq), w=1 for matching and a small head share; l=80 gives about 26 kOhm,
 * the value that puts 5 uA through the K = 4 loop at tt, 27 C (I*R about 110 mV: MP1 sits in moderate inversion).
@@ -58,20 +58,20 @@ XRBL VDD RM VSS sky130_fd_pr__res_high_po w=1 l=200
 * MLS shorts XRBL at full speed (gate LPI low): regular-Vt, w=20 l=0.15, about 100 ohm at ss against
 *   RB's 26 kOhm; it sits at VDD's end so its gate needs no level above VDD.
 XMLS RM LPI VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.32 ps=44.64
-* MN2: diode of the N unit (w=10 l=2, 0.5 uA/square): NBD is its gate; long L as MP1.
-XMN2 NBD NBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* MN2: diode of the N unit (w=10 l=2, 0.5 uA/square): NB is its gate; long L as MP1.
+XMN2 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * MN1: mirror of MN2 under MP1, equal size, so both branches carry the same current.
-XMN1 PB NBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMN1 PB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * MSN2: power-down switch in MP2's drain, regular Vt, gate on PDB. With PB at VDD, MP2 (80 um of LVT
-* at V_SG = 0) still leaks from RB into NBD, which MND holds at VSS: 0.13 uA at ff, 125 C. Open, it
+* at V_SG = 0) still leaks from RB into NB, which MND holds at VSS: 0.13 uA at ff, 125 C. Open, it
 * lets ND rise until MP2 has no V_SD, and passes only its own regular-Vt leakage. Running, it is on
-* with V_GS = VDD - V(NBD) >= 1 V and drops 9 to 12 mV (bias_op at ss and ff), which MP2, at a V_SD
+* with V_GS = VDD - V(NB) >= 1 V and drops 9 to 12 mV (bias_op at ss and ff), which MP2, at a V_SD
 * of 1 V or more, does not feel. l=0.5 rather than the minimum keeps its own off-state leakage low
 * when fast and hot (46 pA at ff, 125 C).
-XMSN2 ND PDB NBD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN2 ND PDB NB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- start-up ---
-* XS is high while NBD is low (no current): MSS pulls PB down, which starts MP1 and so both branches.
-* Once NBD rises, MSD pulls XS to VSS and MSS is off. The pull-up MSU is a long, narrow, regular-Vt PMOS:
+* XS is high while NB is low (no current): MSS pulls PB down, which starts MP1 and so both branches.
+* Once NB rises, MSD pulls XS to VSS and MSS is off. The pull-up MSU is a long, narrow, regular-Vt PMOS:
 * it only has to charge MSS's gate.
 * MSE cuts the pull-up in power-down, so the start-up draws nothing then, and MSE2 (gate PDCB) once the
 * core is released: the pull-up runs only while the reference starts, so MSD never has to hold XS
@@ -81,8 +81,8 @@ XMSE2 XE2 PDCB XE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 * MSU is two l=8 halves in series: one l=16 device has no valid bin of the ss model (negative pclm).
 XMSU1 XM VSS XE2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSU2 XS VSS XM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MSD: senses NBD; w=4 l=0.5 LVT sinks far more than MSU can source once NB passes about 0.4 V.
-XMSD XS NBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MSD: senses NB; w=4 l=0.5 LVT sinks far more than MSU can source once NB passes about 0.4 V.
+XMSD XS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MSS: the kick; w=1 l=1 draws tens of uA from PB when XS is at VDD, ample to leave the zero state.
 XMSS PB XS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MSP: holds XS low in power-down so MSS cannot fight the PD pull-up on PB.
@@ -92,10 +92,9 @@ XMSP XS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * when fast and hot (at l=0.15 the pair passed 0.15 uA at ff, 125 C with PD held).
 XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MPD pulls PB to VDD (every P mirror off), MND pulls NBD, and through RNF the core's NB, to VSS
-* (every N mirror off).
+* MPD pulls PB to VDD (every P mirror off), MND pulls NB to VSS (every N mirror off).
 XMPD PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMND NBD PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- wake-up sequence (see above) ---
 * MWR: an eighth of the P unit (pfet_01v8_lvt w=2.5 l=2, the unit's density), I_U/8 = 0.6 uA at tt,
 *   several times that while the start-up kick holds PB low.
@@ -148,16 +147,9 @@ XLIN LPI LPIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 *   kick GP (9 mV at ss_hot with LPI itself) ---
 XRLC LPI LPC VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XCLC VDD LPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-* --- NB's filter: RNF (w=0.35 l=400, about 370 kOhm) into CNF (MIM 22 x 22 um, about 1 pF), about
-*   0.4 us, near PB's own time constant. CNF goes to VSS: a MOS capacitor to VDD coupled the supply
-*   ramp into NB and held the start-up kick off (7.3 us at ss_hot). No current flows in RNF, so the
-*   core's N devices see NBD's level. ---
-XRNF NBD NB VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XCNF NB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * --- estimated wire loads (schematic only) ---
 CWPB PB VSS 20f
-CWNB NBD VSS 20f
-CWNBF NB VSS 10f
+CWNB NB VSS 20f
 CWLPC LPC VSS 10f
 CWR R VSS 5f
 CWR2 R2 VSS 5f
