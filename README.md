@@ -24,7 +24,7 @@ and no logic fault.
 ```
  PD, LP ─► rv_bias ── PB, NB (bias gate lines), PDC, PDCB (core power-down), LPC ─┐
            constant-gm beta multiplier + start-up + wake-up sequence              │
-           LP: RB's segment switched, NB filtered, LPIB to the DAC, LPC to the core │
+           LP: RB's segment switched, LPIB to the DAC, LPC (slowed) to the core    │
  INP ─► rv_input ─────── A = GN ──► rv_classab ── GP ──► rv_output ──► OUT ───┤
  INN ─►  P-LVT pair (well at VDD)    floating        GN ─►  CS push-pull       │
  TRIM ─► cascoded N-LVT load         translinear AB         PD switches        │
@@ -35,7 +35,7 @@ and no logic fault.
 
 | Block | File | Job |
 |---|---|---|
-| rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch (its pull-up off once the core is released), power-down; wake-up sequence: the core's power-down released about 0.5 us after the reference runs, then node A lifted for about 60 ns (WAKEB); low-power mode: RB's segment (RB x 3.5) switched by LP once the wake-up and the DAC's kick have ended, NB to the core through a 0.4 us filter and the core's mode line LPC slowed, so a change of mode does not kick the pin |
+| rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch (its pull-up off once the core is released), power-down; wake-up sequence: the core's power-down released about 0.5 us after the reference runs, then node A lifted for about 60 ns (WAKEB); low-power mode: RB's segment (RB x 3.5) switched by LP once the wake-up and the DAC's kick have ended, the core's mode line LPC slowed |
 | rv_input | ip/rv_input.sp | pfet_01v8_lvt pair (30 uA tail), cascoded nfet_01v8_lvt mirror load, the switch that lifts node A as the core wakes |
 | rv_trimdac | ip/rv_trimdac.sp | one moderate-inversion unit cell for every bit and its 48-unit diode, an l=20 reference on PB with a low-power share (so that one code serves both modes), units steered to A, D3 or a dump node, a wake-up kick for the units' gate line |
 | rv_classab | ip/rv_classab.sp | Monticelli floating class-AB control, two translinear loops; the top source's cascode bias RC with a low-power segment in RB's ratio |
