@@ -389,9 +389,17 @@ change named, run the same way and not kept.
   excursion rose from 5.6 to 9.6 mV at tt; half that capacitor: 10.2 mV at ss_hot; with RC's switch
   also on a slowed line (LPC): 8.6 mV at ss_hot, but the capacitor to VDD carried the supply ramp into
   NB and held the start-up kick off (7.35 us at ss_hot); RB's switch on LPC as well, without the NB
-  filter: 25.1 mV (a 20 um switch still turns over within a few mV of gate swing). Kept: NB through
-  RNF (370 kOhm) into a 1 pF MIM to VSS, and LPC: 8.55 mV at ss_hot, start-up 2.85 us, wake-up 6.7 mV
-  (commit 563c903 at ss_hot and tt; the sign-off run gives every corner).
+  filter: 25.1 mV (a 20 um switch still turns over within a few mV of gate swing). NB through RNF
+  (370 kOhm) into a 1 pF MIM to VSS, with LPC: 8.55 mV at ss_hot, start-up 2.85 us, wake-up 6.7 mV
+  at ss_hot (commit 563c903) -- but the sign-off run of that circuit (`signoff run`, commit fec6d12)
+  put the wake-up excursion at 147 mV at ss: the core's NB lags the reference through the filter
+  while the slow, cold wake sequence releases the core 0.37 us after PD; bypassing RNF until the lift
+  ends loads the reference's own N node with the 1 pF and gave 206 mV (the kick then drives PB to
+  0.59 V against its 0.86 V and both wake ramps run short). Kept: LPC alone, with RB's switch on LPI
+  and no filter on NB: the wake-up excursion is back at 3.6 mV at ss, and the mode change moves the
+  pin by 19 to 28 mV (modechange, four corners, commit b4cbca1). Open
+  (pending): a filter on NB needs a wake sequence that waits for it, or a capacitor that does not
+  load the reference while it starts.
 - **Back within 0.3 mV takes 7 to 9 us at full-scale codes (R20's 0.8 us budget).** At mid-code the
   pin settles within 3.1 us; at +-31 the trim DAC's gate line GD lags the tail: its time constant is
   C/gm of 48 diode units, about 0.6 us at full speed and 1.3 us in low-power mode, and PB itself takes
@@ -404,5 +412,5 @@ change named, run the same way and not kept.
   time constants of 1.2 us at ss_hot). Attempts: LP applied after the wake sequence and the kick (R20),
   6.94 us after the supply ramp and 6.85 us after PD release at ss_hot; LP applied at the lift's end
   without waiting for the kick, 6.95 and 7.04 us (a copy of commit b66bdf4); the DAC's reference on its
-  own line (above), 7.17 us. The trim wake-up at code +31 follows the DAC's line after the change:
+  own line (above), 5.95 and 6.71 us, both at ss (commit dec831d). The trim wake-up at code +31 follows the DAC's line after the change:
   8.4 to 11.9 us. Both stay open with their figures (pending).
