@@ -444,14 +444,18 @@ def test_modes_side_by_side_in_datasheet_and_readme(tmp_path):
             f"| met | {MARK} | R1, ac |") in sheet
     assert (f"| Follower step 0.1 to 0.5 V, to 0.1 % | ≤ 1000 ns | 211.5 ns (tt) | 330.2 ns (ss_hot; worst of 3) | met | binding "
             f"| {MARK} | R1, step | ≤ 3000 ns | 655 ns (tt lp=1) | 1210 ns (ss_hot lp=1; worst of 3) | met | {MARK} | R1, step |") in sheet
+    # the status names the project's pending list when it holds the row (the generator reads signoff/pending)
+    listed = ds.pending_reason(ds.read_pending(pathlib.Path("signoff/pending")), ds.read_config("signoff/ribvane.toml"),
+                               "mode_change_glitch")
+    status = "met (pending)" if listed else "met"
     assert (f"| Change of mode (LP raised and lowered while running): excursion of OUT, codes 0 and +-31 | ≤ 10 mV | 2.1 mV (tt) "
-            f"| 6.4 mV (ss_hot; worst of 3) | met | binding | {MARK} | R1, modechange | no row |  |  |  |  |  |") in sheet
+            f"| 6.4 mV (ss_hot; worst of 3) | {status} | binding | {MARK} | R1, modechange | no row |  |  |  |  |  |") in sheet
     assert "| Open-loop DC gain, 10 kOhm, OUT = 0.1 .. 0.5 V | ≥ 55 dB |  |  | not in this run | binding |  |  | ≥ 55 dB |  |  | not in this run |  |  |" in sheet
     assert "| Low power: offset at tt with the full-speed trim code | no row |  |  |  | binding |  |  | ≤ 1000 uV |  |  | not in this run |  |  |" in sheet
     assert not re.search(r"(?m)^\| Low power: (settling|phase margin)", sheet), "a twin has a line of its own"
     assert (f"| Phase margin, 10 / 30 / 50 pF | ≥ 55 deg | 66.3 deg (ff cload=30p; worst of 3) | met | {MARK} "
             f"| ≥ 55 deg | 75.9 deg (ff cload=30p lp=1; worst of 3) | met | {MARK} | ac |") in text
-    assert f"| Change of mode (LP raised and lowered while running): excursion of OUT, codes 0 and +-31 | ≤ 10 mV | 6.4 mV (ss_hot; worst of 3) | met | {MARK} | no row |  |  |  | modechange |" in text
+    assert f"| Change of mode (LP raised and lowered while running): excursion of OUT, codes 0 and +-31 | ≤ 10 mV | 6.4 mV (ss_hot; worst of 3) | {status} | {MARK} | no row |  |  |  | modechange |" in text
     assert "| LP = 1: Limit | LP = 1: Worst figure (where) | LP = 1: Status | LP = 1: Mark | Bench |" in text
     assert ("| Bias start-up after power-down release | LP = 0 | ≤ 5 us | not run | not run | not run | not run | not in this run |\n"
             "| Low power: bias start-up after power-down release | LP = 1 | ≤ 5 us | not run |") in sheet
