@@ -414,3 +414,9 @@ change named, run the same way and not kept.
   without waiting for the kick, 6.95 and 7.04 us (a copy of commit b66bdf4); the DAC's reference on its
   own line (above), 5.95 and 6.71 us, both at ss (commit dec831d). The trim wake-up at code +31 follows the DAC's line after the change:
   8.4 to 11.9 us. Both stay open with their figures (pending).
+- **The pin's kick at 10 pF is not the start-up kick's depth.** The waveform of the wake bench at
+  10 pF (tt, commit b4cbca1) shows PB pulled to 1.15 V (its level 1.21 V) within 100 ns of the PD
+  release, the tail turning on and its source S rising from 0.78 to 1.20 V and back to 0.91 V within
+  200 ns while the core is still held: through the pair's C_GS, OUT goes +21 mV, then -31 mV. A weaker
+  kick (MSS w=0.42 l=2 against w=1 l=1) left the excursion at 32.1 mV and slowed the start-up after PD
+  release to 5.11 us at ss_hot (a copy of commit b4cbca1); not kept (pending, pin_kick_10pf).
