@@ -100,11 +100,26 @@ core-bench:
 	signoff sim $(CONFIG) core_op --corner $(CORNER) $(AT) --schematic
 
 # The crossings of the ranges (outside CI; see docs/crossings.md): each block's shortest bench at
-# the five crossing corners of crossings/crossings.toml.
+# the five crossing corners of crossings/crossings.toml. They are a record, not a verdict: `signoff sim`
+# exits 1 when a row is missed, and with LP=1 it judges the full-speed rows (3 MHz, 1 us) against the
+# low-power figures too, and the pending rows miss in either mode. So a bench whose every row reads
+# "met" or "missed" in its spec/table.md goes on to the next one (the misses are printed); a bench that
+# exits non-zero with no table, an empty table or any other status (a crash, a figure not printed)
+# stops the target with an error. The benches with no row (bias_op, input_op, trimdac, core_op)
+# leave an empty table, so any non-zero exit of theirs stops it.
 CROSSINGS := ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh
 CROSSING_BENCHES ?= ac step idd startup follow bias_op input_op trimdac trimwake wake modechange
+CROSSING_RUNS := build/signoff/ribvane-crossings.sim
 crossings: $(GDS)
-	for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --corner $(CROSSINGS) -j 2 $(AT) || exit 1; done
+	for b in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$b --corner $(CROSSINGS) -j 2 $(AT) && continue; \
+	  t=$(CROSSING_RUNS).$$b/spec/table.md; \
+	  rows=$$(tail -n +3 $$t 2>/dev/null | grep -c .); \
+	  other=$$(tail -n +3 $$t 2>/dev/null | grep -c -v -E '\| (met|missed) on [^|]*\|$$'); \
+	  if [ -f $$t ] && [ "$$rows" -gt 0 ] && [ "$$other" = 0 ]; then \
+	    echo "crossings: $$b misses a row (a record, not a verdict):"; grep -E '\| missed on ' $$t; \
+	  else echo "crossings: $$b gave no complete table ($$t): stopped" >&2; exit 1; fi; \
+	done
 	signoff sim crossings/crossings.toml core_op --corner $(CROSSINGS) -j 2 --schematic $(AT)
 
 # A record by the model (outside CI): phase margin and UGB against load, 10 to 50 pF in 1 pF steps, at
