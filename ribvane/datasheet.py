@@ -793,6 +793,18 @@ def read_model(path):
         need(units, key, path, float)
     if need(record, "mark", path, str) != "model":
         fail(path, f"'mark' is {record['mark']!r}, not 'model'")
+    lp = need(record, "low_power_prediction", path, dict)
+    where = f"{path}, low_power_prediction"
+    if need(lp, "code", where, int) not in range(64):
+        fail(where, f"'code' {lp['code']} is not 0 .. 63")
+    if need(lp, "signed", where, int) != trimproc.signed_value(lp["code"]):
+        fail(where, f"'signed' {lp['signed']} is not the sign-magnitude value of code {lp['code']}")
+    for key in ("vos_fs_uv", "vos_lp_pred_uv", "vos_lp_tran_uv", "lsb_ratio_model"):
+        need(lp, key, where, float)
+    for key in ("params_fs", "params_lp"):
+        one = need(lp, key, where, dict)
+        for name in ("vos0_uv", "gm1_us"):
+            need(one, name, f"{where}, {key}", float)
     return record
 
 
@@ -1435,6 +1447,19 @@ def trim_section(s):
     return out
 
 
+def low_power_paragraph(lp):
+    """The model bench's prediction of the low-power offset from the full-speed code, as it printed it."""
+    fs, low = lp["params_fs"], lp["params_lp"]
+    return (f"Low-power mode with the full-speed code (the same run and bench): the bench fits the law again "
+            f"from block simulations at LP = 1 (Vos0 {fmt(low['vos0_uv'])} uV, gm1 {fmt(low['gm1_us'])} uS against "
+            f"{fmt(fs['gm1_us'])} uS at full speed), trims the die that the law describes on the full-speed law "
+            f"(code {signed_code(lp['code'])}, {fmt(lp['vos_fs_uv'])} uV left) and predicts its low-power offset at that "
+            f"code: {fmt(lp['vos_lp_pred_uv'])} uV by the law, {fmt(lp['vos_lp_tran_uv'])} uV by the transistors; the "
+            f"law's LSB in low-power mode over its LSB at full speed is {lp['lsb_ratio_model']:.4f}. That die has no "
+            f"mismatch of its own, so its code is near mid-code, where the LSB counts for little; the dice of the "
+            f"trim bench, each with its own mismatch, are in the trim table above (its LP = 1 columns). Mark: model.")
+
+
 def model_section(s, names):
     m, t, p = s.model, s.trimmed, s.pm
     params = m["params"]
@@ -1445,6 +1470,7 @@ def model_section(s, names):
            f"Its parameters from the block simulations at tt: Vos0 {fmt(params['vos0_uv'])} uV, gm1 {fmt(params['gm1_us'])} uS, "
            f"unit current {fmt(params['i_unit_na']['+'])} nA (to A, TRIM5 = 1) and {fmt(params['i_unit_na']['-'])} nA "
            f"(to D3, TRIM5 = 0). Mark: model (against transistors: the same netlist as the other figures of R1).", "",
+           low_power_paragraph(m["low_power_prediction"]), "",
            f"![Offset against trim code]({names['offset']})", ""]
     for n, (record, path, title) in enumerate(((t, s.trimmed_path, "Trimmed offset over many dice"),
                                                 (p, s.pm_path, "Phase margin against load and temperature")), start=3):

@@ -227,6 +227,10 @@ def rewrite(tmp_path, name, change):
     (lambda r: r.update(mark="transistors"), "mark"),
     (lambda r: r["params"].pop("gm1_us"), "gm1_us"),
     (lambda r: r["model_uv"].__setitem__(3, "12"), "model_uv"),
+    (lambda r: r.pop("low_power_prediction"), "low_power_prediction"),
+    (lambda r: r["low_power_prediction"].update(signed=-4), "signed"),
+    (lambda r: r["low_power_prediction"].pop("vos_lp_tran_uv"), "vos_lp_tran_uv"),
+    (lambda r: r["low_power_prediction"]["params_lp"].pop("gm1_us"), "gm1_us"),
 ])
 def test_garbled_model_record_raises(tmp_path, change, says):
     with pytest.raises(DatasheetError, match=says):
@@ -419,6 +423,8 @@ def test_whole_datasheet_from_a_small_run(tmp_path):
     quoted = ds.read_pending(pathlib.Path("signoff/pending"))  # the project's own list, quoted whole
     assert "Ribvane has no logic" in sheet and all(f"`{key}`" in sheet for key, _ in quoted)
     assert "at code +16" in sheet
+    assert ("code +4, 74.5 uV left) and predicts its low-power offset at that code: 41 uV by the law, 38.5 uV by "
+            "the transistors; the law's LSB in low-power mode over its LSB at full speed is 0.9603") in sheet
     for name in ("loop_gain.png", "step.png", "offset_vs_code.png", "trimmed_offset.png"):
         data = (out / name).read_bytes()
         assert data.startswith(b"\x89PNG") and len(data) < 60_000, f"{name}: {len(data)} bytes"

@@ -155,3 +155,70 @@ margin +15.6 mV worst over these corners). The other benches were not rerun at t
 
 Every row holds at every crossing; the least margins are the start-up after the supply ramp at
 fast, hot, 1.62 V (4.25 us) and the trim's wake-up at slow, hot, 1.98 V (4.49 us).
+
+## Low-power mode (LP = 1), revision 3
+
+The circuit of revision 3 (commit b4cbca1; the circuit files are the same at f77a6a8), the core
+extracted, rv_bias and rv_input as schematics. Run at commit f77a6a8:
+`make crossings LP=1 CROSSING_BENCHES="ac step idd startup follow wake"` (with core_op `--schematic`
+at its end) and `signoff sim crossings/crossings.toml BENCH --corner ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh -j 2 --at lp=1`
+for BENCH in bias_op, input_op, trimdac and trimwake; the change of mode (modechange, which raises
+and lowers LP itself) by `make crossings CROSSING_BENCHES=modechange` at the same commit. The
+full-speed rows of these benches were not rerun at the crossings for revision 3: the tables above
+hold them for the circuits that they name. `signoff sim --at lp=1` judges the full-speed rows
+against the low-power figures too; those misses (3 MHz, 1 us and the like) are not misses of the
+buffer.
+
+| Figure, LP = 1 | ff_hot_lv | ff_cold_hv | ss_hot_hv | ss_cold_plow | ff_hot_phigh |
+|---|---|---|---|---|---|
+| DC gain, worst case, dB [≥ 55] | 67.1 | 83.1 | 78.8 | 78.8 | 68.6 |
+| UGB at 30 pF, MHz [≥ 1] | 1.95 | 2.69 | 1.29 | 1.91 | 1.41 |
+| Phase margin at 10 / 30 / 50 pF, deg [≥ 55] | 79.7 / 75.1 / 70.4 | 81.9 / 77.9 / 74.0 | 83.3 / 80.1 / 76.4 | 79.4 / 73.1 / 67.1 | 84.6 / 81.4 / 78.2 |
+| Gain margin, worst case, dB | 13.4 | 14.7 | 15.0 | 11.9 | 16.9 |
+| Settling 0.1 to 0.5 V, ns [≤ 3000] | 562 | 524 | 917 | 714 | 846 |
+| Settling 0.5 to 0.1 V, ns (no row) | 1010 | 999 | 1575 | 1223 | 1520 |
+| Supply current, uA (row at tt only) [≤ 130 at tt] | 167 | 149 | 124 | 72 | 171 |
+| Follower error, untrimmed, uV [≤ 2000] | 52 | 9 | 29 | 24 | 71 |
+| Start-up after the supply ramps, us [≤ 5; pending] | 5.75 | 3.63 | 6.10 | 4.53 | 6.39 |
+| Start-up after PD release, us [≤ 5; pending] | 5.90 | 3.81 | 6.15 | 4.29 | 6.08 |
+| Supply current in power-down, uA [≤ 1] | 0.66 | 0.085 | 0.15 | 0.082 | 0.74 |
+| Current into OUT in power-down, uA [≤ 1] | 0.13 | 0.054 | 0.12 | 0.051 | 0.16 |
+| Trim wake-up at code +31, us [≤ 5; pending] | 9.34 | 6.33 | 10.45 | 7.60 | 10.04 |
+| Wake excursion of OUT, 0.1 V, 30 pF, mV [≤ 10] | 1.51 | 5.53 | 6.72 | 3.88 | 0.44 |
+| Trim range, smaller side, 10 seeds, at 27 C and 1.8 V, mV (no row in this mode) | 9.26 | 9.26 | 9.96 | 10.16 | 9.05 |
+| Largest trim step, 10 seeds, at 27 C and 1.8 V, uV (no row in this mode) | 346 | 346 | 373 | 378 | 340 |
+| trimdac: LSB at LP = 1 over LSB at LP = 0, 10 seeds, at 27 C and 1.8 V [plan: 1 +- 5 %] | 0.946 .. 0.966 | 0.946 .. 0.966 | 1.016 .. 1.031 | 0.986 .. 1.005 | 0.982 .. 1.001 |
+| bias_op: I_U (P unit), uA | 1.60 | 1.47 | 1.22 | 1.14 | 1.34 |
+| bias_op: P unit over N unit (plan: within 2 %) | 1.150 | 1.243 | 1.195 | 1.105 | 1.222 |
+| bias_op: I*RB, mV | 113.7 | 90.6 | 112.0 | 77.6 | 118.5 |
+| bias_op: start-up node XS, uV | 2.4 | 1.0 | 3.9 | 1.6 | 3.0 |
+| bias_op: the bias block's own supply, uA | 3.30 | 2.65 | 2.26 | 2.17 | 3.04 |
+| input_op: tail margin, mV (worst, INP = 0.5 V) | 571 | 671 | 766 | 256 | 890 |
+| input_op: pair margin, mV (worst, INP = 0.1 V) | 206 | 597 | 410 | 697 | 261 |
+| core_op: k = Rc*gm_out, min .. max | 4.46 .. 8.13 | 6.35 .. 13.3 | 4.10 .. 7.34 | 2.04 .. 3.52 | 6.55 .. 12.7 |
+| core_op: v(GP)/v(A), min | 0.84 | 0.86 | 0.85 | 1.25 | 0.68 |
+| core_op: N stack margin, mV | 573 | 729 | 872 | 301 | 957 |
+| core_op: P stack margin, mV | 1122 | 934 | 1187 | 256 | 1511 |
+| core_op: top source less twin into A, nA (worst) | 3.0 | 0.33 | 0.33 | 1.04 | 3.1 |
+
+The change of mode (LP raised at 20 us and lowered at 35 us while OUT sits at 0.3 V, codes 0 and
++-31; both edges in one run):
+
+| Figure | ff_hot_lv | ff_cold_hv | ss_hot_hv | ss_cold_plow | ff_hot_phigh |
+|---|---|---|---|---|---|
+| Excursion of OUT, mV [≤ 10; pending] | 24.1 | 18.3 | 28.6 | 19.1 | 24.6 |
+| OUT within 0.3 mV of its level, us after the edge [≤ 5; pending] | 7.49 | 4.91 | 8.35 | 5.73 | 8.09 |
+
+The low-power rows that are met at the four corners hold at every crossing too: the lowest
+bandwidth is 1.29 MHz at slow, hot, 1.98 V with the passives high, the lowest phase margin 67.1 deg
+at slow, cold, 1.62 V with the MIM low (50 pF), the longest settling 917 ns (limit 3 us). The rows
+that are open at the four corners (pending: the low-power start-up, the trim's wake-up in
+low-power mode and both rows of the change of mode) are open at the crossings as well; the
+excursion of the change of mode is largest at slow, hot, 1.98 V (28.6 mV, against 28.3 mV at the
+locked ss_hot). The supply current row is at tt only; at the fast, hot crossings the low-power mode
+draws up to 171 uA. bias_op's start-up release margin is not given here: in low-power mode the
+start-up's pull-up is already off (MSE2 opens when the core is released, and LP is applied only
+after that), so the figure is of a copy that never runs in this mode; XS, under 4 uV, shows the
+start-up off. The LSB ratio stays within the plan's 5 % at four of the five crossings and falls to
+0.946 with the fast transistors and the resistors low (pending, budget_lsb_ratio). k reaches 13.3
+at fast, cold, 1.98 V (pending, budget_k); the phase margin holds with the zero far above the UGB.

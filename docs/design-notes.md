@@ -420,3 +420,15 @@ change named, run the same way and not kept.
   200 ns while the core is still held: through the pair's C_GS, OUT goes +21 mV, then -31 mV. A weaker
   kick (MSS w=0.42 l=2 against w=1 l=1) left the excursion at 32.1 mV and slowed the start-up after PD
   release to 5.11 us at ss_hot (a copy of commit b4cbca1); not kept (pending, pin_kick_10pf).
+- **The low-power offset row at the corners ran at typical only.** lp_offset_corners named no corners,
+  and a row with samples runs at typical unless it names them, so its figure was the tt row's again
+  (905 uV, 20 dice; `signoff run signoff/ribvane.toml`, commit f77a6a8). The trim bench already read
+  every die at the four corners in both modes. Fix: the row names tt, ss, ss_hot and ff: 1,377 uV worst
+  of 80 dice, at ss (the same command, commit 2527abb), under its 2 mV. The figures of 577 uV quoted
+  before were of the circuit with NB filtered (commit fec6d12): taking the filter out moved the order of
+  the mismatch draws, so the 20 seeds are another sample.
+- **The crossings stopped at the first missed row.** `make crossings` ended the loop when `signoff sim`
+  exited 1, which it does for any missed row: in low-power mode the full-speed rows (3 MHz, 1 us) are
+  judged against the low-power figures, and the pending rows miss in either mode, so `make crossings
+  LP=1` stopped after ac. Fix: a bench whose every row reads met or missed goes on (the misses are
+  printed); a bench with no complete table stops the target (commit f77a6a8).
