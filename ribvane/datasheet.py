@@ -1455,9 +1455,11 @@ def low_power_paragraph(lp):
             f"{fmt(fs['gm1_us'])} uS at full speed), trims the die that the law describes on the full-speed law "
             f"(code {signed_code(lp['code'])}, {fmt(lp['vos_fs_uv'])} uV left) and predicts its low-power offset at that "
             f"code: {fmt(lp['vos_lp_pred_uv'])} uV by the law, {fmt(lp['vos_lp_tran_uv'])} uV by the transistors; the "
-            f"law's LSB in low-power mode over its LSB at full speed is {lp['lsb_ratio_model']:.4f}. That die has no "
-            f"mismatch of its own, so its code is near mid-code, where the LSB counts for little; the dice of the "
-            f"trim bench, each with its own mismatch, are in the trim table above (its LP = 1 columns). Mark: model.")
+            f"law's LSB in low-power mode over its LSB at full speed is {lp['lsb_ratio_model']:.4f}. Each mode's Vos0 is "
+            f"the transistors' own offset at mid-code, so at mid-code the law and the transistors agree by construction; "
+            f"this die has no mismatch of its own, so the prediction is tested here only where its code lands. Away from "
+            f"mid-code the low-power offset follows the LSB ratio: the dice of the trim bench, each with its own mismatch "
+            f"and code, are in the trim table above (its LP = 1 columns, transistors). Mark: model.")
 
 
 def model_section(s, names):
