@@ -158,12 +158,14 @@ fast, hot, 1.62 V (4.25 us) and the trim's wake-up at slow, hot, 1.98 V (4.49 us
 
 ## Low-power mode (LP = 1), revision 3
 
-The circuit of revision 3 (commit b4cbca1; the circuit files are the same at f77a6a8), the core
-extracted, rv_bias and rv_input as schematics. Run at commit f77a6a8:
-`make crossings LP=1 CROSSING_BENCHES="ac step idd startup follow wake"` (with core_op `--schematic`
-at its end) and `signoff sim crossings/crossings.toml BENCH --corner ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh -j 2 --at lp=1`
-for BENCH in bias_op, input_op, trimdac and trimwake; the change of mode (modechange, which raises
-and lowers LP itself) by `make crossings CROSSING_BENCHES=modechange` at the same commit. The
+The circuit of revision 3 (commit b4cbca1), the core extracted, rv_bias and rv_input as schematics.
+Each bench ran as `signoff sim crossings/crossings.toml BENCH --corner ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh -j 2 --at lp=1`,
+at commit 76a174c (ac, through `make crossings LP=1`, which then stopped at the first missed row;
+bias_op, input_op, trimdac and trimwake, by hand) and at f77a6a8, which changes only the Makefile's
+crossings target (step, idd, startup, follow, wake and core_op `--schematic`, through
+`make crossings LP=1 CROSSING_BENCHES=...`); the circuit and bench files are the same at both
+commits. The change of mode (modechange, which raises and lowers LP itself) by
+`make crossings CROSSING_BENCHES=modechange` at f77a6a8. The
 full-speed rows of these benches were not rerun at the crossings for revision 3: the tables above
 hold them for the circuits that they name. `signoff sim --at lp=1` judges the full-speed rows
 against the low-power figures too; those misses (3 MHz, 1 us and the like) are not misses of the

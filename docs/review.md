@@ -33,6 +33,6 @@ which says for each table which circuit it ran). "Pending" means the item stands
 | R16 D3 a port | every bench at tt runs (the circuit works at all); rv_input, rv_classab and rv_core carry D3 | met: D3 is wired in the top netlist with its wire load; every bench runs at every corner |
 | R17 offset budget with the trim's drift | trim at every corner, 20 seeds; the untrimmed sigma from the mid-code measurements | trimmed offset 751 uV worst over the corners (ss_hot; limit 2000) and 165 uV at tt (limit 600); untrimmed sigma 1.30 mV at tt against the 1.0 mV budget (pending, budget_offset_sigma; three attempts in the design notes reach 0.97 mV only at 54.3 deg of phase margin at ff) (trim, extracted, commit 545be3a) |
 | R18 the start-up branch holds the reference in low-power mode | bias_op in both modes (XS, both branch currents and their ratio, the start-up's release margin); startup at lp = 1; rows lp_startup_supply, lp_startup_power_down | release fixed: the start-up's pull-up now stops when the core is released (MSE2, gate PDCB), which is before any mode is applied; XS sits under 5 uV in both modes at the four corners (bias_op, commit 85b4776; at RB x 3 with the old branch XS read 591 mV and the margin 1.10). The margin of MSD's sink over the pull-up while it runs is 3.5 to 6.1 at full speed. Open: the branch currents agree within 6 to 11 % at full speed and 12 to 20 % in low-power mode, not 2 % (pending, budget_bias_balance); the low-power start-up takes 5 to 7 us, not 5 (pending rows) |
-| R19 one trim code for both modes; the top source's cascode bias | trimdac (lsb_ratio, the LSB in low-power mode over full speed); trim (vos_lp_uv: each die's low-power offset with its full-speed code); core_op at lp = 1 (MT's V_SD - V_DSAT); rows lp_offset_tt, lp_offset_corners | the DAC's reference has a low-power share (MRX, 22/154.2 of MR): lsb_ratio 1.001 at tt, 1.080 at ss, 0.918 at ff (schematic core, commit e69e373; pending, budget_lsb_ratio for the +-5 %); the offset rows are met: 905 uV worst at tt over 20 dice and 1,377 uV over the 80 dice of the four corners (trim, `signoff run signoff/ribvane.toml`, commit 2527abb; until that commit lp_offset_corners ran at typical only, as a row with samples does unless it names its corners); at the five crossings the LSB ratio is 0.946 to 1.031 (trimdac --at lp=1, commit f77a6a8, docs/crossings.md); RC has a segment in RB's ratio on the mode line, and MT keeps saturation in low-power mode (it was 16 mV short without it) |
+| R19 one trim code for both modes; the top source's cascode bias | trimdac (lsb_ratio, the LSB in low-power mode over full speed); trim (vos_lp_uv: each die's low-power offset with its full-speed code); core_op at lp = 1 (MT's V_SD - V_DSAT); rows lp_offset_tt, lp_offset_corners | the DAC's reference has a low-power share (MRX, 22/154.2 of MR): lsb_ratio 1.001 at tt, 1.080 at ss, 0.918 at ff (schematic core, commit e69e373; pending, budget_lsb_ratio for the +-5 %); the offset rows are met: 905 uV worst at tt over 20 dice and 1,377 uV over the 80 dice of the four corners (trim, `signoff run signoff/ribvane.toml`, commit 2527abb; until that commit lp_offset_corners ran at typical only, as a row with samples does unless it names its corners); at the five crossings the LSB ratio is 0.946 to 1.031 (trimdac --at lp=1, commit 76a174c, docs/crossings.md); RC has a segment in RB's ratio on the mode line, and MT keeps saturation in low-power mode (it was 16 mV short without it) |
 | R20 everything timed from PB runs slower in low-power mode; a mode change while running | startup, trimwake and wake at lp = 1; modechange (LP toggled at codes 0 and +-31); rows lp_startup_*, lp_trim_wake, lp_wake_glitch, mode_change_glitch, mode_change_settle | the macro always wakes at full speed and rv_bias applies LP only after the lift and the DAC's kick (LPI = LP and N3B and KB); the wake-up excursion in low-power mode is the full-speed one (met). MR on a line of its own was tried and taken back (it slowed the trim's wake-up past its row; design notes). Open with their attempts (pending): the low-power start-up (5 to 7 us), the low-power trim wake-up (8 to 12 us), the mode change's excursion (19 to 28 mV) and its settling (7 to 9 us) |
 | R21 the area goal | each drawn block's configuration prints CELL.area_um2 | the core grew to 20,561 um2 with RC's low-power segment (budget 19,500; pending, budget_area_core); the input stage, the DAC, the bias and the macro are not drawn yet (pending: rv_input_layout, rv_bias_layout, ribvane_macro) |
