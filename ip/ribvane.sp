@@ -29,7 +29,7 @@ CWNB NB VSS 30f
 CWPDC PDC VSS 15f
 CWPDCB PDCB VSS 10f
 CWWK WAKEB VSS 10f
-* LPIB and KB run between the bias and the input stage's DAC, LPI from the bias into the core.
+* LPIB and KB run between the bias and the input stage's DAC, LPC from the bias into the core.
 CWLPIB LPIB VSS 10f
 CWKB KB VSS 10f
 CWLPC LPC VSS 15f

@@ -15,8 +15,8 @@
 *   LPIB out  0 = low-power mode applied (the DAC's low-power share on); LPI, its inverse, switches
 *             RB's segment here, and LPC, LPI slowed, switches RC's segment in the core.
 *   LPC  out  the core's mode line (rv_classab's RC segment switch).
-* Bias: I_U = 5 uA at tt, 27 C in each of the two core branches at full speed; about 1.4 uA (P branch,
-*   bias_op) in low-power mode, where RB is 3.5 times as long.
+* Bias: I_U = 5 uA at tt, 27 C in each of the two core branches at full speed (the P branch carries 4.57 uA,
+*   bias_op at tt); 1.25 uA in low-power mode, where RB is 3.5 times as long.
 *
 * Beta multiplier, K = 4. MP1 (1 unit, diode) and MP2 (4 units) share PB; RB sits in MP2's source, so
 *   V_SG(MP1) = V_SG(MP2) + I_U * RB, and the NMOS mirror MN1/MN2 forces equal branch currents.
@@ -33,7 +33,7 @@
 *   fraction of the P unit charges CR, so nothing moves until the reference carries current; INV1
 *   releases the core, and a second, shorter ramp R2 started then ends the lift.
 * Low-power mode. RB gets a segment of 2.5 RB (XRBL) that MLS shorts at full speed: with RB 3.5 times
-*   as long every current of the macro falls to about a third (117 uA of supply at tt against 340),
+*   as long every current of the macro falls to about a third (116 uA of supply at tt against 337: idd in both modes),
 *   and the core's RC gets a segment in the same ratio (R19). The macro always wakes at full speed:
 *   LPI = LP and (the lift has ended: N3 low) and (the DAC's kick has ended: KB high), so the wake
 *   sequence and the kick run at full current (R20). The core's mode line LPC is LPI slowed (RLC, CLC),
@@ -53,7 +53,7 @@ XMP2 ND PB SP SP sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84
 * the value that puts 5 uA through the K = 4 loop at tt, 27 C (I*R about 110 mV: MP1 sits in moderate inversion).
 XRB RM SP VSS sky130_fd_pr__res_high_po w=1 l=80
 * XRBL: RB's low-power segment, 2.5 RB (w=1 l=200, the same strip width): RB x 3.5 puts the supply at
-*   117 uA at tt and keeps the UGB at 1.12 MHz at ss_hot (x 3: 133 uA; x 4: 1.04 MHz, too close to 1).
+*   116 uA at tt and keeps the UGB at 1.12 MHz at ss_hot (x 3: 133 uA; x 4: 1.04 MHz, too close to 1).
 XRBL VDD RM VSS sky130_fd_pr__res_high_po w=1 l=200
 * MLS shorts XRBL at full speed (gate LPI low): regular-Vt, w=20 l=0.15, about 100 ohm at ss against
 *   RB's 26 kOhm; it sits at VDD's end so its gate needs no level above VDD.

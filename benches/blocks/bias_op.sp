@@ -5,7 +5,9 @@
 * Prints the unit currents (iu_p_ua, iu_n_ua; their ratio iu_ratio, R18), PB and NB, I*RB (vrb_mv, about 110 mV
 * by design at tt at full speed), the start-up node (xs_mv, near 0 once running), the start-up
 * release margin (release_margin: the saturated sink of a copy of MSD on NB against the current of a
-* copy of the pull-up MSE + MSU with its drain at VSS; at least 3 in both modes, R18), the applied
+* copy of the pull-up MSE + MSU with its drain at VSS; R18 asks at least 3. The pull-up runs only until
+* the core is released, before LP is applied, so it only ever runs at full speed: in low-power mode the
+* figure is of a copy that never runs there, and reads below 1), the applied
 * mode (lpi_v), the bias block's own supply current (idd_bias_ua, the units' currents excluded)
 * and in power-down (idd_pd_ua, averaged over 50 .. 59.9 us with the units' gates pulled off, the P
 * unit's own leakage excluded; iu_p_pd_ua is that leakage). Averages, not single points: one time

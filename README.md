@@ -5,7 +5,7 @@ DAC or reference voltage of 0.1 to 0.5 V onto a pin loaded by 10 kOhm and 10 to 
 unity-gain bandwidth and, after a one-point production trim, under 0.6 mV of offset. It runs from
 one 1.62 to 1.98 V supply, -40 to 125 C, and draws under 500 uA. A power-down pin turns the bias and
 both output devices off and leaves the pin high-impedance; a 6-bit sign-magnitude trim sets the
-offset. A low-power pin LP scales every bias current down together, to about a third (about 117 uA
+offset. A low-power pin LP scales every bias current down together, to about a third (about 116 uA
 at typical, 1.1 MHz of bandwidth at the slowest corner), and the one trim code that the tester records
 at full speed serves both modes; the macro always wakes at full speed and applies LP after its wake-up. The circuits are hand-written SPICE on the kit's devices (nfet_01v8, nfet_01v8_lvt,
 pfet_01v8, pfet_01v8_lvt, cap_mim_m3_1, res_high_po).

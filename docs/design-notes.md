@@ -432,3 +432,21 @@ change named, run the same way and not kept.
   judged against the low-power figures, and the pending rows miss in either mode, so `make crossings
   LP=1` stopped after ac. Fix: a bench whose every row reads met or missed goes on (the misses are
   printed); a bench with no complete table stops the target (commit f77a6a8).
+- **The change of mode in the waveform: the return to full speed kicks hardest.** OUT of the three
+  copies in modechange at tt (a scratch copy of the run folder of `signoff run signoff/ribvane.toml`,
+  commit 2527abb, writing OUT, PB, NB, LPI and LPC; plain ngspice without the sign-off's start-up
+  file): when LP rises OUT dips 9 mV within 40 ns, when it falls OUT jumps +22 mV within 70 ns, alike
+  at codes 0 and +-31, then the full-scale codes drift back over 3 to 5 us. NB steps at once at both
+  edges (0.508 to 0.44 V and back), PB follows with a time constant of about a microsecond (1.21 to
+  1.30 V), LPC rises 10 to 90 % in 0.84 us. So the open excursion (pending, mode_change_glitch) is
+  the falling edge's: shorting RB's segment raises NB ahead of PB.
+- **The start-up fault's patch applied only with fuzz.** tests/faults/startup_cut.patch had been made
+  against the netlist with NB filtered (a node NBD); with the filter taken out, `patch` placed it with
+  a fuzz of 2 and joined MSS's drain to a new net NBD that nothing else touched, not to NB as its
+  header said. It still left the reference dead, so the fault check passed. Fix: the patch made again
+  against the netlist as it stands (it applies with no fuzz; in a patched copy startup at tt and ss,
+  both modes, gives supply_us and pd_us no value). The other planted patches apply with no fuzz.
+- **The start-up's pull-up stops at the core's release (R18); does the reference still recover from a
+  supply dip?** rv_bias alone (bias_op's deck at tt, full speed, PD low), VDD dropped from 1.8 V to 0,
+  0.3 or 0.6 V for 10 us at 30 us and back: the P unit carries 4.62, 4.65 and 4.49 uA at 79 us against
+  4.61 uA before the dip (scratch runs of commit 2527abb). Only these three dips were run.
