@@ -12,8 +12,9 @@ Vdd vdd 0 {vdd}
 Vmeas vdd vddc 0
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
-* LPI = 0: full speed, XMLC shorts the cascode bias's low-power segment XRCL.
-Vlpi lpi 0 0
+* full speed: LPM low, LPMB high
+Vlpm lpm 0 0
+Vlpmb lpmb 0 {vdd}
 * P unit: diode from VDD, 5 uA pulled out of PB.
 XPU pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=22.32 ps=44.64
 Ipb pb 0 5u
@@ -26,7 +27,7 @@ XD3 d3m d3m 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=22.32
 * A: the loop holds OUT at 0.3 V (A up pulls OUT down, so the sign is plus).
 Ba a 0 V = 0.5 + 1e4*(v(out) - 0.3)
 RL out 0 10k
-Xcore vddc 0 a d3 out pb nb pd pdb lpi rv_core
+Xcore vddc 0 a d3 out pb nb pd pdb lpm lpmb rv_core
 .control
 op
 let idd_ua = i(vmeas)*1e6

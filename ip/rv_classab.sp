@@ -22,7 +22,7 @@
 *   V(GP) by MCP (R14).
 * Drawn: layout/rv_core.py draws the core; the drawn blocks carry no estimated wire loads, and the
 *   netlist extracted from the layout carries the wiring's capacitance.
-.subckt rv_classab VDD VSS GP GN D3 PB NB PD PDB LPI
+.subckt rv_classab VDD VSS GP GN D3 PB NB PD PDB LPM LPMB
 * --- top source and its twin: one current for the fold's two sides ---
 * MT: top source, 10 uA from the PB line. w=140 l=7 (W/L = 20, 980 um2): the same density per square
 *   as the P unit, and about ten times the first plan's area, so that sigma(dI)/gm1 of MT against MT2
@@ -53,14 +53,7 @@ XMFN GP VBN GN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd
 *   saturation voltage does. RC = 110 squares (about 36 kOhm, 1.38 RB).
 XCBN VCP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XMCB VCP VCP RCB VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XRC RCM RCB VSS sky130_fd_pr__res_high_po w=1 l=110
-* XRCL + XMLC: RC's low-power segment in RB's ratio (275 squares = 2.5 x 110, as RB's 200 = 2.5 x 80),
-*   shorted at full speed: with RC alone MT's V_SD fell with I_U and MT left saturation in low-power
-*   mode (V_SD - V_DSAT = -16 mV at tt), its current fell, the floating pair's with it, and Iq rose to
-*   0.42 of its full-speed value against 0.32 for I_U (core_op, tt); with the segment MT keeps +74 mV.
-*   XMLC: regular-Vt, w=4 l=0.15, about 600 ohm against RC's 36 kOhm.
-XRCL VDD RCM VSS sky130_fd_pr__res_high_po w=1 l=275
-XMLC RCM LPI VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRC VDD RCB VSS sky130_fd_pr__res_high_po w=1 l=110
 * --- N translinear loop (sets the output NMOS) ---
 * MTN: 1.5 P units (w=30 l=2, 3 fingers of 10 um), 7.5 uA into the N stack.
 XMTN VBN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=3 ad=5.8 as=5.8 pd=42.32 ps=42.32

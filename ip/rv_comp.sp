@@ -16,7 +16,7 @@
 *   The PMOS half MTP (gate at VSS, well at VDD) is small: it adds at most a quarter when fast and hot.
 * Drawn: layout/rv_core.py draws the core; the drawn blocks carry no estimated wire loads, and the
 *   netlist extracted from the layout carries the wiring's capacitance.
-.subckt rv_comp VDD VSS A OUT PB NB PD
+.subckt rv_comp VDD VSS A OUT PB NB PD LPM LPMB
 * MR: 2 P units (w=40 l=2): 10 uA into the replica stack.
 XMR VG PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 * D2: top replica diode, l=0.25 w=11.4 at 10 uA = the output NMOS's 0.22 uA/square; its source at V(A)

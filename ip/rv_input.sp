@@ -23,9 +23,13 @@
 * The pair's n-well is tied to VDD: body effect raises |V_TP|, which keeps the pair saturated at
 *   INP = 0.1 V when fast and hot. Matched devices are single instances (nf fingers, never m).
 .include rv_trimdac.sp
-.subckt rv_input VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB LPIB KB
+.subckt rv_input VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB LPM LPMB
 * XMT: tail, 6 P units (w=120 = 6 x 20, same l=2 and finger width as the unit on PB): 30 uA.
-XMT S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+* XMT: tail, 11 legs of w=11 l=2 (the P unit's density, 30 uA); 3 legs always on, 8 cut in low power.
+XMTK S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=33 l=2 nf=3 ad=4.785 as=6.38 pd=36.48 ps=48.64
+XMTL TL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=88 l=2 nf=8 ad=12.76 as=14.355 pd=93.52 ps=105.16
+* XSTL: cuts the 8 legs (LPM high); w=8 drops about 10 mV at 22 uA, slow and cold.
+XSTL S LPM TL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * XM1, XM2: the pair, 15 uA each at the P unit's density (W/L = 60), gm/Id about 15. l=2, 240 um2
 * each: sigma(Vth) about 0.70 mV (10.9 mV*um / sqrt(240 um2)); a third of the first cut's gate area,
 * because Cgs behind the DAC's 10 kOhm is a pole in the loop (about 9 deg at ff with l=3.4).
@@ -53,7 +57,7 @@ XMC4 A NC X4 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41
 XMRC NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMB NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * trim DAC: its own diode fed from PB; units steered to A (TRIM5 = 1) or D3 (TRIM5 = 0).
-XDAC VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPIB KB rv_trimdac
+XDAC VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPM LPMB rv_trimdac
 * --- wake-up lift of node A (see rv_bias): as the core leaves power-down, A is pulled to VDD for
 * about 60 ns at tt, ahead of the class-AB's VBN and of the charge that Cc draws from A when the
 * core's transmission gate turns on, so the floating NMOS cannot pull GP down; GP follows A up and the

@@ -46,20 +46,12 @@
 XMA D G M VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends rv_trimunit
-.subckt rv_trimdac VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPIB KB
+.subckt rv_trimdac VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPM LPMB
 * --- reference branch ---
 * MR: l=20 so that its share of I_U tracks the pair's I/gm over the process (see above); three fingers
 * of W/L = 2.57: 3.2 uA at tt (48 units of 67 nA); 3080 um2: sigma(I)/I about 0.4 %, which sets the
 * LSB's spread between dies together with the tail's own mismatch.
 XMR GD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=154.2 l=20 nf=3 ad=22.4 as=29.8 pd=156.4 ps=208.5
-* MRX + MXS: the reference's low-power share (R19). In low-power mode the pair's gm1 falls less than
-*   its current (gm/Id rises), so with MR alone the LSB (I_LSB/Gm1) fell to 0.86 of its full-speed
-*   value at tt (trimdac's lsb_ratio); MRX adds 22/154.2 of MR (same l=20, one finger) through the
-*   switch MXS while LPIB is low, which holds the ratio at 1.00 at tt. The ratio still follows how
-*   much I*RB changes between modes, which differs by corner: 1.08 at ss and 0.92 at ff.
-XMRX RX PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=20 nf=1 ad=3.2 as=3.2 pd=23 ps=23
-* MXS: regular-Vt, off (gate at VDD) at full speed and in power-down, so MRX adds no leakage to GD.
-XMXS GD LPIB RX VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MD: the DAC's diode, 48 unit cells: 2880 um2, its mismatch moves the LSB by about 0.1 %. 48 and not
 * 16: GD's time constant after a power-down release (see above).
 XD00 GD GD VSS rv_trimunit

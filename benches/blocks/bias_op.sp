@@ -17,8 +17,7 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
 Vlp lp 0 pwl(0 0 10u {lp*vdd})
-Vkb kb 0 pwl(0 0 10u {vdd})
-Xb vdd 0 pd pdb pb nb pdc pdcb wakeb lp kb lpi lpib rv_bias
+Xb vdd 0 pd pdb pb nb pdc pdcb wakeb lp lpm lpmb rv_bias
 XPU pu0 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 Epu pu 0 pb 0 1
 Vpum pu0 pu 0
@@ -34,7 +33,7 @@ XSU1 sm 0 se2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=
 XSU2 su 0 sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Vsu su 0 0
 .control
-save v(xb.xe2) i(vdd) i(vpum) i(vnu) i(vsd) i(vsu) v(pb) v(nb) v(vdd) v(xb.sp) v(xb.xs) v(lpi)
+save v(xb.xe2) i(vdd) i(vpum) i(vnu) i(vsd) i(vsu) v(pb) v(nb) v(vdd) v(xb.sp) v(xb.xs) v(lpm)
 tran 10n 80u
 meas tran ip find i(vpum) at=39.9u
 meas tran in find i(vnu) at=39.9u
@@ -47,7 +46,7 @@ meas tran pb_v find v(pb) at=39.9u
 meas tran nb_v find v(nb) at=39.9u
 meas tran xs_v find v(xb.xs) at=39.9u
 meas tran xe2_v find v(xb.xe2) at=39.9u
-meas tran lpi_v find v(lpi) at=39.9u
+meas tran lpm_v find v(lpm) at=39.9u
 let vrb = v(vdd) - v(xb.sp)
 meas tran vrb_end find vrb at=39.9u
 let iu_p_ua = abs(ip)*1e6
@@ -62,6 +61,6 @@ let xs_mv = xs_v*1e3
 let pullup_mv = xe2_v*1e3
 let vrb_mv = vrb_end*1e3
 let isu_na = abs(isu)*1e9
-print iu_p_ua iu_n_ua iu_ratio vrb_mv xs_mv pullup_mv release_margin isu_na lpi_v idd_bias_ua idd_pd_ua iu_p_pd_ua
+print iu_p_ua iu_n_ua iu_ratio vrb_mv xs_mv pullup_mv release_margin isu_na lpm_v idd_bias_ua idd_pd_ua iu_p_pd_ua
 .endc
 .end

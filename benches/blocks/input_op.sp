@@ -28,9 +28,9 @@ let vs = @vdd[dc]
 foreach vin 0.1 0.3 0.5
   alter vsrc dc = $vin
   op
-  let itail = abs(@m.xdut.xinput.xmt.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let itail = (abs(@m.xdut.xinput.xmtk.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xinput.xmtl.msky130_fd_pr__pfet_01v8_lvt[id]))*1e6
   let gm1 = @m.xdut.xinput.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
-  let vdt = abs(@m.xdut.xinput.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vdt = abs(@m.xdut.xinput.xmtk.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let vd1 = abs(@m.xdut.xinput.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let va = v(xdut.a)
   let vd3 = v(xdut.d3)
