@@ -1,100 +1,114 @@
-* modechange: the power mode changed while the buffer runs. Three copies of the buffer follow 0.3 V
-* through the DAC's 10 kOhm onto 10 kOhm || 30 pF, at mid-code (xc0), +31 (xcp) and -31 (xcm): the
-* full-scale codes carry the trim DAC's largest current, whose gate line settles slowest. They start
-* from a 10 us supply ramp at full speed; LP rises at 20 us (10 ns edge) and falls at 35 us.
-* For each copy and each edge: the level before the edge (read 0.1 us before it) and the final level
-* (read 0.1 us before the next edge or the end, 14.9 us after the edge); the excursion is the largest
-* distance of OUT outside the band between those two levels, and the settling time the time from the
-* edge until OUT stays within 0.3 mV of its final level (0 if it never leaves that band).
-* mode_mv and mode_us are the worst over the six cases (row mode_change_glitch, mode_change_settle).
+* modechange: the power mode changed at any time
 .include ../ip/ribvane.sp
+.param cload=30p
+* --- supply, mode and power-down ---
+* LP high during the ramp (3 to 6 us), raised and lowered while running (20, 35 us), raised in
+* power-down (51 us, released at 55 us), lowered while running (70 us), raised during the wake-up
+* sequence (85.3 us, 0.3 us after the release at 85 us).
 Vdd vdd 0 pwl(0 0 10u {vdd})
-Vpd pd 0 0
-Vlp lp 0 pwl(0 0 20u 0 20.01u {vdd} 35u {vdd} 35.01u 0)
-Vsrc src 0 0.3
 Vhi hi 0 pwl(0 0 10u {vdd})
+Vlp lp 0 pwl(0 0 3u 0 3.01u {vdd} 6u {vdd} 6.01u 0 20u 0 20.01u {vdd} 35u {vdd} 35.01u 0 51u 0 51.01u {vdd} 70u {vdd} 70.01u 0 85.3u 0 85.31u {vdd})
+* The twins' LP makes no change during a wake: low through the ramp, high from 20 to 70 us and
+* from 78 us, so each twin wakes in the mode its copy ends in.
+Vlpt lpt 0 pwl(0 0 20u 0 20.01u {vdd} 70u {vdd} 70.01u 0 78u 0 78.01u {vdd})
+Vpd pd 0 pwl(0 0 48u 0 48.01u {vdd} 55u {vdd} 55.01u 0 80u 0 80.01u {vdd} 85u {vdd} 85.01u 0)
+Vsrc src 0 0.3
+* --- three followers: mid-code, +31 and -31 ---
 Rs0 src in0 10k
 Xc0 vdd 0 in0 o0 o0 pd hi 0 0 0 0 0 lp ribvane
 RL0 o0 0 10k
-CL0 o0 0 30p
+CL0 o0 0 {cload}
 Rsp src inp 10k
 Xcp vdd 0 inp op op pd hi hi hi hi hi hi lp ribvane
 RLp op 0 10k
-CLp op 0 30p
+CLp op 0 {cload}
 Rsm src inm 10k
 Xcm vdd 0 inm om om pd 0 hi hi hi hi hi lp ribvane
 RLm om 0 10k
-CLm om 0 30p
+CLm om 0 {cload}
+* --- their twins, on the twins' LP ---
+Rt0 src it0 10k
+Xt0 vdd 0 it0 t0 t0 pd hi 0 0 0 0 0 lpt ribvane
+RLt0 t0 0 10k
+CLt0 t0 0 {cload}
+Rtp src itp 10k
+Xtp vdd 0 itp tp tp pd hi hi hi hi hi hi lpt ribvane
+RLtp tp 0 10k
+CLtp tp 0 {cload}
+Rtm src itm 10k
+Xtm vdd 0 itm tm tm pd 0 hi hi hi hi hi lpt ribvane
+RLtm tm 0 10k
+CLtm tm 0 {cload}
 .option reltol=1e-5
 .control
-save v(o0) v(op) v(om)
-tran 10n 50u
+save v(o0) v(op) v(om) v(t0) v(tp) v(tm)
+tran 10n 100u
 set mworst = 0
 set tworst = 0
+* Each event: the time its level before is read (tb), the watch's start (ts), the end of the
+* event from which settling is timed (te: the LP edge, the ramp's end or the PD release) and the
+* time its final level is read (tf, 0.1 us before the next event). Before a wake the pin is off, at 0 V.
+set names = ( ramp run_up run_down pd_up run_down2 wake_up )
+set tbs = ( 0 19.9u 34.9u 50.9u 69.9u 84.9u )
+set tss = ( 0 20u 35u 51u 70u 85u )
+set tes = ( 10u 20.01u 35.01u 55.01u 70.01u 85.31u )
+set tfs = ( 19.9u 34.9u 47.9u 69.9u 79.9u 99.9u )
+set twins = ( t0 tp tm )
+let n = 0
 foreach node o0 op om
-  meas tran b1 find v($node) at=19.9u
-  meas tran f1 find v($node) at=34.9u
-  meas tran f2 find v($node) at=49.9u
-  meas tran hi1 max v($node) from=20u to=34.9u
-  meas tran lo1 min v($node) from=20u to=34.9u
-  meas tran hi2 max v($node) from=35u to=49.9u
-  meas tran lo2 min v($node) from=35u to=49.9u
-  let e1 = abs(v($node) - f1)
-  let e2 = abs(v($node) - f2)
-  let t1 = -1
-  meas tran t1 when e1=0.3m cross=last from=20u to=34.9u
-  let t2 = -1
-  meas tran t2 when e2=0.3m cross=last from=35u to=49.9u
-  let top1 = b1
-  let bot1 = f1
-  if f1 > b1
-    let top1 = f1
-    let bot1 = b1
-  end
-  let top2 = f1
-  let bot2 = f2
-  if f2 > f1
-    let top2 = f2
-    let bot2 = f1
-  end
-  let x1 = 0
-  if hi1 - top1 > x1
-    let x1 = hi1 - top1
-  end
-  if bot1 - lo1 > x1
-    let x1 = bot1 - lo1
-  end
-  let x2 = 0
-  if hi2 - top2 > x2
-    let x2 = hi2 - top2
-  end
-  if bot2 - lo2 > x2
-    let x2 = bot2 - lo2
-  end
-  let s1 = 0
-  if t1 > 0
-    let s1 = (t1 - 20.01u)*1e6
-  end
-  let s2 = 0
-  if t2 > 0
-    let s2 = (t2 - 35.01u)*1e6
-  end
-  let x1mv = x1*1e3
-  let x2mv = x2*1e3
-  let d1uv = (f1 - b1)*1e6
-  let d2uv = (f2 - f1)*1e6
-  echo "$node: to low power: excursion $&x1mv mV, settled in $&s1 us, level moved $&d1uv uV; to full speed: excursion $&x2mv mV, settled in $&s2 us, level moved $&d2uv uV"
-  if x1mv > $mworst
-    set mworst = "$&x1mv"
-  end
-  if x2mv > $mworst
-    set mworst = "$&x2mv"
-  end
-  if s1 > $tworst
-    set tworst = "$&s1"
-  end
-  if s2 > $tworst
-    set tworst = "$&s2"
+  let n = n + 1
+  set nn = "$&n"
+  set twin = $twins[$nn]
+  let k = 0
+  foreach name $names
+    let k = k + 1
+    set kk = "$&k"
+    set tb = $tbs[$kk]
+    set ts = $tss[$kk]
+    set te = $tes[$kk]
+    set tf = $tfs[$kk]
+    * measure the levels and the excursion outside the band between them
+    meas tran vb find v($node) at=$tb
+    meas tran vf find v($node) at=$tf
+    meas tran vhi max v($node) from=$ts to=$tf
+    meas tran vlo min v($node) from=$ts to=$tf
+    let top = vf
+    let bot = vb
+    if vb > vf
+      let top = vb
+      let bot = vf
+    end
+    let x = 0
+    if vhi - top > x
+      let x = vhi - top
+    end
+    if bot - vlo > x
+      let x = bot - vlo
+    end
+        * A wake's own excursion is the wake rows' (wake_glitch): for the ramp, power-down and
+    * wake-up events the excursion is the largest distance of OUT from its twin's.
+    if $kk = 1 or $kk = 4 or $kk = 6
+      let dtw = abs(v($node) - v($twin))
+      meas tran xtw max dtw from=$ts to=$tf
+      let x = xtw
+    end
+    * time the settling from the event's end
+    let e = abs(v($node) - vf)
+    let tset = -1
+    meas tran tset when e=0.3m cross=last from=$ts to=$tf
+    let s = 0
+    if tset > $te
+      let s = (tset - $te)*1e6
+    end
+    let xmv = x*1e3
+    let duv = (vf - vb)*1e6
+    echo "$node $name: excursion $&xmv mV, settled in $&s us, level moved $&duv uV"
+    if xmv > $mworst
+      set mworst = "$&xmv"
+    end
+    if s > $tworst
+      set tworst = "$&s"
+    end
   end
 end
 echo "mode_mv = $mworst"

@@ -902,28 +902,27 @@ def read_core(folder, config, root="."):
 
 # ---- the project's own files ---------------------------------------------------------------
 
-def read_pins(path):
-    """[(pins, meaning)] from the header of ip/ribvane.sp, checked against the subcircuit's ports. A
-    meaning may run on over lines indented to its column."""
-    text = read_text(path, "top netlist")
-    lines = text.splitlines()
-    try:
-        start = next(n for n, line in enumerate(lines) if re.match(r"\*\s*Pins:", line))
-    except StopIteration:
-        fail(path, "no '* Pins:' line in its header")
-    ports = re.search(r"(?im)^\.subckt\s+ribvane\s+(.*)$", text)
+def read_pins(path, top):
+    """[(pins, meaning)] from the pin table ip/ribvane.pins, checked against the ports of the top
+    netlist's subcircuit ribvane. A meaning may run on over lines indented to its column."""
+    text = read_text(path, "pin table")
+    ports = re.search(r"(?im)^\.subckt\s+ribvane\s+(.*)$", read_text(top, "top netlist"))
     if not ports:
-        fail(path, "no .subckt ribvane line")
+        fail(top, "no .subckt ribvane line")
     pins, described, column = [], [], None
-    for line in lines[start + 1:]:
-        more = re.match(r"\*(\s+)(\S.*)$", line)
-        if pins and more and len(more[1]) + 1 >= column:
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        more = re.match(r"(\s+)(\S.*)$", line)
+        if more:
+            if not pins or len(more[1]) != column:
+                fail(path, f"a line that goes on with no pin above it, or off its column: {line!r}")
             # a line indented to the meaning's column goes on with the pin above
             pins[-1] = (pins[-1][0], f"{pins[-1][1]} {more[2].strip()}")
             continue
-        match = re.match(r"\*\s{2,}(\S+(?:, \S+)*)\s{2,}(\S.*)$", line)
+        match = re.match(r"(\S+(?:, \S+)*)\s{2,}(\S.*)$", line)
         if not match:
-            break
+            fail(path, f"not a pin line: {line!r}")
         pins.append((match[1], match[2].strip()))
         column = match.start(2)
         for name in match[1].split(", "):
@@ -933,7 +932,7 @@ def read_pins(path):
             else:
                 described.append(name)
     if sorted(described) != sorted(ports[1].split()):
-        fail(path, f"the header describes {described}, and the subcircuit's ports are {ports[1].split()}")
+        fail(path, f"the table describes {described}, and the subcircuit's ports are {ports[1].split()}")
     return pins
 
 
@@ -1200,7 +1199,7 @@ def read_sources(run_folder, core_folder, records, root=".", config_path="signof
             fail(trimmed_path, f"corner {corner}: limit_uv {one['limit_uv']:g} is not the configuration's {bar:g}")
     return Sources(
         config, run, figures, legend, core_config, core_run, core_items, core_area, core_figures,
-        read_pins(root / "ip" / "ribvane.sp"), pending, trim_steps(), trim_runs,
+        read_pins(root / "ip" / "ribvane.pins", root / "ip" / "ribvane.sp"), pending, trim_steps(), trim_runs,
         {corner: read_loop_gain(run_folder, corner, cells) for corner in CURVE_CORNERS},
         {corner: read_step(run_folder, corner, cells) for corner in CURVE_CORNERS},
         model, model_path, trimmed, trimmed_path, read_pm_vs_load(pm_path, corners), pm_path, lines, falls)
@@ -1289,7 +1288,7 @@ def write_datasheet(sources, names):
     if not run.verdict:
         out += [f"**Not a sign-off**: R1 is a `signoff sim` run; rows that it did not run are marked 'not in this run'.", ""]
     out += [runs_table(s), "", "Marks:", "", legend_text(s.legend), "",
-            "## Pins", "", "From the header of the top netlist, `ribvane` (ip/ribvane.sp).", "",
+            "## Pins", "", "From the pin table of the macro `ribvane` (ip/ribvane.pins), checked against its netlist's ports.", "",
             table(["Pin", "Meaning"], s.pins), "",
             "## Operating conditions", "",
             f"From the specification (Ribvane: specification, sections The product and How the rows are read): "

@@ -266,12 +266,10 @@ def test_garbled_pm_record_raises(tmp_path, change, says):
 # ---- the project's own files ----
 
 def test_pins_trim_steps_and_pending():
-    pins = dict(ds.read_pins("ip/ribvane.sp"))
+    pins = dict(ds.read_pins("ip/ribvane.pins", "ip/ribvane.sp"))
     assert set(pins) == {"VDD, VSS", "INP", "INN", "OUT", "PD", "TRIM5..0", "LP"}
-    # LP's meaning runs over two lines of the header: both are read, in order
-    assert pins["LP"].startswith("1 = low-power mode: every bias current scaled down together")
-    assert "one trim code for both modes; the macro always wakes at full speed" in pins["LP"]
-    assert pins["LP"].endswith("rv_bias applies LP after the wake-up.")
+    assert pins["LP"].startswith("1 = low-power mode: 8 of the 11 legs")
+    assert pins["LP"].endswith("the macro wakes in the mode it selects.")
     assert pins["PD"] == "1 = power-down: bias off, both output devices off, OUT high-impedance."
     steps = ds.trim_steps()
     assert steps[0].startswith("measure at mid-code") and len(steps) == 4
@@ -279,18 +277,29 @@ def test_pins_trim_steps_and_pending():
 
 
 def test_pin_meaning_over_two_lines(tmp_path):
-    path = tmp_path / "top.sp"
-    path.write_text("* top\n* Pins: VDD VSS OUT LP\n*   VDD, VSS   supply\n*   LP         1 = low power,\n"
-                    "*              the second line\n*   OUT        the pin\n* Not a pin line.\n"
-                    ".subckt ribvane VDD VSS OUT LP\n.ends\n")
-    assert ds.read_pins(path) == [("VDD, VSS", "supply"), ("LP", "1 = low power, the second line"), ("OUT", "the pin")]
+    top = tmp_path / "top.sp"
+    top.write_text("* top\n.subckt ribvane VDD VSS OUT LP\n.ends\n")
+    pins = tmp_path / "top.pins"
+    pins.write_text("# a comment\nVDD, VSS   supply\nLP         1 = low power,\n           the second line\nOUT        the pin\n")
+    assert ds.read_pins(pins, top) == [("VDD, VSS", "supply"), ("LP", "1 = low power, the second line"), ("OUT", "the pin")]
 
 
 def test_pins_not_described_raise(tmp_path):
-    path = tmp_path / "top.sp"
-    path.write_text("* top\n* Pins: VDD VSS OUT\n*   VDD, VSS   supply\n.subckt ribvane VDD VSS OUT\n.ends\n")
+    top = tmp_path / "top.sp"
+    top.write_text("* top\n.subckt ribvane VDD VSS OUT\n.ends\n")
+    pins = tmp_path / "top.pins"
+    pins.write_text("VDD, VSS   supply\n")
     with pytest.raises(DatasheetError, match="subcircuit's ports"):
-        ds.read_pins(path)
+        ds.read_pins(pins, top)
+
+
+def test_pin_table_garbled_raises(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("* top\n.subckt ribvane VDD VSS\n.ends\n")
+    pins = tmp_path / "top.pins"
+    pins.write_text("VDD, VSS supply with one space\n")
+    with pytest.raises(DatasheetError, match="not a pin line"):
+        ds.read_pins(pins, top)
 
 
 # ---- a whole datasheet from a small made-up run ----
