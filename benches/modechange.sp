@@ -85,12 +85,26 @@ foreach node o0 op om
     if bot - vlo > x
       let x = bot - vlo
     end
-        * A wake's own excursion is the wake rows' (wake_glitch): for the ramp, power-down and
-    * wake-up events the excursion is the largest distance of OUT from its twin's.
+    * A wake's own excursion is the wake rows' (wake_glitch): for the ramp, power-down and wake-up
+    * events the figure is what the change of mode adds to it, the excursion outside the same band
+    * less its twin's, which wakes with no change of mode.
     if $kk = 1 or $kk = 4 or $kk = 6
-      let dtw = abs(v($node) - v($twin))
-      meas tran xtw max dtw from=$ts to=$tf
-      let x = xtw
+      meas tran whi max v($twin) from=$ts to=$tf
+      meas tran wlo min v($twin) from=$ts to=$tf
+      let xt = 0
+      if whi - top > xt
+        let xt = whi - top
+      end
+      if bot - wlo > xt
+        let xt = bot - wlo
+      end
+      let xtmv = xt*1e3
+      let xomv = x*1e3
+      echo "$node $name: excursion $&xomv mV, its twin's $&xtmv mV"
+      let x = x - xt
+      if x < 0
+        let x = 0
+      end
     end
     * time the settling from the event's end
     let e = abs(v($node) - vf)
