@@ -12,7 +12,7 @@ RL out 0 10k
 CL out 0 {cload}
 .option reltol=1e-5
 .control
-save v(out) v(xdut.pb) v(xdut.nb) v(xdut.xinput.xdac.gd) v(xdut.xcore.xclassab.pf) v(xdut.lpm) v(xdut.lpmb)
+save v(vdd) v(out) v(xdut.pb) v(xdut.nb) v(xdut.xinput.xdac.gd) v(xdut.xcore.xclassab.pf) v(xdut.lpm) v(xdut.lpmb)
 tran 2n 50u
 set lines = ( xdut.pb xdut.nb xdut.xinput.xdac.gd xdut.xcore.xclassab.pf )
 set short = ( pb nb gd pf )
@@ -35,22 +35,23 @@ foreach line $lines
   end
   let sh1 = (f1 - b1)*1e3
   let sh2 = (f2 - f1)*1e3
-  * time the line's settling: 1/e of its change to the new level, each edge
-  let e1 = abs(v($line) - f1)
-  let e2 = abs(v($line) - f2)
-  let c1 = 0.368*abs(f1 - b1)
-  let c2 = 0.368*abs(f2 - f1)
-  meas tran r1 when e1=c1 cross=last from=20.01u to=34.9u
-  meas tran r2 when e2=c2 cross=last from=35.01u to=49.9u
-  let tau1 = (r1 - 20.01u)*1e6
-  let tau2 = (r2 - 35.01u)*1e6
-  echo "$s: largest move $&mv mV, shift $&sh1 mV to low power and $&sh2 mV back, 1/e of the shift in $&tau1 us and $&tau2 us"
+  echo "$s: largest move $&mv mV, shift $&sh1 mV to low power and $&sh2 mV back"
   echo "$s""_move_mv = $&mv"
+  * time PF's settling: 1/e of its change to the new level, each edge
   if $kk = 4
+    let e1 = abs(v($line) - f1)
+    let e2 = abs(v($line) - f2)
+    let c1 = 0.368*abs(f1 - b1)
+    let c2 = 0.368*abs(f2 - f1)
+    meas tran r1 when e1=c1 cross=last from=20.01u to=34.9u
+    meas tran r2 when e2=c2 cross=last from=35.01u to=49.9u
+    let tau1 = (r1 - 20.01u)*1e6
+    let tau2 = (r2 - 35.01u)*1e6
     let taupf = tau1
     if tau2 > tau1
       let taupf = tau2
     end
+    echo "pf: 1/e of the shift in $&tau1 us to low power and $&tau2 us back"
     echo "pf_tau_us = $&taupf"
   end
 end
