@@ -168,5 +168,6 @@ items stand in `signoff/pending` the buffer's run ends SIGNOFF OPEN.
   applied to a copy by the sign-off's fault check.
 - `signoff/`: the configurations (the buffer; the drawn core), the locked limits (an equal copy) and
   the list of open items. `crossings/`: the crossing corners, a configuration outside CI.
-- `docs/design-notes.md`: each design failure met, with cause and fix; `docs/review.md`: the
-  review table of the plan's findings and what answers each; `docs/crossings.md`: the crossings.
+- `docs/design-notes.md`: each design failure met, with cause and fix; `doc/design_review.rst`: the
+  review table of the plan's findings (Ribvane design review table): each finding's failing case,
+  severity, fix and the run that covers it; `docs/crossings.md`: the crossings.

@@ -450,3 +450,37 @@ change named, run the same way and not kept.
   supply dip?** rv_bias alone (bias_op's deck at tt, full speed, PD low), VDD dropped from 1.8 V to 0,
   0.3 or 0.6 V for 10 us at 30 us and back: the P unit carries 4.62, 4.65 and 4.49 uA at 79 us against
   4.61 uA before the dip (scratch runs of commit 2527abb). Only these three dips were run.
+
+## Review findings: history
+
+The review table (Ribvane design review table) gives each finding of the design review one line.
+This section keeps what those lines leave out: where the first cut stood, and which answers of
+revision 3 revision 4 has replaced.
+
+- **Where the first cut stood.** Before the fold, the pair's margin at INP = 0.1 V was -31 mV at ff
+  (R1), the untrimmed follower was 4.06 mV off at ff (R2), and the top source less its twin put
+  224 nA into node A at ff (R3, R14). Each of these figures is from the first cut's netlists; the
+  table gives the figures of the circuit that answered them.
+- **The trim DAC took three attempts (R4, R26).** Its carry steps missed trim_step twice, at 455 and
+  493 uV, before the one-cell units of revision 2 (section "Revision 2: the fold, the driven GP, the
+  corners"). You can see the model's law catch a slip: the planted fault bit3_unit_short (bit 3 one
+  unit short) moved err_uv to 367.8 uV in a patched copy of commit ddc52f9.
+- **The start-up branch (R18).** Before MSE2 stopped the pull-up at the core's release, the start-up
+  node XS read 591 mV at RB x 3 in low-power mode, with a release margin of 1.10 (section
+  "Revision 3: the low-power mode").
+- **Revision 3 made the low-power mode with RB (R19, R20, R21).** In revision 3, LP switched in a
+  segment of RB, so every bias current fell together; RC had a segment in RB's ratio, without which
+  MT was 16 mV short of saturation; the DAC's reference had a low-power share MRX (22/154.2 of MR),
+  which gave an LSB ratio of 0.918 to 1.080 over the corners; and the macro woke at full speed, with
+  rv_bias applying LP only after the lift and the DAC's kick (LPI = LP and N3B and KB). MR on a line
+  of its own was tried and taken back because it slowed the trim's wake-up past its row. RC's
+  segment grew the drawn core to 20,561 um2 against its 19,500 um2 budget. With those answers the
+  mode change moved the pin by 19 to 28 mV and took 7 to 9 us to settle.
+- **Revision 4 makes the mode with mirror ratios (R22 to R26).** The reference and every bias line
+  now keep their level in both modes. LP cuts 8 of the tail's 11 legs, legs of the class-AB
+  references and of the replica, and the feed of the gate line PF of the top source and its twin;
+  the trim DAC cuts sub-cells of each bit's unit. rv_bias buffers LP into the mode lines LPM and
+  LPMB, and the macro wakes in its selected mode. RB's and RC's low-power segments, the DAC's
+  low-power share and the LPI sequencing are gone, so the revision-3 figures above describe a
+  circuit that is no longer in the tree. The table marks R22 to R26 "open: being built" until their
+  runs have figures.
