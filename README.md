@@ -5,9 +5,11 @@ DAC or reference voltage of 0.1 to 0.5 V onto a pin loaded by 10 kOhm and 10 to 
 unity-gain bandwidth and, after a one-point production trim, under 0.6 mV of offset. It runs from
 one 1.62 to 1.98 V supply, -40 to 125 C, and draws under 500 uA. A power-down pin turns the bias and
 both output devices off and leaves the pin high-impedance; a 6-bit sign-magnitude trim sets the
-offset. A low-power pin LP scales every bias current down together, to about a third (about 116 uA
-at typical, 1.1 MHz of bandwidth at the slowest corner), and the one trim code that the tester records
-at full speed serves both modes; the macro always wakes at full speed and applies LP after its wake-up. The circuits are hand-written SPICE on the kit's devices (nfet_01v8, nfet_01v8_lvt,
+offset. A low-power pin LP makes the low-power mode by mirror ratios: the reference and every bias
+line keep their level, and LP cuts 8 of the tail's 11 legs, legs of the class-AB references and of
+the replica, the feed of the gate line PF of the top source and its twin, and sub-cells of the trim
+DAC's units, so the one trim code that the tester records at full speed serves both modes; the macro
+wakes in its selected mode. The circuits are hand-written SPICE on the kit's devices (nfet_01v8, nfet_01v8_lvt,
 pfet_01v8, pfet_01v8_lvt, cap_mim_m3_1, res_high_po).
 
 Every block is in transistors. The core (rv_classab, rv_output and rv_comp with its replica) is
@@ -22,23 +24,23 @@ and no logic fault.
 ## Block diagram
 
 ```
- PD, LP ─► rv_bias ── PB, NB (bias gate lines), PDC, PDCB (core power-down), LPC ─┐
-           constant-gm beta multiplier + start-up + wake-up sequence              │
-           LP: RB's segment switched, LPIB to the DAC, LPC (slowed) to the core    │
+ PD, LP ─► rv_bias ── PB, NB (bias gate lines), PDC, PDCB (core power-down) ───┐
+           constant-gm beta multiplier + start-up + wake-up sequence           │
+           LP buffered into the mode lines LPM, LPMB (to both blocks)          │
  INP ─► rv_input ─────── A = GN ──► rv_classab ── GP ──► rv_output ──► OUT ───┤
  INN ─►  P-LVT pair (well at VDD)    floating        GN ─►  CS push-pull       │
  TRIM ─► cascoded N-LVT load         translinear AB         PD switches        │
-         + rv_trimdac (LP share)     RC's LP segment                           │
+         + rv_trimdac                PF: top source, twin                      │
                           A = GN ◄── rv_comp: TG (replica-biased) ─ Cc ◄───────┘
                           rv_core = rv_classab + rv_output + rv_comp (the drawn core)
 ```
 
 | Block | File | Job |
 |---|---|---|
-| rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch (its pull-up off once the core is released), power-down; wake-up sequence: the core's power-down released about 0.5 us after the reference runs, then node A lifted for about 60 ns (WAKEB); low-power mode: RB's segment (RB x 3.5) switched by LP once the wake-up and the DAC's kick have ended, the core's mode line LPC slowed |
-| rv_input | ip/rv_input.sp | pfet_01v8_lvt pair (30 uA tail), cascoded nfet_01v8_lvt mirror load, the switch that lifts node A as the core wakes |
-| rv_trimdac | ip/rv_trimdac.sp | one moderate-inversion unit cell for every bit and its 48-unit diode, an l=20 reference on PB with a low-power share (so that one code serves both modes), units steered to A, D3 or a dump node, a wake-up kick for the units' gate line |
-| rv_classab | ip/rv_classab.sp | Monticelli floating class-AB control, two translinear loops; the top source's cascode bias RC with a low-power segment in RB's ratio |
+| rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch (its pull-up off once the core is released), power-down; wake-up sequence: the core's power-down released about 0.5 us after the reference runs, then node A lifted for about 60 ns (WAKEB); LP buffered into the mode lines LPM and LPMB (the reference keeps its level in both modes) |
+| rv_input | ip/rv_input.sp | pfet_01v8_lvt pair (30 uA tail in 11 legs, 8 of them cut in low-power mode), cascoded nfet_01v8_lvt mirror load, the switch that lifts node A as the core wakes |
+| rv_trimdac | ip/rv_trimdac.sp | one moderate-inversion unit cell for every bit and its 48-unit diode, an l=20 reference on PB, units cut in sub-cells in low-power mode (so that one code serves both modes), units steered to A, D3 or a dump node, a wake-up kick for the units' gate line |
+| rv_classab | ip/rv_classab.sp | Monticelli floating class-AB control, two translinear loops; the top source and its twin on a gate line PF whose feed, like the class-AB references, is cut in low-power mode |
 | rv_output | ip/rv_output.sp | common-source push-pull (Iq about 240 uA), power-down switches |
 | rv_comp | ip/rv_comp.sp | Cc (MIM, about 5.3 pF of plate) in series with a transmission gate whose replica bias makes Rc track 1/(gm_outP + gm_outN) |
 | rv_core | ip/rv_core.sp, layout/rv_core.py | rv_classab + rv_output + rv_comp; drawn (klayout.db script, the kit's Magic device generators) |

@@ -331,15 +331,17 @@ others name their run.
 
 Figures from `signoff sim signoff/ribvane.toml BENCH --corner C [--at lp=1]` with the core extracted
 unless marked (schematic core: `--schematic`); "a copy of commit X" is that commit's tree with the one
-change named, run the same way and not kept.
+change named, run the same way and not kept. This section is the history of revision 3, in which LP
+lengthened RB; revision 4 makes the mode with mirror ratios instead (section "Review findings:
+history").
 
-- **RB alone sets the mode's current, but not in proportion.** RB x 3 (a segment of 2 RB shorted at
+- **RB alone set the mode's current, but not in proportion.** RB x 3 (a segment of 2 RB shorted at
   full speed) gave 145.6 uA of supply at tt in low-power mode against 341.7 uA at full speed (idd,
   tt, a copy of commit 0ee87d7 without RC's segment), while the P unit's current fell to 0.32 of its
-  full-speed value. Cause: RC is not switched, so the top source MT's V_SD (I_U * RC) fell with I_U and
+  full-speed value. Cause: RC was not switched, so the top source MT's V_SD (I_U * RC) fell with I_U and
   MT left saturation (V_SD - V_DSAT = -16 mV, core_op, tt, lp = 1, schematic core); its current fell,
   the floating pair's with it, and the translinear loop raised Iq to 0.42 of its full-speed value
-  (98.5 against 232.8 uA). Fix: RC's segment in RB's ratio (R19): MT keeps +74 mV, Iq 85 uA and the
+  (98.5 against 232.8 uA). Fix: RC's segment in RB's ratio (R19): MT kept +74 mV, Iq 85 uA and the
   supply 133 uA at RB x 3; then RB x 3.5 (x 4: 106 uA but 1.04 MHz at ss_hot): 117.7 uA at tt and
   1.17 MHz at ss_hot (idd and ac, schematic core, commit 0ee87d7 with XRBL l=200 and XRCL l=275).
 - **The start-up branch held the reference in low-power mode (R18).** At RB x 3 the start-up node XS
@@ -349,42 +351,42 @@ change named, run the same way and not kept.
   modes at the four corners, but the full-speed start-up after the 1 us ramp at ff went to 5.88 us
   (row: 5; startup, ff, commit 5f0ad75): at 125 C, leakage lifts NB to 0.3 V during the ramp and the
   wide MSD held XS down before the kick could start the reference. Fix: MSE2 (gate PDCB) in series with
-  the pull-up, so that it runs only until the core is released, which is before a mode can be applied;
-  MSD and MSU back at their old sizes: XS sits under 5 uV in both modes, and the start-up after the
-  supply ramp is 3.67 us worst at full speed (startup, ff, commit 85b4776).
-- **The two branch currents do not agree within 2 % (R18's figure).** With each unit copy's drain held
+  the pull-up, so that it runs only until the core is released (in revision 3 that came before a mode
+  could be applied); MSD and MSU back at their old sizes: XS sat under 5 uV in both modes, and the
+  start-up after the supply ramp was 3.67 us worst at full speed (startup, ff, commit 85b4776).
+- **The two branch currents did not agree within 2 % (R18's figure).** With each unit copy's drain held
   at its own diode's level (so that it copies the branch exactly), P against N is 1.06 to 1.11 at full
   speed and 1.12 to 1.20 in low-power mode (bias_op, four corners, commit 85b4776): MN1 works at the
   V_DS of PB (about 1.2 V), MN2 at its diode's (0.5 V), and the l=2 LVT devices' DIBL grows as they go
   deeper into weak inversion. Attempt: diode-connected cascodes in MN1's and MP2's drains: 1.02 at tt at
   full speed and 1.065 in low-power mode, but I_U fell from 4.57 to 3.71 uA (the loop's balance moved),
-  which would need RB retuned and the whole buffer rerun (a copy of commit 0ee87d7); not kept. The
-  tail, the top source, MT2 and the DAC's reference are all on PB (the P branch), so the LSB and the
-  first stage do not see the ratio; the N side sets the class-AB's P stack and the cascode bias. Open
-  (pending, budget_bias_balance).
+  which would need RB retuned and the whole buffer rerun (a copy of commit 0ee87d7); not kept. In
+  revision 3 the tail, the top source, MT2 and the DAC's reference were all on PB (the P branch), so the
+  LSB and the first stage did not see the ratio; the N side set the class-AB's P stack and the cascode
+  bias. Open (pending, budget_bias_balance).
 - **The DAC's reference on a line of its own (R20) slowed the trim's wake-up.** MR (and the sense copy
   MRS) on PR, a P unit diode fed by an N unit copy, took PB's load down by 3,080 um2: the start-up after
   the supply ramp fell to 2.81 us at ff (startup, four corners, commit dec831d). But PR's 24 pF is
   slewed by one unit current, about 5 us at ss: the DAC's kick began only then, and the trim's wake-up
   rose to 5.11 us at ss (trimwake, row 5; commit dec831d) and 11.5 us in low-power mode; PR's N copy also leaked 0.3 uA in power-down at ff. MR went back on PB (commit
   5f0ad75); the start-up budget of 2 us stays open (pending, budget_startup).
-- **One trim code, two modes: the LSB follows I*RB's change (R19).** The pair's gm1 falls less than its
-  current as the mode lowers it, so with MR alone the LSB fell to 0.86 of its full-speed value. A share
+- **One trim code, two modes: the LSB followed I*RB's change (R19).** The pair's gm1 fell less than its
+  current as the mode lowered it, so with MR alone the LSB fell to 0.86 of its full-speed value. A share
   MRX of a third of MR over-corrected: 1.168 at tt. At 22/154.2 of MR: 1.001 at tt, but 1.080 at ss and
   0.918 at ff (trimdac's lsb_ratio, `--samples 0`, schematic core, commit e69e373): with gm1 = c/RB,
-  the LSB goes as I*RB, whose change between modes differs by corner (110 to 97 mV at tt, 82 to 77 at
-  ss, 145 to 121 at ff, bias_op). The offset rows hold (lp_offset_tt, lp_offset_corners); the plan's
-  +-5 % does not (pending, budget_lsb_ratio).
+  the LSB went as I*RB, whose change between modes differed by corner (110 to 97 mV at tt, 82 to 77 at
+  ss, 145 to 121 at ff, bias_op). The offset rows held (lp_offset_tt, lp_offset_corners); the plan's
+  +-5 % did not (pending, budget_lsb_ratio).
 - **The mode logic leaked in power-down.** Minimum-length gates on LP, N3 and KB passed 0.3 uA at ff,
   125 C with PD high (the power-down supply read 1.05 uA, row 1; startup, ff, commit 85b4776; device
   currents from the operating point with PD high). Fix: l=0.5, as the other gates that sit off in
   power-down: 0.76 uA.
 - **A change of mode kicked the pin by 32 mV (R20).** With RB's and RC's switches driven straight from
   LPI, OUT moved 22 to 32 mV at the edge, even at mid-code (modechange, four corners, `signoff run`
-  at commit f9321b6). Cause, from the waveforms (tt and ss_hot): RB's step moves the reference's N side
-  (a few pF) within 50 ns while PB (about 25 pF) takes a microsecond, so the class-AB's P stack and the
-  cascode bias (both on NB) move ahead of the top source (on PB): OUT -11 mV at tt when LP rises; and
-  RC's step moves the cascode bias VCP at once, which pushes GP: +9 mV at ss_hot when LP falls. Attempts:
+  at commit f9321b6). Cause, from the waveforms (tt and ss_hot): RB's step moved the reference's N side
+  (a few pF) within 50 ns while PB (about 25 pF) took a microsecond, so the class-AB's P stack and the
+  cascode bias (both on NB) moved ahead of the top source (on PB): OUT -11 mV at tt when LP rose; and
+  RC's step moved the cascode bias VCP at once, which pushed GP: +9 mV at ss_hot when LP fell. Attempts:
   NB to the core through 150 kOhm and a 5 pF MOS capacitor to VDD: 6.8 mV at tt, but the wake-up
   excursion rose from 5.6 to 9.6 mV at tt; half that capacitor: 10.2 mV at ss_hot; with RC's switch
   also on a slowed line (LPC): 8.6 mV at ss_hot, but the capacitor to VDD carried the supply ramp into
@@ -396,24 +398,24 @@ change named, run the same way and not kept.
   while the slow, cold wake sequence releases the core 0.37 us after PD; bypassing RNF until the lift
   ends loads the reference's own N node with the 1 pF and gave 206 mV (the kick then drives PB to
   0.59 V against its 0.86 V and both wake ramps run short). Kept: LPC alone, with RB's switch on LPI
-  and no filter on NB: the wake-up excursion is back at 3.6 mV at ss, and the mode change moves the
-  pin by 19 to 28 mV (modechange, four corners, commit b4cbca1). Open
-  (pending): a filter on NB needs a wake sequence that waits for it, or a capacitor that does not
-  load the reference while it starts.
-- **Back within 0.3 mV takes 7 to 9 us at full-scale codes (R20's 0.8 us budget).** At mid-code the
-  pin settles within 3.1 us; at +-31 the trim DAC's gate line GD lags the tail: its time constant is
-  C/gm of 48 diode units, about 0.6 us at full speed and 1.3 us in low-power mode, and PB itself takes
-  about a microsecond, so the DAC's current and gm1 differ by more than 3 % (0.3 mV of a 10 mV
+  and no filter on NB: the wake-up excursion was back at 3.6 mV at ss, and the mode change moved the
+  pin by 19 to 28 mV (modechange, four corners, commit b4cbca1). It stayed open (pending): a filter on
+  NB would have needed a wake sequence that waits for it, or a capacitor that does not load the
+  reference while it starts.
+- **Back within 0.3 mV took 7 to 9 us at full-scale codes (R20's 0.8 us budget).** At mid-code the
+  pin settled within 3.1 us; at +-31 the trim DAC's gate line GD lagged the tail: its time constant was
+  C/gm of 48 diode units, about 0.6 us at full speed and 1.3 us in low-power mode, and PB itself took
+  about a microsecond, so the DAC's current and gm1 differed by more than 3 % (0.3 mV of a 10 mV
   correction) for several time constants. Attempts: the abrupt switches, 9.1 us (ss_hot); NB filtered,
-  9.4 us; NB filtered and LPC, 9.4 us. The budget needs a faster DAC line (more diode units or a shorter
-  unit, which moves the LSB's matching) or a slower first stage; open (pending).
-- **The low-power start-up and trim wake-up miss 5 us.** The macro wakes at full speed and then moves to
-  low power, and the reference settles to 2 % of its low-power level at the low-power pace (about four
+  9.4 us; NB filtered and LPC, 9.4 us. The budget needed a faster DAC line (more diode units or a shorter
+  unit, which moves the LSB's matching) or a slower first stage; it stayed open (pending).
+- **The low-power start-up and trim wake-up missed 5 us.** The macro woke at full speed and then moved
+  to low power, and the reference settled to 2 % of its low-power level at the low-power pace (about four
   time constants of 1.2 us at ss_hot). Attempts: LP applied after the wake sequence and the kick (R20),
   6.94 us after the supply ramp and 6.85 us after PD release at ss_hot; LP applied at the lift's end
   without waiting for the kick, 6.95 and 7.04 us (a copy of commit b66bdf4); the DAC's reference on its
-  own line (above), 5.95 and 6.71 us, both at ss (commit dec831d). The trim wake-up at code +31 follows the DAC's line after the change:
-  8.4 to 11.9 us. Both stay open with their figures (pending).
+  own line (above), 5.95 and 6.71 us, both at ss (commit dec831d). The trim wake-up at code +31 followed the DAC's line after the change:
+  8.4 to 11.9 us. Both stayed open with their figures (pending).
 - **The pin's kick at 10 pF is not the start-up kick's depth.** The waveform of the wake bench at
   10 pF (tt, commit b4cbca1) shows PB pulled to 1.15 V (its level 1.21 V) within 100 ns of the PD
   release, the tail turning on and its source S rising from 0.78 to 1.20 V and back to 0.91 V within
@@ -432,14 +434,14 @@ change named, run the same way and not kept.
   judged against the low-power figures, and the pending rows miss in either mode, so `make crossings
   LP=1` stopped after ac. Fix: a bench whose every row reads met or missed goes on (the misses are
   printed); a bench with no complete table stops the target (commit f77a6a8).
-- **The change of mode in the waveform: the return to full speed kicks hardest.** OUT of the three
+- **The change of mode in the waveform: the return to full speed kicked hardest.** OUT of the three
   copies in modechange at tt (a scratch copy of the run folder of `signoff run signoff/ribvane.toml`,
   commit 2527abb, writing OUT, PB, NB, LPI and LPC; plain ngspice without the sign-off's start-up
-  file): when LP rises OUT dips 9 mV within 40 ns, when it falls OUT jumps +22 mV within 70 ns, alike
-  at codes 0 and +-31, then the full-scale codes drift back over 3 to 5 us. NB steps at once at both
-  edges (0.508 to 0.44 V and back), PB follows with a time constant of about a microsecond (1.21 to
-  1.30 V), LPC rises 10 to 90 % in 0.84 us. So the open excursion (pending, mode_change_glitch) is
-  the falling edge's: shorting RB's segment raises NB ahead of PB.
+  file): when LP rose OUT dipped 9 mV within 40 ns, when it fell OUT jumped +22 mV within 70 ns, alike
+  at codes 0 and +-31, then the full-scale codes drifted back over 3 to 5 us. NB stepped at once at both
+  edges (0.508 to 0.44 V and back), PB followed with a time constant of about a microsecond (1.21 to
+  1.30 V), LPC rose 10 to 90 % in 0.84 us. So the open excursion (pending, mode_change_glitch) was
+  the falling edge's: shorting RB's segment raised NB ahead of PB.
 - **The start-up fault's patch applied only with fuzz.** tests/faults/startup_cut.patch had been made
   against the netlist with NB filtered (a node NBD); with the filter taken out, `patch` placed it with
   a fuzz of 2 and joined MSS's drain to a new net NBD that nothing else touched, not to NB as its
