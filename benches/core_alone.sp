@@ -1,35 +1,33 @@
-* core_alone: the drawn core rv_core by itself, the row of its own sign-off configuration.
-* Bias lines as rv_bias gives them: PB from a diode-connected P unit (pfet_01v8_lvt w=20 l=2) and NB
-* from a diode-connected N unit (nfet_01v8_lvt w=10 l=2), each fed by a 5 uA bench source. D3 ends in
-* a diode-connected nfet_01v8_lvt as the fold of rv_input would (its load XM3, w=20 l=4). Node A is
-* driven by a high-gain behavioural loop (1e4 V/V) that holds OUT at 0.3 V into 10 kOhm; the loop
-* also takes the class-AB current that the fold takes in the buffer. PD = 0, LPI = 0 (full speed).
-* Prints: idd_ua, the core's supply current (output stage quiescent current, the 30 uA of the load
-* and the class-AB, cascode-bias and replica branches); iq_ua, idd_ua less the load's V(OUT)/10 kOhm; va_mv, V(A) = V_GS of the output NMOS;
-* itwin_ua, the twin's current into D3; ia_ua, the current the loop takes from A.
+* core_alone: the drawn core alone
 .include ../ip/rv_core.sp
+* supply, measured at the core
 Vdd vdd 0 {vdd}
 Vmeas vdd vddc 0
+* power-down off
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 * full speed: LPM low, LPMB high
 Vlpm lpm 0 0
 Vlpmb lpmb 0 {vdd}
-* P unit: diode from VDD, 5 uA pulled out of PB.
+* PB from a P unit diode, 5 uA
 XPU pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=22.32 ps=44.64
 Ipb pb 0 5u
-* N unit: diode to VSS, 5 uA pushed into NB.
+* NB from an N unit diode, 5 uA
 XNU nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 Inb vdd nb 5u
-* D3: the fold's diode side, through an ammeter.
+* D3 into the fold's diode, through an ammeter
 Vd3 d3 d3m 0
 XD3 d3m d3m 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=22.32 ps=44.64
-* A: the loop holds OUT at 0.3 V (A up pulls OUT down, so the sign is plus).
+* hold OUT at 0.3 V from node A
+* A up pulls OUT down, so the loop's gain has a plus sign.
 Ba a 0 V = 0.5 + 1e4*(v(out) - 0.3)
+* load and the core
 RL out 0 10k
 Xcore vddc 0 a d3 out pb nb pd pdb lpm lpmb rv_core
 .control
+* solve the operating point
 op
+* compute and print the figures
 let idd_ua = i(vmeas)*1e6
 let va_mv = v(a)*1e3
 let itwin_ua = i(vd3)*1e6

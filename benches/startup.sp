@@ -1,50 +1,39 @@
-* startup: start-up of the self-biased reference, from a slow and a fast supply ramp and from
-* power-down release, and what power-down really does.
-* The reference current is read as the voltage across the beta multiplier's resistor RB,
-* vrb = V(VDD) - V(xdut.xbias.sp): I*RB is what the loop holds (110 mV at tt, 80 to 150 mV over the
-* corners), so a reference below half of its typical value (55 mV) is dead and its times get no value.
-* Two copies of the buffer, each on a supply of its own:
-*   xdut   VDD ramps from 0 in 10 us; PD = 0 until 40 us, then the power-down sequence below.
-*   xdut1  VDD1 ramps from 0 in 1 us; PD = 0 throughout; same source, output load and trim code.
-* supply_us is the later of the two start-up times, each from the end of its own ramp until its vrb
-* stays within 2 % of its final value (read at 39.9 us); it has no value if either final vrb is
-* under 55 mV. supply10_us and supply1_us are the two times themselves.
-*   40 us           PD of xdut rises and is held high for 40 us, well past settling:
-*     45 .. 50 us     idd_pd_ua: supply current (OUT held at 0.3 V through 10 kOhm);
-*     50 .. 60 us     OUT forced to 0 V through 10 kOhm: iout_pd0_ua, the current into OUT;
-*     60 .. 70 us     OUT forced to VDD through 10 kOhm: iout_pdvdd_ua (iout_pd_ua, the larger);
-*   80 us           PD falls; pd_us is the time from then until vrb stays within 2 % of its final value.
-* pd_us gets a value only if, while PD was high, the supply current stayed under 1 uA, |I(OUT)|
-* under 1 uA at both forced levels (10 mV on the 10 kOhm), and vrb fell under 10 % of its running
-* value: a power-down that leaves the bias or an output device on passes nothing here.
+* startup: reference start-up and power-down
 .include ../ip/ribvane.sp
-* LP: 1 = low-power mode (deck parameter lp, 0 by default); it rises with the supply
+* mode pins: lp = 1 is low-power; each rises with its supply
 .param lp=0
 Vlp lp 0 pwl(0 0 10u {lp*vdd})
 Vlp1 lp1 0 pwl(0 0 1u {lp*vdd})
+* slow copy: 10 us ramp, PD high from 40 to 80 us
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 pwl(0 0 40u 0 40.01u {vdd} 80u {vdd} 80.01u 0)
+* 0.3 V through the DAC's 10 kOhm
 Vsrc src 0 0.3
 Rsrc src inp 10k
 Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 lp ribvane
+* force OUT to 0.3 V, 0 V and VDD through 10 kOhm
 Vforce force 0 pwl(0 0.3 50u 0.3 50.01u 0 60u 0 60.01u {vdd} 70u {vdd} 70.01u 0.3)
 RF force out 10k
 CL out 0 30p
+* mid-code: TRIM5 rises with the supply
 Vt5 t5 0 pwl(0 0 10u {vdd})
 Vt4 t4 0 0
 Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
-* The fast ramp's copy: trim at the same code, TRIM5 rising with its own supply.
+* fast copy: 1 us ramp, PD low, the same code
 Vdd1 vdd1 0 pwl(0 0 1u {vdd})
 Rsrc1 src inp1 10k
 Xdut1 vdd1 0 inp1 out1 out1 0 vdd1 0 0 0 0 0 lp1 ribvane
 RL1 src out1 10k
 CL1 out1 0 30p
 .control
+* run both copies
 save v(vdd) v(xdut.xbias.sp) i(vdd) i(vforce) v(vdd1) v(xdut1.xbias.sp)
 tran 10n 120u
+* read the reference as I*RB
+* I*RB is what the loop holds, 110 mV at tt: under 55 mV the reference is dead.
 let vrb = v(vdd) - v(xdut.xbias.sp)
 meas tran vrb_run find vrb at=39.9u
 meas tran vrb_end find vrb at=119.9u
@@ -52,6 +41,7 @@ meas tran vrb_pd find vrb at=79.9u
 * 1 nV in each denominator keeps a dead reference (vrb near 0) from dividing by zero
 let esup = abs(vrb - vrb_run)/(abs(vrb_run) + 1e-9)
 let epd = abs(vrb - vrb_end)/(abs(vrb_end) + 1e-9)
+* time each start-up to 2 %
 meas tran tsup when esup=0.02 cross=last from=0 to=39.9u
 let vrb1 = v(vdd1) - v(xdut1.xbias.sp)
 meas tran vrb1_run find vrb1 at=39.9u
@@ -60,6 +50,7 @@ meas tran tsup1 when esup1=0.02 cross=last from=0 to=39.9u
 * tpd stays -1 when vrb never leaves its band after 40 us, as when PD does nothing (may_fail).
 let tpd = -1
 meas tran tpd when epd=0.02 cross=last from=40.1u to=119.9u
+* read the currents in power-down
 meas tran ipd avg i(vdd) from=45u to=50u
 meas tran io0 avg i(vforce) from=55u to=60u
 meas tran iovdd avg i(vforce) from=65u to=70u
@@ -70,6 +61,7 @@ let iout_pd_ua = iout_pd0_ua
 if iout_pdvdd_ua > iout_pd0_ua
   let iout_pd_ua = iout_pdvdd_ua
 end
+* print the levels and currents
 let vrb_mv = vrb_run*1e3
 let vrb_pd_mv = vrb_pd*1e3
 let vrb1_mv = vrb1_run*1e3
@@ -91,6 +83,7 @@ let pdt = tpd*1e6 - 80
 if pdt < 0
   let pdt = 0
 end
+* give start-up times only to a live reference
 set supgood = 1
 if vrb_run < 0.055
   set supgood = 0

@@ -1,25 +1,20 @@
-* wake: how cleanly the pin wakes. Two copies of the buffer follow 0.1 V (the lowest level, where a
-* wake-up jump is largest against the target) through the DAC's 10 kOhm onto 10 kOhm || {cload}, at
-* mid-code, each on a supply that ramps from 0 to {vdd} in 10 us:
-*   xup  PD = 0 throughout: the buffer wakes during the supply ramp;
-*   xpd  PD = 1 through the ramp, released at 15 us: the buffer wakes from power-down.
-* With the output off, the pin rests at 0 V on its 10 kOhm, so a clean wake moves OUT from 0 V to
-* its final value (read at 39.9 us) without leaving that band. wake_up_mv (from 0 s) and wake_pd_mv
-* (from the release) are the largest excursions of OUT outside the band, above the final value or
-* below 0 V, until 39.9 us; wake_mv is the larger of the two. A buffer that does not wake has no
-* excursion to show: wake_mv gets no value unless both final values lie within 10 mV of 0.1 V.
+* wake: how cleanly the pin wakes
 .include ../ip/ribvane.sp
 .param cload=30p
-* LP: 1 = low-power mode (deck parameter lp, 0 by default); it rises with the supply
+* mode pin: lp = 1 is low-power; it rises with the supply
 .param lp=0
 Vlp lp 0 pwl(0 0 10u {lp*vdd})
+* supply ramp; PD released at 15 us
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 pwl(0 0 10u {vdd} 15u {vdd} 15.01u 0)
+* 0.1 V, where a jump is largest against the target
 Vsrc src 0 0.1
+* xup wakes during the supply ramp (PD low)
 Rsup src inup 10k
 Xup vdd 0 inup outup outup 0 t5 0 0 0 0 0 lp ribvane
 RLup outup 0 10k
 CLup outup 0 {cload}
+* xpd wakes from power-down
 Rspd src inpd 10k
 Xpd vdd 0 inpd outpd outpd pd t5 0 0 0 0 0 lp ribvane
 RLpd outpd 0 10k
@@ -28,14 +23,17 @@ CLpd outpd 0 {cload}
 Vt5 t5 0 pwl(0 0 10u {vdd})
 .option reltol=1e-5
 .control
+* run both copies
 save v(outup) v(outpd)
 tran 5n 40u
+* read the final values and the extremes
 meas tran fup find v(outup) at=39.9u
 meas tran fpd find v(outpd) at=39.9u
 meas tran hiup max v(outup) from=0 to=39.9u
 meas tran loup min v(outup) from=0 to=39.9u
 meas tran hipd max v(outpd) from=15u to=39.9u
 meas tran lopd min v(outpd) from=15u to=39.9u
+* take the largest excursion outside 0 V .. final
 let up_hi = hiup - fup
 let up_lo = -loup
 let pd_hi = hipd - fpd
@@ -60,6 +58,7 @@ let wake_mv = wake_up_mv
 if wake_pd_mv > wake_mv
   let wake_mv = wake_pd_mv
 end
+* print wake_mv only if both copies woke
 let final_up_mv = fup*1e3
 let final_pd_mv = fpd*1e3
 print final_up_mv final_pd_mv wake_up_mv wake_pd_mv

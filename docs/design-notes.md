@@ -453,6 +453,131 @@ history").
   0.3 or 0.6 V for 10 us at 30 us and back: the P unit carries 4.62, 4.65 and 4.49 uA at 79 us against
   4.61 uA before the dip (scratch runs of commit 2527abb). Only these three dips were run.
 
+## The benches
+
+Each deck of the benches opens with a one-line title and labels its steps; this section says what
+each one measures and how its figures are defined. The supply and the temperature are the corner's.
+Every deck but core_alone takes the deck parameter lp (0 by default) for the pin LP, so the same
+deck runs in low-power mode with `--at lp=1`.
+
+- **ac.** You get the follower's loop gain T from a source in series between OUT and INN. INN is a
+  MOS gate, so that source sees an open circuit on one side and OUT's low impedance on the other,
+  T = -v(out)/v(inn), and the DC point is the closed loop's. INP is fed through the DAC's 10 kOhm,
+  so the input pair's Cgs pole is in the loop; the pin carries 10 kOhm || cload (30 pF unless the
+  run sets it). The bench runs OUT = 0.1, 0.3 and 0.5 V at mid-code and at both full-scale codes and
+  prints the worst of the nine cases: gain_db (T at 0.1 Hz), ugb_mhz (where |T| = 1) and pm_deg
+  (180 deg plus the phase of T there). Each case's line also gives the second stage's DC gain
+  v(out)/v(A) (R8), how far GP follows A at DC, v(GP)/v(A) (R15), and the gain margin, -|T| in dB
+  where the phase of T reaches -180 deg (R13); gm_db is the smallest over the cases, and a case
+  whose phase stays above -180 deg up to 1 GHz prints none. The mid-code case at 0.3 V also writes
+  |T| in dB and its phase in degrees against frequency to loopgain.dat in the run's folder, for the
+  datasheet's curves; no figure reads that file.
+- **step.** You time the follower's step of the source from 0.1 to 0.5 V and back, with 10 ns
+  edges, through the DAC's 10 kOhm onto 10 kOhm || 30 pF; the buffer starts from a 10 us supply
+  ramp. settle_ns is the time from the input's rising edge until OUT stays within 0.1 % of the
+  0.4 V step (0.4 mV) of its own final value; settle_fall_ns is the same for the falling edge,
+  printed with no row. After the figures are printed, v(out) and v(inp) from 39.5 us to the end
+  (both edges) are written to step.dat in the run's folder for the datasheet's curve; no figure
+  reads that file.
+- **idd.** You read the supply current with no load, 0.3 V in and the trim at mid-code, from a
+  settled transient: the self-biased reference is started from a 10 us supply ramp, since an
+  operating point is not trusted to find it running. idd_ua is the mean current out of VDD over the
+  last 10 us of a 40 us run. The rows read it at typical.
+- **startup.** You see the self-biased reference start from a slow and a fast supply ramp and from a
+  power-down release, and what power-down really does. The reference current is read as the voltage
+  across the beta multiplier's resistor, vrb = V(VDD) - V(xdut.xbias.sp): I*RB is what the loop
+  holds (110 mV at tt, 80 to 150 mV over the corners), so a reference under half its typical value
+  (55 mV) is dead and its times get no value. Two copies of the buffer run, each on a supply of its
+  own: xdut's VDD ramps from 0 in 10 us with PD low until 40 us, and xdut1's in 1 us with PD low
+  throughout, at the same source, load and trim code. supply_us is the later of the two start-up
+  times (supply10_us and supply1_us), each from the end of its own ramp until its vrb stays within
+  2 % of its final value, read at 39.9 us; it has no value if either final vrb is under 55 mV. PD of
+  xdut then rises at 40 us and is held for 40 us, well past settling: from 45 to 50 us the bench reads
+  the supply current with OUT held at 0.3 V through 10 kOhm (idd_pd_ua), from 50 to 60 us the current
+  into OUT forced to 0 V through 10 kOhm (iout_pd0_ua), and from 60 to 70 us with OUT forced to VDD
+  (iout_pdvdd_ua; iout_pd_ua is the larger). PD falls at 80 us, and pd_us is the time from then until
+  vrb stays within 2 % of its final value. pd_us gets a value only if, while PD was high, the supply
+  current stayed under 1 uA, |I(OUT)| stayed under 1 uA at both forced levels (10 mV on the 10 kOhm),
+  and vrb fell under 10 % of its running value: a power-down that leaves the bias or an output device
+  on passes nothing here.
+- **follow.** You check the main function here. The whole buffer starts from a 10 us supply ramp
+  with PD held high, and PD is released at 15 us. The source sits at 0.1 V until 25 us, 10 us after
+  the release, and then steps to 0.2, 0.3, 0.4 and 0.5 V, 5 us a step, through the DAC's 10 kOhm onto
+  10 kOhm || 30 pF, at mid-code and with no mismatch. err_uv is the largest settled |OUT - INP|, with
+  INP read at the macro's pin at the end of each of the five levels.
+- **trimwake.** You time the trim DAC's wake-up. The whole buffer at full-scale code +31, the
+  largest trim current, follows 0.3 V through the DAC's 10 kOhm onto 10 kOhm || 30 pF; PD is held
+  high from the start and released at 2 us. wake_us is the time from the release until OUT stays
+  within 0.2 mV (2 % of the trim's 10 mV range) of its final value, the mean from 58 to 60 us, when
+  the DAC's gate line GD has long settled.
+- **wake.** You see how cleanly the pin wakes. Two copies of the buffer follow 0.1 V, the lowest
+  level, where a wake-up jump is largest against the target, through the DAC's 10 kOhm onto
+  10 kOhm || cload (30 pF unless the run sets it), at mid-code, on a supply that ramps from 0 to VDD
+  in 10 us. xup has PD low throughout and wakes during the ramp; xpd has PD high through the ramp,
+  released at 15 us, and wakes from power-down. With the output off the pin rests at 0 V on its
+  10 kOhm, so a clean wake moves OUT from 0 V to its final value (read at 39.9 us) without leaving
+  that band. wake_up_mv (from 0 s) and wake_pd_mv (from the release) are the largest excursions of
+  OUT outside the band, above the final value or below 0 V, until 39.9 us, and wake_mv is the larger.
+  A buffer that does not wake has no excursion to show, so wake_mv gets no value unless both final
+  values lie within 10 mV of 0.1 V.
+- **noise.** You read the follower's input-referred noise density at 10 kHz from .noise, with
+  0.3 V in and 10 kOhm || 30 pF on OUT. INP is fed through the DAC's 10 kOhm made noiseless, so
+  en_nv is the buffer's own noise. The run uses ngspice's default solver, since KLU breaks .noise,
+  and the sweep starts on 10 kHz because meas cannot read a noise plot: its first point is the
+  figure.
+- **psrr.** You read the follower's supply rejection at 10 kHz: 1 V of AC on VDD with the input
+  source quiet, and psrr_db = -20 log10 |v(out)/v(vdd)|, since the follower's signal gain is one.
+  The source is the DAC's 10 kOhm, OUT carries 10 kOhm || 30 pF, and the trim is at mid-code.
+- **core_alone.** You run the drawn core rv_core by itself for the row of its own sign-off
+  configuration (core_quiescent). The bias lines come as rv_bias gives them: PB from a
+  diode-connected P unit (pfet_01v8_lvt w=20 l=2) and NB from a diode-connected N unit
+  (nfet_01v8_lvt w=10 l=2), each fed by a 5 uA bench source. D3 ends in a diode-connected
+  nfet_01v8_lvt, as the fold's load XM3 (w=20 l=4) would take it. A behavioural loop of 1e4 V/V
+  drives node A so that OUT sits at 0.3 V into 10 kOhm, and it also takes the class-AB current that
+  the fold takes in the buffer. PD is low and the mode lines are at full speed (LPM low, LPMB
+  high). From the operating point the bench prints idd_ua, the core's supply current (the output
+  stage's quiescent current, the load's 30 uA and the class-AB, cascode-bias and replica branches),
+  iq_ua (idd_ua less the load's V(OUT)/10 kOhm), va_mv (V(A), the output NMOS's V_GS), itwin_ua
+  (the twin's current into D3) and ia_ua (the current that the loop takes from A).
+- **bias_op.** You run rv_bias alone, loaded by one P unit (pfet_01v8_lvt w=20 l=2) on PB and one
+  N unit (nfet_01v8_lvt w=10 l=2) on NB, each with its drain held at its own gate line's level, so
+  that each copies its diode exactly: iu_p_ua is the current of MP1's branch and iu_n_ua that of
+  MN2's, and iu_ratio is their ratio (R18). The block starts from a 10 us supply ramp with LP (deck
+  parameter lp) rising with the supply, and PD is pulsed from 40 to 60 us. At 39.9 us the bench reads
+  PB and NB, I*RB (vrb_mv, about 110 mV at tt by design), the start-up node XS (xs_mv, near 0 once
+  running), the pull-up's node XE2 (pullup_mv) and the mode line LPM (lpm_v). release_margin is the
+  saturated sink of a copy of MSD on NB against the current of an always-on copy of the pull-up
+  (MSE, MSE2 and MSU, its drain at VSS; isu_na); R18 asks at least 3. The real pull-up runs only until
+  the core is released (MSE2, gate PDCB), so the figure is that of the pull-up while it runs.
+  idd_bias_ua is the block's own supply current, the P unit's and the pull-up copy's excluded;
+  idd_pd_ua is the same in power-down, averaged over 50 to 59.9 us with the units' gates pulled off,
+  and iu_p_pd_ua is the P unit's own leakage, which it leaves out. The power-down figures are
+  averages because one time point of i(vdd) carries the integrator's capacitive noise (+-20 nA).
+- **input_op.** You read rv_input's operating points with the whole buffer as its fixture: rv_bias
+  feeds it and rv_core loads node A as in use, closed as a follower through the DAC's 10 kOhm, with
+  10 kOhm on OUT and the trim at mid-code. At INP = 0.1, 0.3 and 0.5 V the bench prints the tail
+  current, gm1, V(A), V(D3), V(X), the load's current and gm3, I*RB and the headroom margins of the
+  plan, each in mV and met when not negative: tail_margin_mv = VDD - V(S) - V_DSAT(tail) - 50 mV
+  (tightest at 0.5 V, slow, cold and 1.62 V), pair_margin_mv = V(S) - V(X4) - V_SDSAT(XM1) - 50 mV,
+  with X4 the fold's node under the pair's drain (tightest at 0.1 V, fast and hot), the load margin
+  V(X) - V_DSAT(XM4) - 50 mV and the cascode margin V(A) - V(X) - V_DSAT(XMC4) - 50 mV. It then
+  prints the worst tail and pair margins over the three levels. Device quantities are read from the
+  schematic of the input stage.
+- **core_op.** You read rv_core's operating points (class-AB control, output stage, compensation
+  network) with the whole buffer as its fixture, closed as a follower through the DAC's 10 kOhm,
+  with 10 kOhm on OUT and the trim at mid-code. At OUT = 0.1, 0.3 and 0.5 V the bench prints the
+  output stage's quiescent current, V(A) and V(GP), gm of both output devices, the floating pair's
+  currents, the top source's current less its twin's (what lands on node A: only mismatch should,
+  R3 and R14), and k = Rc * (gm_outN + gm_outP), with Rc the transmission gate's channel resistance
+  at V_DS = 0, 1 over the gds of its two halves (the plan asks k of at least 1.5 at every corner and
+  a spread of at most 2 : 1, R9 and R13). It also prints MTC's margin, V_SD(MTC) - V_DSAT(MTC) -
+  50 mV, and MT's V_SD - V_DSAT (R14), and from a 1 mV step of INP around each level how far GP
+  follows A, v(GP)/v(A) (R15, at least 0.8). Over the levels it prints iab_na (the largest |top less
+  twin|), gpa_min, k_min, k_max, and the headroom of the translinear stacks, met when not negative:
+  nstack_margin_mv = VDD - V(VBN) - V_SDSAT(MTN) - 70 mV and pstack_margin_mv = V(VBP) -
+  V_DSAT(MSP) - 70 mV. Device quantities are read from the schematic, so with an extracted core you
+  run it with `signoff sim --schematic`.
+
 ## Review findings: history
 
 The review table (Ribvane design review table) gives each finding of the design review one line.
