@@ -16,8 +16,8 @@ or margin is lost or a figure reads better than the circuit while the rows can s
 
 Runs named in the table:
 
-- *ribvane*: ``signoff sim signoff/ribvane.toml BENCH --corner tt,ss,ss_hot,ff``, or
-  ``signoff run signoff/ribvane.toml`` where a row says *run*. Figures marked *extracted* have the
+- *ribvane*: ``signoff sim signoff/ribvane.toml BENCH --corner tt,ss,ss_hot,ff`` unless the row
+  names its corners, or ``signoff run signoff/ribvane.toml`` where a row says *run*. Figures marked *extracted* have the
   core's extracted netlist at commit 6b32eda (the trim at commit 545be3a); the others are on the
   schematic netlists at commit d4a4fba (revision 2 of the input stage and the core), or name their
   commit.
@@ -118,7 +118,8 @@ Runs named in the table:
      - high
      - PD held 40 us; supply and OUT currents read; pd_us only when both are under 1 uA
      - startup; rows power_down_supply, power_down_out_leakage; fault pd_without_effect
-     - fixed: fault caught; 0.74 uA worst (ff, extracted); OUT 0.16 uA worst (crossing)
+     - fixed: fault caught; power-down supply 0.74 uA worst (ff, extracted); OUT 0.16 uA worst
+       (crossing)
    * - S2
      - ac bench left out the 10 kOhm source at INP
      - medium
