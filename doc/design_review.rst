@@ -7,7 +7,7 @@ first cut), R13 to R17 (revision 2), R18 to R21 (revision 3: the low-power mode,
 layout, the macro) and R22 to R26 (revision 4: the low-power mode as mirror ratios). Each row gives
 the failing case, its severity, the fix or the reason for none, and the bench, test or run that
 covers it with its status now. The history behind the rows is in the design notes (Design notes,
-section "Review findings: history").
+section Review findings: history).
 
 Severity is judged from the finding's own case as the plan stood: **high** when a row of the
 specification would fail or a broken circuit would pass its checks, **medium** when a plan budget
@@ -17,10 +17,10 @@ or margin is lost or a figure reads better than the circuit while the rows can s
 Runs named in the table:
 
 - *ribvane*: ``signoff sim signoff/ribvane.toml BENCH --corner tt,ss,ss_hot,ff`` unless the row
-  names its corners, or ``signoff run signoff/ribvane.toml`` where a row says *run*. Figures marked *extracted* have the
-  core's extracted netlist at commit 6b32eda (the trim at commit 545be3a); the others are on the
-  schematic netlists at commit d4a4fba (revision 2 of the input stage and the core), or name their
-  commit.
+  names its corners, or ``signoff run signoff/ribvane.toml`` where a row says *run*. Figures marked
+  *extracted* have the core's extracted netlist at commit 6b32eda (the trim at commit 545be3a); the
+  others are on the schematic netlists at commit d4a4fba (revision 2 of the input stage and the
+  core), or name their commit.
 - *crossings*: ``signoff sim crossings/crossings.toml BENCH`` at the five crossing corners (Crossings,
   where each section says which circuit it ran).
 - *core*: ``signoff run signoff/rv_core.toml`` (the drawn core: DRC, LVS, extraction, its row).

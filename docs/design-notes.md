@@ -581,8 +581,8 @@ deck runs in low-power mode with `--at lp=1`.
 ## Review findings: history
 
 The review table (Ribvane design review table) gives each finding of the design review one line.
-This section keeps what those lines leave out: where the first cut stood, and which answers of
-revision 3 revision 4 has replaced.
+This section keeps what those lines leave out: where the first cut stood, and which of revision 3's
+answers revision 4 has replaced.
 
 - **Where the first cut stood.** Before the fold, the pair's margin at INP = 0.1 V was -31 mV at ff
   (R1), the untrimmed follower was 4.06 mV off at ff (R2), and the top source less its twin put
