@@ -331,15 +331,17 @@ others name their run.
 
 Figures from `signoff sim signoff/ribvane.toml BENCH --corner C [--at lp=1]` with the core extracted
 unless marked (schematic core: `--schematic`); "a copy of commit X" is that commit's tree with the one
-change named, run the same way and not kept.
+change named, run the same way and not kept. This section is the history of revision 3, in which LP
+lengthened RB; revision 4 makes the mode with mirror ratios instead (section "Review findings:
+history").
 
-- **RB alone sets the mode's current, but not in proportion.** RB x 3 (a segment of 2 RB shorted at
+- **RB alone set the mode's current, but not in proportion.** RB x 3 (a segment of 2 RB shorted at
   full speed) gave 145.6 uA of supply at tt in low-power mode against 341.7 uA at full speed (idd,
   tt, a copy of commit 0ee87d7 without RC's segment), while the P unit's current fell to 0.32 of its
-  full-speed value. Cause: RC is not switched, so the top source MT's V_SD (I_U * RC) fell with I_U and
+  full-speed value. Cause: RC was not switched, so the top source MT's V_SD (I_U * RC) fell with I_U and
   MT left saturation (V_SD - V_DSAT = -16 mV, core_op, tt, lp = 1, schematic core); its current fell,
   the floating pair's with it, and the translinear loop raised Iq to 0.42 of its full-speed value
-  (98.5 against 232.8 uA). Fix: RC's segment in RB's ratio (R19): MT keeps +74 mV, Iq 85 uA and the
+  (98.5 against 232.8 uA). Fix: RC's segment in RB's ratio (R19): MT kept +74 mV, Iq 85 uA and the
   supply 133 uA at RB x 3; then RB x 3.5 (x 4: 106 uA but 1.04 MHz at ss_hot): 117.7 uA at tt and
   1.17 MHz at ss_hot (idd and ac, schematic core, commit 0ee87d7 with XRBL l=200 and XRCL l=275).
 - **The start-up branch held the reference in low-power mode (R18).** At RB x 3 the start-up node XS
@@ -349,42 +351,42 @@ change named, run the same way and not kept.
   modes at the four corners, but the full-speed start-up after the 1 us ramp at ff went to 5.88 us
   (row: 5; startup, ff, commit 5f0ad75): at 125 C, leakage lifts NB to 0.3 V during the ramp and the
   wide MSD held XS down before the kick could start the reference. Fix: MSE2 (gate PDCB) in series with
-  the pull-up, so that it runs only until the core is released, which is before a mode can be applied;
-  MSD and MSU back at their old sizes: XS sits under 5 uV in both modes, and the start-up after the
-  supply ramp is 3.67 us worst at full speed (startup, ff, commit 85b4776).
-- **The two branch currents do not agree within 2 % (R18's figure).** With each unit copy's drain held
+  the pull-up, so that it runs only until the core is released (in revision 3 that came before a mode
+  could be applied); MSD and MSU back at their old sizes: XS sat under 5 uV in both modes, and the
+  start-up after the supply ramp was 3.67 us worst at full speed (startup, ff, commit 85b4776).
+- **The two branch currents did not agree within 2 % (R18's figure).** With each unit copy's drain held
   at its own diode's level (so that it copies the branch exactly), P against N is 1.06 to 1.11 at full
   speed and 1.12 to 1.20 in low-power mode (bias_op, four corners, commit 85b4776): MN1 works at the
   V_DS of PB (about 1.2 V), MN2 at its diode's (0.5 V), and the l=2 LVT devices' DIBL grows as they go
   deeper into weak inversion. Attempt: diode-connected cascodes in MN1's and MP2's drains: 1.02 at tt at
   full speed and 1.065 in low-power mode, but I_U fell from 4.57 to 3.71 uA (the loop's balance moved),
-  which would need RB retuned and the whole buffer rerun (a copy of commit 0ee87d7); not kept. The
-  tail, the top source, MT2 and the DAC's reference are all on PB (the P branch), so the LSB and the
-  first stage do not see the ratio; the N side sets the class-AB's P stack and the cascode bias. Open
-  (pending, budget_bias_balance).
+  which would need RB retuned and the whole buffer rerun (a copy of commit 0ee87d7); not kept. In
+  revision 3 the tail, the top source, MT2 and the DAC's reference were all on PB (the P branch), so the
+  LSB and the first stage did not see the ratio; the N side set the class-AB's P stack and the cascode
+  bias. Open (pending, budget_bias_balance).
 - **The DAC's reference on a line of its own (R20) slowed the trim's wake-up.** MR (and the sense copy
   MRS) on PR, a P unit diode fed by an N unit copy, took PB's load down by 3,080 um2: the start-up after
   the supply ramp fell to 2.81 us at ff (startup, four corners, commit dec831d). But PR's 24 pF is
   slewed by one unit current, about 5 us at ss: the DAC's kick began only then, and the trim's wake-up
   rose to 5.11 us at ss (trimwake, row 5; commit dec831d) and 11.5 us in low-power mode; PR's N copy also leaked 0.3 uA in power-down at ff. MR went back on PB (commit
   5f0ad75); the start-up budget of 2 us stays open (pending, budget_startup).
-- **One trim code, two modes: the LSB follows I*RB's change (R19).** The pair's gm1 falls less than its
-  current as the mode lowers it, so with MR alone the LSB fell to 0.86 of its full-speed value. A share
+- **One trim code, two modes: the LSB followed I*RB's change (R19).** The pair's gm1 fell less than its
+  current as the mode lowered it, so with MR alone the LSB fell to 0.86 of its full-speed value. A share
   MRX of a third of MR over-corrected: 1.168 at tt. At 22/154.2 of MR: 1.001 at tt, but 1.080 at ss and
   0.918 at ff (trimdac's lsb_ratio, `--samples 0`, schematic core, commit e69e373): with gm1 = c/RB,
-  the LSB goes as I*RB, whose change between modes differs by corner (110 to 97 mV at tt, 82 to 77 at
-  ss, 145 to 121 at ff, bias_op). The offset rows hold (lp_offset_tt, lp_offset_corners); the plan's
-  +-5 % does not (pending, budget_lsb_ratio).
+  the LSB went as I*RB, whose change between modes differed by corner (110 to 97 mV at tt, 82 to 77 at
+  ss, 145 to 121 at ff, bias_op). The offset rows held (lp_offset_tt, lp_offset_corners); the plan's
+  +-5 % did not (pending, budget_lsb_ratio).
 - **The mode logic leaked in power-down.** Minimum-length gates on LP, N3 and KB passed 0.3 uA at ff,
   125 C with PD high (the power-down supply read 1.05 uA, row 1; startup, ff, commit 85b4776; device
   currents from the operating point with PD high). Fix: l=0.5, as the other gates that sit off in
   power-down: 0.76 uA.
 - **A change of mode kicked the pin by 32 mV (R20).** With RB's and RC's switches driven straight from
   LPI, OUT moved 22 to 32 mV at the edge, even at mid-code (modechange, four corners, `signoff run`
-  at commit f9321b6). Cause, from the waveforms (tt and ss_hot): RB's step moves the reference's N side
-  (a few pF) within 50 ns while PB (about 25 pF) takes a microsecond, so the class-AB's P stack and the
-  cascode bias (both on NB) move ahead of the top source (on PB): OUT -11 mV at tt when LP rises; and
-  RC's step moves the cascode bias VCP at once, which pushes GP: +9 mV at ss_hot when LP falls. Attempts:
+  at commit f9321b6). Cause, from the waveforms (tt and ss_hot): RB's step moved the reference's N side
+  (a few pF) within 50 ns while PB (about 25 pF) took a microsecond, so the class-AB's P stack and the
+  cascode bias (both on NB) moved ahead of the top source (on PB): OUT -11 mV at tt when LP rose; and
+  RC's step moved the cascode bias VCP at once, which pushed GP: +9 mV at ss_hot when LP fell. Attempts:
   NB to the core through 150 kOhm and a 5 pF MOS capacitor to VDD: 6.8 mV at tt, but the wake-up
   excursion rose from 5.6 to 9.6 mV at tt; half that capacitor: 10.2 mV at ss_hot; with RC's switch
   also on a slowed line (LPC): 8.6 mV at ss_hot, but the capacitor to VDD carried the supply ramp into
@@ -396,24 +398,24 @@ change named, run the same way and not kept.
   while the slow, cold wake sequence releases the core 0.37 us after PD; bypassing RNF until the lift
   ends loads the reference's own N node with the 1 pF and gave 206 mV (the kick then drives PB to
   0.59 V against its 0.86 V and both wake ramps run short). Kept: LPC alone, with RB's switch on LPI
-  and no filter on NB: the wake-up excursion is back at 3.6 mV at ss, and the mode change moves the
-  pin by 19 to 28 mV (modechange, four corners, commit b4cbca1). Open
-  (pending): a filter on NB needs a wake sequence that waits for it, or a capacitor that does not
-  load the reference while it starts.
-- **Back within 0.3 mV takes 7 to 9 us at full-scale codes (R20's 0.8 us budget).** At mid-code the
-  pin settles within 3.1 us; at +-31 the trim DAC's gate line GD lags the tail: its time constant is
-  C/gm of 48 diode units, about 0.6 us at full speed and 1.3 us in low-power mode, and PB itself takes
-  about a microsecond, so the DAC's current and gm1 differ by more than 3 % (0.3 mV of a 10 mV
+  and no filter on NB: the wake-up excursion was back at 3.6 mV at ss, and the mode change moved the
+  pin by 19 to 28 mV (modechange, four corners, commit b4cbca1). It stayed open (pending): a filter on
+  NB would have needed a wake sequence that waits for it, or a capacitor that does not load the
+  reference while it starts.
+- **Back within 0.3 mV took 7 to 9 us at full-scale codes (R20's 0.8 us budget).** At mid-code the
+  pin settled within 3.1 us; at +-31 the trim DAC's gate line GD lagged the tail: its time constant was
+  C/gm of 48 diode units, about 0.6 us at full speed and 1.3 us in low-power mode, and PB itself took
+  about a microsecond, so the DAC's current and gm1 differed by more than 3 % (0.3 mV of a 10 mV
   correction) for several time constants. Attempts: the abrupt switches, 9.1 us (ss_hot); NB filtered,
-  9.4 us; NB filtered and LPC, 9.4 us. The budget needs a faster DAC line (more diode units or a shorter
-  unit, which moves the LSB's matching) or a slower first stage; open (pending).
-- **The low-power start-up and trim wake-up miss 5 us.** The macro wakes at full speed and then moves to
-  low power, and the reference settles to 2 % of its low-power level at the low-power pace (about four
+  9.4 us; NB filtered and LPC, 9.4 us. The budget needed a faster DAC line (more diode units or a shorter
+  unit, which moves the LSB's matching) or a slower first stage; it stayed open (pending).
+- **The low-power start-up and trim wake-up missed 5 us.** The macro woke at full speed and then moved
+  to low power, and the reference settled to 2 % of its low-power level at the low-power pace (about four
   time constants of 1.2 us at ss_hot). Attempts: LP applied after the wake sequence and the kick (R20),
   6.94 us after the supply ramp and 6.85 us after PD release at ss_hot; LP applied at the lift's end
   without waiting for the kick, 6.95 and 7.04 us (a copy of commit b66bdf4); the DAC's reference on its
-  own line (above), 5.95 and 6.71 us, both at ss (commit dec831d). The trim wake-up at code +31 follows the DAC's line after the change:
-  8.4 to 11.9 us. Both stay open with their figures (pending).
+  own line (above), 5.95 and 6.71 us, both at ss (commit dec831d). The trim wake-up at code +31 followed the DAC's line after the change:
+  8.4 to 11.9 us. Both stayed open with their figures (pending).
 - **The pin's kick at 10 pF is not the start-up kick's depth.** The waveform of the wake bench at
   10 pF (tt, commit b4cbca1) shows PB pulled to 1.15 V (its level 1.21 V) within 100 ns of the PD
   release, the tail turning on and its source S rising from 0.78 to 1.20 V and back to 0.91 V within
@@ -432,14 +434,14 @@ change named, run the same way and not kept.
   judged against the low-power figures, and the pending rows miss in either mode, so `make crossings
   LP=1` stopped after ac. Fix: a bench whose every row reads met or missed goes on (the misses are
   printed); a bench with no complete table stops the target (commit f77a6a8).
-- **The change of mode in the waveform: the return to full speed kicks hardest.** OUT of the three
+- **The change of mode in the waveform: the return to full speed kicked hardest.** OUT of the three
   copies in modechange at tt (a scratch copy of the run folder of `signoff run signoff/ribvane.toml`,
   commit 2527abb, writing OUT, PB, NB, LPI and LPC; plain ngspice without the sign-off's start-up
-  file): when LP rises OUT dips 9 mV within 40 ns, when it falls OUT jumps +22 mV within 70 ns, alike
-  at codes 0 and +-31, then the full-scale codes drift back over 3 to 5 us. NB steps at once at both
-  edges (0.508 to 0.44 V and back), PB follows with a time constant of about a microsecond (1.21 to
-  1.30 V), LPC rises 10 to 90 % in 0.84 us. So the open excursion (pending, mode_change_glitch) is
-  the falling edge's: shorting RB's segment raises NB ahead of PB.
+  file): when LP rose OUT dipped 9 mV within 40 ns, when it fell OUT jumped +22 mV within 70 ns, alike
+  at codes 0 and +-31, then the full-scale codes drifted back over 3 to 5 us. NB stepped at once at both
+  edges (0.508 to 0.44 V and back), PB followed with a time constant of about a microsecond (1.21 to
+  1.30 V), LPC rose 10 to 90 % in 0.84 us. So the open excursion (pending, mode_change_glitch) was
+  the falling edge's: shorting RB's segment raised NB ahead of PB.
 - **The start-up fault's patch applied only with fuzz.** tests/faults/startup_cut.patch had been made
   against the netlist with NB filtered (a node NBD); with the filter taken out, `patch` placed it with
   a fuzz of 2 and joined MSS's drain to a new net NBD that nothing else touched, not to NB as its
@@ -450,3 +452,162 @@ change named, run the same way and not kept.
   supply dip?** rv_bias alone (bias_op's deck at tt, full speed, PD low), VDD dropped from 1.8 V to 0,
   0.3 or 0.6 V for 10 us at 30 us and back: the P unit carries 4.62, 4.65 and 4.49 uA at 79 us against
   4.61 uA before the dip (scratch runs of commit 2527abb). Only these three dips were run.
+
+## The benches
+
+Each deck of the benches opens with a one-line title and labels its steps; this section says what
+each one measures and how its figures are defined. The supply and the temperature are the corner's.
+Every deck but core_alone takes the deck parameter lp (0 by default) for the pin LP, so the same
+deck runs in low-power mode with `--at lp=1`.
+
+- **ac.** You get the follower's loop gain T from a source in series between OUT and INN. INN is a
+  MOS gate, so that source sees an open circuit on one side and OUT's low impedance on the other,
+  T = -v(out)/v(inn), and the DC point is the closed loop's. INP is fed through the DAC's 10 kOhm,
+  so the input pair's Cgs pole is in the loop; the pin carries 10 kOhm || cload (30 pF unless the
+  run sets it). The bench runs OUT = 0.1, 0.3 and 0.5 V at mid-code and at both full-scale codes and
+  prints the worst of the nine cases: gain_db (T at 0.1 Hz), ugb_mhz (where |T| = 1) and pm_deg
+  (180 deg plus the phase of T there). Each case's line also gives the second stage's DC gain
+  v(out)/v(A) (R8), how far GP follows A at DC, v(GP)/v(A) (R15), and the gain margin, -|T| in dB
+  where the phase of T reaches -180 deg (R13); gm_db is the smallest over the cases, and a case
+  whose phase stays above -180 deg up to 1 GHz prints none. The mid-code case at 0.3 V also writes
+  |T| in dB and its phase in degrees against frequency to loopgain.dat in the run's folder, for the
+  datasheet's curves; no figure reads that file.
+- **step.** You time the follower's step of the source from 0.1 to 0.5 V and back, with 10 ns
+  edges, through the DAC's 10 kOhm onto 10 kOhm || 30 pF; the buffer starts from a 10 us supply
+  ramp. settle_ns is the time from the input's rising edge until OUT stays within 0.1 % of the
+  0.4 V step (0.4 mV) of its own final value; settle_fall_ns is the same for the falling edge,
+  printed with no row. After the figures are printed, v(out) and v(inp) from 39.5 us to the end
+  (both edges) are written to step.dat in the run's folder for the datasheet's curve; no figure
+  reads that file.
+- **idd.** You read the supply current with no load, 0.3 V in and the trim at mid-code, from a
+  settled transient: the self-biased reference is started from a 10 us supply ramp, since an
+  operating point is not trusted to find it running. idd_ua is the mean current out of VDD over the
+  last 10 us of a 40 us run. The rows read it at typical.
+- **startup.** You see the self-biased reference start from a slow and a fast supply ramp and from a
+  power-down release, and what power-down really does. The reference current is read as the voltage
+  across the beta multiplier's resistor, vrb = V(VDD) - V(xdut.xbias.sp): I*RB is what the loop
+  holds (110 mV at tt, 80 to 150 mV over the corners), so a reference under half its typical value
+  (55 mV) is dead and its times get no value. Two copies of the buffer run, each on a supply of its
+  own: xdut's VDD ramps from 0 in 10 us with PD low until 40 us, and xdut1's in 1 us with PD low
+  throughout, at the same source, load and trim code. supply_us is the later of the two start-up
+  times (supply10_us and supply1_us), each from the end of its own ramp until its vrb stays within
+  2 % of its final value, read at 39.9 us; it has no value if either final vrb is under 55 mV. PD of
+  xdut then rises at 40 us and is held for 40 us, well past settling: from 45 to 50 us the bench reads
+  the supply current with OUT held at 0.3 V through 10 kOhm (idd_pd_ua), from 50 to 60 us the current
+  into OUT forced to 0 V through 10 kOhm (iout_pd0_ua), and from 60 to 70 us with OUT forced to VDD
+  (iout_pdvdd_ua; iout_pd_ua is the larger). PD falls at 80 us, and pd_us is the time from then until
+  vrb stays within 2 % of its final value. pd_us gets a value only if, while PD was high, the supply
+  current stayed under 1 uA, |I(OUT)| stayed under 1 uA at both forced levels (10 mV on the 10 kOhm),
+  and vrb fell under 10 % of its running value: a power-down that leaves the bias or an output device
+  on passes nothing here.
+- **follow.** You check the main function here. The whole buffer starts from a 10 us supply ramp
+  with PD held high, and PD is released at 15 us. The source sits at 0.1 V until 25 us, 10 us after
+  the release, and then steps to 0.2, 0.3, 0.4 and 0.5 V, 5 us a step, through the DAC's 10 kOhm onto
+  10 kOhm || 30 pF, at mid-code and with no mismatch. err_uv is the largest settled |OUT - INP|, with
+  INP read at the macro's pin at the end of each of the five levels.
+- **trimwake.** You time the trim DAC's wake-up. The whole buffer at full-scale code +31, the
+  largest trim current, follows 0.3 V through the DAC's 10 kOhm onto 10 kOhm || 30 pF; PD is held
+  high from the start and released at 2 us. wake_us is the time from the release until OUT stays
+  within 0.2 mV (2 % of the trim's 10 mV range) of its final value, the mean from 58 to 60 us, when
+  the DAC's gate line GD has long settled.
+- **wake.** You see how cleanly the pin wakes. Two copies of the buffer follow 0.1 V, the lowest
+  level, where a wake-up jump is largest against the target, through the DAC's 10 kOhm onto
+  10 kOhm || cload (30 pF unless the run sets it), at mid-code, on a supply that ramps from 0 to VDD
+  in 10 us. xup has PD low throughout and wakes during the ramp; xpd has PD high through the ramp,
+  released at 15 us, and wakes from power-down. With the output off the pin rests at 0 V on its
+  10 kOhm, so a clean wake moves OUT from 0 V to its final value (read at 39.9 us) without leaving
+  that band. wake_up_mv (from 0 s) and wake_pd_mv (from the release) are the largest excursions of
+  OUT outside the band, above the final value or below 0 V, until 39.9 us, and wake_mv is the larger.
+  A buffer that does not wake has no excursion to show, so wake_mv gets no value unless both final
+  values lie within 10 mV of 0.1 V.
+- **noise.** You read the follower's input-referred noise density at 10 kHz from .noise, with
+  0.3 V in and 10 kOhm || 30 pF on OUT. INP is fed through the DAC's 10 kOhm made noiseless, so
+  en_nv is the buffer's own noise. The run uses ngspice's default solver, since KLU breaks .noise,
+  and the sweep starts on 10 kHz because meas cannot read a noise plot: its first point is the
+  figure.
+- **psrr.** You read the follower's supply rejection at 10 kHz: 1 V of AC on VDD with the input
+  source quiet, and psrr_db = -20 log10 |v(out)/v(vdd)|, since the follower's signal gain is one.
+  The source is the DAC's 10 kOhm, OUT carries 10 kOhm || 30 pF, and the trim is at mid-code.
+- **core_alone.** You run the drawn core rv_core by itself for the row of its own sign-off
+  configuration (core_quiescent). The bias lines come as rv_bias gives them: PB from a
+  diode-connected P unit (pfet_01v8_lvt w=20 l=2) and NB from a diode-connected N unit
+  (nfet_01v8_lvt w=10 l=2), each fed by a 5 uA bench source. D3 ends in a diode-connected
+  nfet_01v8_lvt, as the fold's load XM3 (w=20 l=4) would take it. A behavioural loop of 1e4 V/V
+  drives node A so that OUT sits at 0.3 V into 10 kOhm, and it also takes the class-AB current that
+  the fold takes in the buffer. PD is low and the mode lines are at full speed (LPM low, LPMB
+  high). From the operating point the bench prints idd_ua, the core's supply current (the output
+  stage's quiescent current, the load's 30 uA and the class-AB, cascode-bias and replica branches),
+  iq_ua (idd_ua less the load's V(OUT)/10 kOhm), va_mv (V(A), the output NMOS's V_GS), itwin_ua
+  (the twin's current into D3) and ia_ua (the current that the loop takes from A).
+- **bias_op.** You run rv_bias alone, loaded by one P unit (pfet_01v8_lvt w=20 l=2) on PB and one
+  N unit (nfet_01v8_lvt w=10 l=2) on NB, each with its drain held at its own gate line's level, so
+  that each copies its diode exactly: iu_p_ua is the current of MP1's branch and iu_n_ua that of
+  MN2's, and iu_ratio is their ratio (R18). The block starts from a 10 us supply ramp with LP (deck
+  parameter lp) rising with the supply, and PD is pulsed from 40 to 60 us. At 39.9 us the bench reads
+  PB and NB, I*RB (vrb_mv, about 110 mV at tt by design), the start-up node XS (xs_mv, near 0 once
+  running), the pull-up's node XE2 (pullup_mv) and the mode line LPM (lpm_v). release_margin is the
+  saturated sink of a copy of MSD on NB against the current of an always-on copy of the pull-up
+  (MSE, MSE2 and MSU, its drain at VSS; isu_na); R18 asks at least 3. The real pull-up runs only until
+  the core is released (MSE2, gate PDCB), so the figure is that of the pull-up while it runs.
+  idd_bias_ua is the block's own supply current, the P unit's and the pull-up copy's excluded;
+  idd_pd_ua is the same in power-down, averaged over 50 to 59.9 us with the units' gates pulled off,
+  and iu_p_pd_ua is the P unit's own leakage, which it leaves out. The power-down figures are
+  averages because one time point of i(vdd) carries the integrator's capacitive noise (+-20 nA).
+- **input_op.** You read rv_input's operating points with the whole buffer as its fixture: rv_bias
+  feeds it and rv_core loads node A as in use, closed as a follower through the DAC's 10 kOhm, with
+  10 kOhm on OUT and the trim at mid-code. At INP = 0.1, 0.3 and 0.5 V the bench prints the tail
+  current, gm1, V(A), V(D3), V(X), the load's current and gm3, I*RB and the headroom margins of the
+  plan, each in mV and met when not negative: tail_margin_mv = VDD - V(S) - V_DSAT(tail) - 50 mV
+  (tightest at 0.5 V, slow, cold and 1.62 V), pair_margin_mv = V(S) - V(X4) - V_SDSAT(XM1) - 50 mV,
+  with X4 the fold's node under the pair's drain (tightest at 0.1 V, fast and hot), the load margin
+  V(X) - V_DSAT(XM4) - 50 mV and the cascode margin V(A) - V(X) - V_DSAT(XMC4) - 50 mV. It then
+  prints the worst tail and pair margins over the three levels. Device quantities are read from the
+  schematic of the input stage.
+- **core_op.** You read rv_core's operating points (class-AB control, output stage, compensation
+  network) with the whole buffer as its fixture, closed as a follower through the DAC's 10 kOhm,
+  with 10 kOhm on OUT and the trim at mid-code. At OUT = 0.1, 0.3 and 0.5 V the bench prints the
+  output stage's quiescent current, V(A) and V(GP), gm of both output devices, the floating pair's
+  currents, the top source's current less its twin's (what lands on node A: only mismatch should,
+  R3 and R14), and k = Rc * (gm_outN + gm_outP), with Rc the transmission gate's channel resistance
+  at V_DS = 0, 1 over the gds of its two halves (the plan asks k of at least 1.5 at every corner and
+  a spread of at most 2 : 1, R9 and R13). It also prints MTC's margin, V_SD(MTC) - V_DSAT(MTC) -
+  50 mV, and MT's V_SD - V_DSAT (R14), and from a 1 mV step of INP around each level how far GP
+  follows A, v(GP)/v(A) (R15, at least 0.8). Over the levels it prints iab_na (the largest |top less
+  twin|), gpa_min, k_min, k_max, and the headroom of the translinear stacks, met when not negative:
+  nstack_margin_mv = VDD - V(VBN) - V_SDSAT(MTN) - 70 mV and pstack_margin_mv = V(VBP) -
+  V_DSAT(MSP) - 70 mV. Device quantities are read from the schematic, so with an extracted core you
+  run it with `signoff sim --schematic`.
+
+## Review findings: history
+
+The review table (Ribvane design review table) gives each finding of the design review one line.
+This section keeps what those lines leave out: where the first cut stood, and which of revision 3's
+answers revision 4 has replaced.
+
+- **Where the first cut stood.** Before the fold, the pair's margin at INP = 0.1 V was -31 mV at ff
+  (R1), the untrimmed follower was 4.06 mV off at ff (R2), and the top source less its twin put
+  224 nA into node A at ff (R3, R14). Each of these figures is from the first cut's netlists; the
+  table gives the figures of the circuit that answered them.
+- **The trim DAC took three attempts (R4, R26).** Its carry steps missed trim_step twice, at 455 and
+  493 uV, before the one-cell units of revision 2 (section "Revision 2: the fold, the driven GP, the
+  corners"). You can see the model's law catch a slip: the planted fault bit3_unit_short (bit 3 one
+  unit short) moved err_uv to 367.8 uV in a patched copy of commit ddc52f9.
+- **The start-up branch (R18).** Before MSE2 stopped the pull-up at the core's release, the start-up
+  node XS read 591 mV at RB x 3 in low-power mode, with a release margin of 1.10 (section
+  "Revision 3: the low-power mode").
+- **Revision 3 made the low-power mode with RB (R19, R20, R21).** In revision 3, LP switched in a
+  segment of RB, so every bias current fell together; RC had a segment in RB's ratio, without which
+  MT was 16 mV short of saturation; the DAC's reference had a low-power share MRX (22/154.2 of MR),
+  which gave an LSB ratio of 0.918 to 1.080 over the corners; and the macro woke at full speed, with
+  rv_bias applying LP only after the lift and the DAC's kick (LPI = LP and N3B and KB). MR on a line
+  of its own was tried and taken back because it slowed the trim's wake-up past its row. RC's
+  segment grew the drawn core to 20,561 um2 against its 19,500 um2 budget. With those answers the
+  mode change moved the pin by 19 to 28 mV and took 7 to 9 us to settle.
+- **Revision 4 makes the mode with mirror ratios (R22 to R26).** The reference and every bias line
+  now keep their level in both modes. LP cuts 8 of the tail's 11 legs, legs of the class-AB
+  references and of the replica, and the feed of the gate line PF of the top source and its twin;
+  the trim DAC cuts sub-cells of each bit's unit. rv_bias buffers LP into the mode lines LPM and
+  LPMB, and the macro wakes in its selected mode. RB's and RC's low-power segments, the DAC's
+  low-power share and the LPI sequencing are gone, so the revision-3 figures above describe a
+  circuit that is no longer in the tree. The table marks R22 to R26 "open: being built" until their
+  runs have figures.
