@@ -16,6 +16,21 @@ the repository); every other figure names its bench, corner and commit, from
 - **The power-down inverter leaked.** At ff, 125 C its minimum-length pair passed 0.15 uA with PD
   held. Fix: l=0.5 for both devices.
 
+- **How it works.** MP1 (one P unit, diode) and MP2 (four units) share PB; RB sits in MP2's
+  source, so V_SG(MP1) = V_SG(MP2) + I_U·RB, and the mirror MN1/MN2 forces equal branch currents.
+  The solution makes gm(MP1) = c/RB. The P unit runs at the input pair's current density, so the
+  pair's gm1 is also c'/RB and the unity-gain bandwidth gm1/Cc follows RB·Cc rather than the
+  transistors' corner. Released from power-down with its gates at the rails, the core's VBN rises
+  within 15 ns while node A is still at VSS, and OUT used to jump by half a volt; so the core's
+  power-down PDC is held until the reference runs (the ramp R: an eighth of the P unit into CR),
+  and node A is then lifted for about 60 ns (the ramp R2) ahead of VBN.
+- **The mode lines (revision 4).** LP is buffered by two inverters into LPMB (not LP, the gates of
+  the NMOS leg switches) and LPM (the gates of the PMOS leg switches). Nothing else in the block
+  knows the mode: the reference, PB and NB are the same circuit and level in both modes, so the
+  start-up and the wake-up sequence are the full-speed ones, and the macro wakes in the mode that LP
+  selects. Revision 3's RB segment, its switch and the LPI/LPC sequencing (LP applied only after the
+  lift and the DAC's kick) are gone.
+
 ## rv_input and rv_trimdac
 
 - **A DAC unit fell into a broken model bin.** ngspice chooses the bin by total width, so a unit
@@ -30,6 +45,14 @@ the repository); every other figure names its bench, corner and commit, from
 - **The load cascode had 5 mV of margin at ff, 125 C** (fixture): the strong-inversion bias diode's
   V_GS rises with temperature. Fix: XMB widened from w=1.5 to w=1.8; the margin is still tight at ss
   (13 mV) and the bias does not track the corners well.
+
+- **How the input stage works (revision 4).** The pair (pfet_01v8_lvt, n-well at VDD, so body
+  effect keeps it saturated at INP = 0.1 V when fast and hot) folds into a cascoded nfet_01v8_lvt
+  mirror: XM1 (INP) drains into X4 under the A-side cascode, XM2 (INN) into X3 under the D3 side.
+  The cascodes hold X3 = X4, so the mirror is exact whatever V(A) - V(D3). XM3 carries what flows
+  into D3 (the twin's current from the core and XM2's), and XM4 mirrors it. The tail is 11 legs of
+  the P unit's density; LPM cuts 8 of them with one switch in their drain, so the tail's gate stays on
+  PB. The cascode gate's feed XMRC is held in both modes.
 
 ## rv_core (rv_classab, rv_output, rv_comp)
 
