@@ -1,14 +1,4 @@
-* rv_core: the drawn core of the Ribvane buffer: class-AB control, push-pull output, compensation.
-*
-* Ports: VDD VSS A D3 OUT PB NB PD PDB LPI
-*   A    node A: the first stage's output = gate of the output NMOS (GN).   OUT  the pin.
-*   D3   the fold's diode side in rv_input, fed by the twin of the class-AB top source (R16).
-*   PB, NB  bias gate lines of rv_bias (I_U = 5 uA).   PD, PDB  power-down (1 = off) and its inverse.
-*   LPI  1 = low-power mode (RC's segment in rv_classab); from rv_bias's slowed mode line LPC.
-* Currents (tt, 27 C): output Iq about 220 uA, class-AB 40 uA, replica 10 uA.
-* Job: only instances of the three blocks; node A is wired to GN.
-* Drawn: layout/rv_core.py draws the core; the drawn blocks carry no estimated wire loads, and the
-*   netlist extracted from the layout carries the wiring's capacitance.
+* rv_core: the drawn core, class-AB control, output stage and compensation
 .include rv_classab.sp
 .include rv_output.sp
 .include rv_comp.sp

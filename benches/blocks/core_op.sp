@@ -11,6 +11,11 @@
 * v(GP)/v(A): how far GP follows A, from a 1 mV step of INP around each level (R15; at least 0.8).
 * MTC margin: V_SD(MTC) - V_DSAT(MTC) - 50 mV, and MT's V_SD - V_DSAT (R14): the top source and its
 * cascode saturated. The top source's current less its twin's is what lands on A (R3, R14).
+* Legs: the currents of the class-AB references (MTN, MSP), the replica (MR) and PF's feed (MF), kept
+* and cut legs together; V_DS - V_DSAT of each leg that conducts (the cut legs at full speed only),
+* the drop across each leg switch that is on, what the cut legs still pass in low-power mode, and
+* PF's level as the diode's V_SG. legs_margin_mv is the worst leg over the levels (the plan asks
+* at least 50 mV); switch_drop_mv the largest switch drop.
 * Device quantities are read from the schematic (with an extracted core: signoff sim --schematic).
 .include ../../ip/ribvane.sp
 * LP: 1 = low-power mode (deck parameter lp, 0 by default)
@@ -35,6 +40,8 @@ set nworst = 1e9
 set pworst = 1e9
 set iabw = 0
 set gpaw = 1e9
+set legw = 1e9
+set swmax = 0
 let vs = @vdd[dc]
 foreach vin 0.1 0.3 0.5
   alter vsrc dc = $vin
@@ -53,8 +60,61 @@ foreach vin 0.1 0.3 0.5
   let k = rc*(gmn + gmp)*1e-3
   let va = v(xdut.a)
   let vgp = v(xdut.xcore.gp)
-  let nm = (vs - v(xdut.xcore.xclassab.vbn) - abs(@m.xdut.xcore.xclassab.xmtn.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.07)*1e3
-  let pm = (v(xdut.xcore.xclassab.vbp) - abs(@m.xdut.xcore.xclassab.xmsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]) - 0.07)*1e3
+  let nm = (vs - v(xdut.xcore.xclassab.vbn) - abs(@m.xdut.xcore.xclassab.xmtnk.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.07)*1e3
+  let pm = (v(xdut.xcore.xclassab.vbp) - abs(@m.xdut.xcore.xclassab.xmspk.msky130_fd_pr__nfet_01v8_lvt[vdsat]) - 0.07)*1e3
+  let mtnk = @m.xdut.xcore.xclassab.xmtnk.msky130_fd_pr__pfet_01v8_lvt[id]
+  let mtnl = @m.xdut.xcore.xclassab.xmtnl.msky130_fd_pr__pfet_01v8_lvt[id]
+  let mspk = @m.xdut.xcore.xclassab.xmspk.msky130_fd_pr__nfet_01v8_lvt[id]
+  let mspl = @m.xdut.xcore.xclassab.xmspl.msky130_fd_pr__nfet_01v8_lvt[id]
+  let mrk = @m.xdut.xcore.xcomp.xmrk.msky130_fd_pr__pfet_01v8_lvt[id]
+  let mrl = @m.xdut.xcore.xcomp.xmrl.msky130_fd_pr__pfet_01v8_lvt[id]
+  let mfk = @m.xdut.xcore.xclassab.xmfk.msky130_fd_pr__nfet_01v8_lvt[id]
+  let mfl = @m.xdut.xcore.xclassab.xmfl.msky130_fd_pr__nfet_01v8_lvt[id]
+  let imt = abs(@m.xdut.xcore.xclassab.xmt.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let itn = abs(mtnk + mtnl)*1e6
+  let isp = abs(mspk + mspl)*1e6
+  let imr = abs(mrk + mrl)*1e6
+  let imf = abs(mfk + mfl)*1e6
+  let vpf = (vs - v(xdut.xcore.xclassab.pf))*1e3
+  let vbn = v(xdut.xcore.xclassab.vbn)
+  let vbp = v(xdut.xcore.xclassab.vbp)
+  let vg = v(xdut.xcore.xcomp.vg)
+  let vpfn = v(xdut.xcore.xclassab.pf)
+  let mk1 = (vs - vbn - abs(@m.xdut.xcore.xclassab.xmtnk.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+  let mk2 = (vbp - abs(@m.xdut.xcore.xclassab.xmspk.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+  let mk3 = (vs - vg - abs(@m.xdut.xcore.xcomp.xmrk.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+  let mk4 = (vpfn - abs(@m.xdut.xcore.xclassab.xmfk.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+  let ml1 = (vs - v(xdut.xcore.xclassab.tnl) - abs(@m.xdut.xcore.xclassab.xmtnl.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+  let ml2 = (v(xdut.xcore.xclassab.spl) - abs(@m.xdut.xcore.xclassab.xmspl.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+  let ml3 = (vs - v(xdut.xcore.xcomp.rl) - abs(@m.xdut.xcore.xcomp.xmrl.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+  let ml4 = (v(xdut.xcore.xclassab.fl) - abs(@m.xdut.xcore.xclassab.xmfl.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+  let sw1 = (v(xdut.xcore.xclassab.tnl) - vbn)*1e3
+  let sw2 = (vbp - v(xdut.xcore.xclassab.spl))*1e3
+  let sw3 = (v(xdut.xcore.xcomp.rl) - vg)*1e3
+  let sw4 = (vpfn - v(xdut.xcore.xclassab.fl))*1e3
+  set pfv = "$&vpf"
+  let lpv = v(lp)
+  echo "OUT $vin V: VBN $&vbn V, VBP $&vbp V, VG $&vg V, PF $&vpfn V"
+  echo "OUT $vin V: legs MTN $&itn uA, MSP $&isp uA, MR $&imr uA, PF's feed $&imf uA, MT $&imt uA, V_SG of PF $&vpf mV"
+  echo "OUT $vin V: kept legs' V_DS - V_DSAT: MTN $&mk1, MSP $&mk2, MR $&mk3, feed $&mk4 mV"
+  let lw = min(min(mk1, mk2), min(mk3, mk4))
+  if lpv < 0.9
+    echo "OUT $vin V: cut legs' V_DS - V_DSAT: MTN $&ml1, MSP $&ml2, MR $&ml3, feed $&ml4 mV; switch drops $&sw1, $&sw2, $&sw3, $&sw4 mV"
+    let lw = min(lw, min(min(ml1, ml2), min(ml3, ml4)))
+    let swm = max(max(abs(sw1), abs(sw2)), max(abs(sw3), abs(sw4)))
+    if swm > $swmax
+      set swmax = "$&swm"
+    end
+  else
+    let lk = abs(mtnl)*1e9
+    let lk2 = abs(mspl)*1e9
+    let lk3 = abs(mrl)*1e9
+    let lk4 = abs(mfl)*1e9
+    echo "OUT $vin V: cut legs pass MTN $&lk, MSP $&lk2, MR $&lk3, feed $&lk4 nA"
+  end
+  if lw < $legw
+    set legw = "$&lw"
+  end
   echo "OUT $vin V: Iq $&iq uA, V(A) $&va V, V(GP) $&vgp V, gm_outN $&gmn mS, gm_outP $&gmp mS, floating N $&ifn uA, P $&ifp uA, top - twin $&iab nA, Rc $&rc ohm, k $&k, MTC margin $&mtcm mV, MT V_SD - V_DSAT $&mtm mV"
   if k < $kmin
     set kmin = "$&k"
@@ -85,6 +145,9 @@ foreach vin 0.1 0.3 0.5
   alter vsrc dc = $vin
 end
 echo "iab_na = $iabw"
+echo "legs_margin_mv = $legw"
+echo "switch_drop_mv = $swmax"
+echo "pf_vsg_mv = $pfv"
 echo "gpa_min = $gpaw"
 echo "k_min = $kmin"
 echo "k_max = $kmax"
