@@ -1,7 +1,7 @@
 * rv_classab: floating class-AB control and the fold's top source
 .subckt rv_classab VDD VSS GP GN D3 PB NB PD PDB LPM LPMB
 * --- top source and its twin, on PF ---
-* MT: 10 uA at full speed, w=140 l=7 (980 um2) at the P unit's density, so that MT against MT2
+* MT: 9 uA at tt, w=140 l=7 (980 um2), about the P unit's density, so that MT against MT2
 *   is about 0.3 mV at node A (R17). Drawn as two halves of five 14 um fingers, an ABBA quad with MT2.
 *   Every finger stays on in both modes: only PF's level moves, so the mismatch scales with the
 *   current and the full-speed code holds (R23).
@@ -15,12 +15,16 @@ XMT2C TW VCP TC2 VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4
 *   MTC's V_SD (R14). Its n-well is on its source, as MFP's, so its V_SG copies MFP's.
 XMCP D3 VBP TW TW sky130_fd_pr__pfet_01v8_lvt w=40 l=0.6 nf=10 ad=5.8 as=6.96 pd=45.8 ps=54.96
 * --- PF, the top source's gate line ---
-* MPF: the diode of PF, half of MT at MT's density and length (w=70 l=7), so 5 uA sets MT and MT2 at 10 uA.
+* MPF: PF's diode, half of MT at MT's density and length (w=70 l=7): its feed sets MT and MT2 at twice it.
+*   PF carries about 20 pF of gate, so in low-power mode it settles slower than the plan's 0.1 us.
 XMPF PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=70 l=7 nf=5 ad=12.18 as=12.18 pd=85.74 ps=85.74
-* MFK, MFL: PF's feed, 11 legs of w=0.91 l=2 on NB (the N unit's density, 5 uA); 3 kept, 8 cut.
+* MFK, MFL: PF's feed, 11 legs of w=1.7 l=4 on NB, about 4.7 uA at tt; 3 kept, 8 cut. l=4, not the
+*   unit's 2: legs of w=1 l=2 fall in a narrow-width model bin whose current moved -30 % at ss and
+*   +40 % at ff against tt, and MT at ff left saturation.
 XMFK PF NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.1 l=4 nf=3 ad=0.986 as=0.986 pd=7.96 ps=7.96
 XMFL FL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=4 nf=8 ad=1.972 as=2.465 pd=15.92 ps=19.9
-* SFL: cuts MFL in its drain (LPMB low); w=1 drops about 2 mV at ss.
+* SFL: cuts MFL in its drain (LPM high). A PMOS, since PF sits 0.88 to 1.57 V up (ss to ff), where an
+*   nfet_01v8 switch dropped 178 mV at ss; LVT, since a regular-Vt one is near cut-off at ss.
 XSFL PF LPM FL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * PDF: PF to VDD in power-down, so MT and MT2 are off.
 XPDF PF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -38,10 +42,12 @@ XMCB VCP VCP RCB VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=7.25 as=8.7 pd
 * RC: 110 squares of res_high_po (about 1.38 RB), so I_U*RC tracks MT's V_DSAT over the corners.
 XRC VDD RCB VSS sky130_fd_pr__res_high_po w=1 l=110
 * --- N translinear loop ---
-* MTN: 11 legs of w=2.75 l=2 on PB (7.5 uA at full speed); 3 kept, 8 cut.
+* MTN: 11 legs of w=2.12 l=2 on PB, 7.4 uA at tt; 3 kept, 8 cut. Narrow legs carry about 40 % more
+*   current a square than the P unit's 10 um fingers, hence w=2.12 rather than 2.75.
 XMTNK VBN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.36 l=2 nf=3 ad=1.23 as=1.23 pd=9.64 ps=9.64
 XMTNL TNL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.96 l=2 nf=8 ad=2.459 as=3.074 pd=19.28 ps=24.1
-* STN: cuts MTNL in its drain (LPM high); w=4 drops about 5 mV at ss.
+* STN: cuts MTNL in its drain (LPM high); w=16 drops 3 to 6 mV. l=0.25: at l=0.15 it passed 0.3 uA
+*   in low-power mode at ff, 125 C.
 XSTN VBN LPM TNL VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45
 * MNa: MFN's loop partner, equal to it; its source sits near V(A) as MFN's does.
 XMNa VBN VBN XN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
@@ -53,10 +59,11 @@ XMPa YP YP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.16
 * MPb: MFP's loop partner, w=12 l=0.6; n-well on its source. w=8 left the P stack 15 mV short at
 *   ss, -40 C with the wells at VDD; w=12 restores Iq without the body effect.
 XMPb VBP VBP YP YP sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 nf=3 ad=2.32 as=2.32 pd=18.32 ps=18.32
-* MSP: 11 legs of w=1.36 l=2 on NB (7.5 uA at full speed); 3 kept, 8 cut.
+* MSP: 11 legs of w=1.75 l=2 on NB, 7.6 uA at tt; 3 kept, 8 cut.
 XMSPK VBP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.25 l=2 nf=3 ad=1.015 as=1.015 pd=8.16 ps=8.16
 XMSPL SPL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=2 nf=8 ad=2.03 as=2.537 pd=16.32 ps=20.4
-* SSP: cuts MSPL in its drain (LPMB low); w=1 drops about 3 mV at ss.
+* SSPN, SSPP: MSPL's drain switch, a transmission gate (LPMB low, LPM high cut it): VBP sits at
+*   0.30 V at ss and 1.40 V at ff, which no single switch passes at both ends.
 XSSPN VBP LPMB SPL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSSPP VBP LPM SPL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * --- power-down: floating pair off ---

@@ -1,10 +1,10 @@
 * rv_comp: Miller compensation, Cc in series with a replica-biased transmission gate
 .subckt rv_comp VDD VSS A OUT PB NB PD LPM LPMB
 * --- replica of the output NMOS, sets the gate's bias VG ---
-* MR: 11 legs of w=3.64 l=2 on PB (10 uA at full speed); 3 kept, 8 cut, so k holds in both modes.
+* MR: 11 legs of w=2.9 l=2 on PB, 9.9 uA at tt; 3 kept, 8 cut, so k holds in both modes.
 XMRK VG PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8.7 l=2 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
 XMRL RL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=23.2 l=2 nf=8 ad=3.364 as=4.205 pd=25.52 ps=31.9
-* SRL: cuts MRL in its drain (LPM high); w=4 drops about 7 mV at ss.
+* SRL: cuts MRL in its drain (LPM high); w=16 l=0.25 drops 4 to 8 mV and leaks 0.1 nA when cut.
 XSRL VG LPM RL VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45
 * D2: top replica diode, w=11.4 l=0.25 at the output NMOS's current per square; its source near
 *   V(A), as the gate's, so both carry the same body effect.

@@ -51,10 +51,10 @@ MOS = {
     "SP":   (N, 1, 0.15, 1, 0, "VDD", "PD", "GP", "VSS"),
     # rv_classab. MT and its twin MT2 (w=140 l=7 each) are drawn as halves of 5 fingers of 14 um
     # (70 um each), placed ABBA across the channel: the centroid of both is the quad's centre.
-    "MT_a":  (PL, 14, 7, 5, 0, "TC", "PB", "VDD", "VDD"),
-    "MT_b":  (PL, 14, 7, 5, 0, "TC", "PB", "VDD", "VDD"),
-    "MT2_a": (PL, 14, 7, 5, 0, "TC2", "PB", "VDD", "VDD"),
-    "MT2_b": (PL, 14, 7, 5, 0, "TC2", "PB", "VDD", "VDD"),
+    "MT_a":  (PL, 14, 7, 5, 0, "TC", "PF", "VDD", "VDD"),
+    "MT_b":  (PL, 14, 7, 5, 0, "TC", "PF", "VDD", "VDD"),
+    "MT2_a": (PL, 14, 7, 5, 0, "TC2", "PF", "VDD", "VDD"),
+    "MT2_b": (PL, 14, 7, 5, 0, "TC2", "PF", "VDD", "VDD"),
     "MTC":  (PL, 10, 1, 10, 0, "GP", "VCP", "TC", "VDD"),
     "MT2C": (PL, 10, 1, 10, 0, "TW", "VCP", "TC2", "VDD"),
     # MCP, MFP and MPb: each in its own n-well, tied by its ring to its source (no body effect).
@@ -63,24 +63,37 @@ MOS = {
     "MFN":  (NL, 4, 0.6, 2, 0, "GP", "VBN", "A", "VSS"),
     "CBN":  (NL, 5, 2, 2, 0, "VCP", "NB", "VSS", "VSS"),
     "MCB":  (PL, 10, 1, 5, 0, "VCP", "VCP", "RCB", "VDD"),
-    "MTN":  (PL, 10, 2, 3, 0, "VBN", "PB", "VDD", "VDD"),
     "MNa":  (NL, 4, 0.6, 2, 0, "VBN", "VBN", "XN", "VSS"),
     "MNb":  (NL, 10, 0.25, 1, 0, "XN", "XN", "VSS", "VSS"),
     "MPa":  (PL, 10, 0.5, 1, 0, "YP", "YP", "VDD", "VDD"),
     "MPb":  (PL, 4, 0.6, 3, 0, "VBP", "VBP", "YP", "YP"),
-    "MSP":  (NL, 7.5, 2, 2, 0, "VBP", "NB", "VSS", "VSS"),
     "PDN":  (N, 0.42, 0.15, 1, 0, "VBN", "PD", "VSS", "VSS"),
     "PDP":  (P, 0.84, 0.15, 1, 0, "VBP", "PDB", "VDD", "VDD"),
+    # PF's diode (five 14 um fingers, as MT's halves) and its pull-up in power-down.
+    "MPF":  (PL, 14, 7, 5, 0, "PF", "PF", "VDD", "VDD"),
+    "PDF":  (P, 0.84, 0.15, 1, 0, "PF", "PDB", "VDD", "VDD"),
+    # Legs: each consumer's 3 kept legs (K) and 8 cut legs (L), one finger a leg, and the switch in
+    # the cut legs' drain (S): MTN and MSP of the translinear loops, MR of the replica, MF, PF's feed.
+    "MTNK": (PL, 2.12, 2, 3, 0, "VBN", "PB", "VDD", "VDD"),
+    "MTNL": (PL, 2.12, 2, 8, 0, "TNL", "PB", "VDD", "VDD"),
+    "STN":  (P, 4, 0.25, 4, 0, "VBN", "LPM", "TNL", "VDD"),
+    "MSPK": (NL, 1.75, 2, 3, 0, "VBP", "NB", "VSS", "VSS"),
+    "MSPL": (NL, 1.75, 2, 8, 0, "SPL", "NB", "VSS", "VSS"),
+    "SSPN": (N, 2, 0.15, 1, 0, "VBP", "LPMB", "SPL", "VSS"),
+    "SSPP": (PL, 4, 0.35, 2, 0, "VBP", "LPM", "SPL", "VDD"),
+    "MFK":  (NL, 1.7, 4, 3, 0, "PF", "NB", "VSS", "VSS"),
+    "MFL":  (NL, 1.7, 4, 8, 0, "FL", "NB", "VSS", "VSS"),
+    "SFL":  (PL, 4, 0.35, 2, 0, "PF", "LPM", "FL", "VDD"),
     # rv_comp
-    "MR":   (PL, 10, 2, 4, 0, "VG", "PB", "VDD", "VDD"),
+    "MRK":  (PL, 2.9, 2, 3, 0, "VG", "PB", "VDD", "VDD"),
+    "MRL":  (PL, 2.9, 2, 8, 0, "RL", "PB", "VDD", "VDD"),
+    "SRL":  (P, 4, 0.25, 4, 0, "VG", "LPM", "RL", "VDD"),
     "D2":   (NL, 11.4, 0.25, 1, 0, "VG", "VG", "Y1", "VSS"),
     "D1":   (NL, 11.4, 0.25, 1, 0, "Y1", "Y1", "VSS", "VSS"),
     "TG_a": (NL, 10, 0.25, 9, 0, "A", "VG", "CX", "VSS"),    # XMTN of rv_comp (19 fingers), in
     "TG_b": (NL, 10, 0.25, 10, 0, "A", "VG", "CX", "VSS"),   # two halves as MN
     "MTP":  (PL, 0.42, 1, 1, 0, "A", "VSS", "CX", "VDD"),
     "PDG":  (N, 0.42, 0.15, 1, 0, "VG", "PD", "VSS", "VSS"),
-    # rv_classab's low-power switch: it shorts XRCL at full speed (LPI = 0).
-    "MLC":  (P, 4, 0.15, 1, 0, "RCM", "LPI", "VDD", "VDD"),
 }
 
 # Rows, left to right. The nets of node A, GP, CX and OUT are kept short: the output pair, the
@@ -95,20 +108,23 @@ MOS = {
 #    within the 10 nm placement grid. Each of D2, D1 alone is one device pitch from the centre.
 # The loop partners MNa (of MFN) and MPb (of MFP) come next. The top source quad ends both rows.
 # MLC, a PMOS in its own n-well ring, takes the bottom row's free end, which costs no width.
-TOP = ["MTP", (["MPa"], ("MP_a", "MP_b")), "MPb", "MFP", "SW", "MCP", "MTC", "MT2C", "PDP", "MTN", "MR", "MCB"]
-BOTTOM = [(["D2", "MNb", "D1"], ("MN_a", "MN_b"), ("TG_a", "TG_b")), "MNa", "MFN", "SN", "SP", "PDN", "PDG", "MSP", "CBN", "MLC"]
+TOP = ["MTP", (["MPa"], ("MP_a", "MP_b")), "MPb", "MFP", "SW", "MCP", "MTC", "MT2C", ["PDP", "PDF"], ["MTNK", "MTNL"],
+       ["STN", "SRL"], ["MRK", "MRL"], "MCB"]
+BOTTOM = [(["D2", "MNb", "D1"], ("MN_a", "MN_b"), ("TG_a", "TG_b")), "MNa", "MFN", ["SN", "SP"], ["PDN", "PDG"],
+          ["MSPK", "MSPL"], ["SSPN", "SSPP"], ["MFK", "MFL"], ["CBN", "SFL"], "MPF"]
 QUAD = (["MT_a", "MT2_a"], ["MT2_b", "MT_b"])   # top row A B over bottom row B A
 
 # Channel tracks, bottom to top (met2): net -> width. VSS and VDD run next to their rows' sources;
 # the wide ones carry the output stage's current.
-TRACKS = [("VSS", 1.6), ("OUT", 1.0), ("A", 0.4), ("CX", 0.4), ("Y1", 0.4), ("VG", 0.4), ("XN", 0.4),
-          ("VBN", 0.4), ("NB", 0.4), ("PD", 0.4), ("PDB", 0.4), ("LPI", 0.4), ("D3", 0.4), ("TC", 0.4),
-          ("TC2", 0.4), ("TW", 0.4), ("VCP", 0.4), ("RCM", 0.4), ("RCB", 0.4), ("PB", 0.4), ("VBP", 0.4),
-          ("YP", 0.4), ("GP", 0.4), ("VDDO", 1.0), ("VDD", 1.6)]
-PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB", "LPI"]
+TRACKS = [("VSS", 1.6), ("OUT", 1.0), ("A", 0.4), ("CX", 0.4), ("Y1", 0.4), ("VG", 0.4), ("XN|FL", 0.4),
+          ("VBN", 0.4), ("NB", 0.4), ("PD|SPL", 0.4), ("PDB", 0.4), ("LPMB", 0.4), ("LPM", 0.4), ("D3", 0.4),
+          ("TC", 0.4), ("TC2", 0.4), ("TW", 0.4), ("VCP", 0.4), ("PF", 0.4), ("RCB", 0.4), ("PB", 0.4),
+          ("VBP", 0.4), ("YP|RL", 0.4), ("GP|TNL", 0.4), ("VDDO", 1.0), ("VDD", 1.6)]
+PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB", "LPM", "LPMB"]
 # Straps that would run beside another net's strap across the channel are moved along their bar.
-NUDGE = {("TG_a", "g"): 0.6, ("SW", "d"): -2.0, ("SW", "g"): 1.5, ("MTC", "s"): 0.6, ("MTC", "g"): 0.15, ("MT2C", "g"): 1.0, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56, ("MFP", "d"): -0.08, ("MLC", "s"): -1.0}
+NUDGE = {("TG_a", "g"): 0.6, ("SW", "d"): -2.0, ("SW", "g"): 1.5, ("MTC", "s"): 0.6, ("MTC", "g"): -0.45, ("MT2C", "g"): 1.0, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56, ("MFP", "d"): -0.08, ("PDN", "d"): 0.05, ("MPF", "s"): 1.2, ("MTNK", "s"): 0.75, ("STN", "s"): -1.6, ("MFK", "s"): 0.75, ("MRK", "s"): 0.75, ("SSPP", "g"): 0.35, ("SSPP", "d"): -1.15, ("SSPN", "s"): -1.75, ("SSPN", "d"): 0.85, ("PDG", "s"): -0.8, ("PDG", "d"): 0.8}
 GAP = 2.5          # between guard rings of neighbouring devices
+TRACK_GAP = 0.3    # between channel tracks (met2 spacing 0.14)
 STUB = 0.4         # met3/met4 strap width
 CC_UNIT = 25.7     # four units of 25.7 x 25.7 in parallel = one 51.4 x 51.4 Cc
 
@@ -122,12 +138,11 @@ def generate():
     for name, (model, w, l, nf, dum, *_) in MOS.items():
         lines.append((name, f"{model} x w {w} l {l} nf {nf + 2 * dum} {rings}"))
     lines.append(("CC", f"sky130_fd_pr__cap_mim_m3_1 x w {CC_UNIT} l {CC_UNIT}"))
-    # The kit's generator draws res_high_po only at its fixed widths; XRC (w=1 l=110) and XRCL
-    # (w=1 l=275, one strip) are drawn at 0.69 and widened to 1.0 below.
+    # The kit's generator draws res_high_po only at its fixed widths; XRC (w=1 l=110) is drawn at
+    # 0.69 and widened to 1.0 below.
     # No guard ring: a poly resistor on field oxide needs none, and its body is VSS through the
     # substrate, which the NMOS rings tie.
     lines.append(("XRC", "sky130_fd_pr__res_high_po_0p69 x w 0.69 l 110 guard 0"))
-    lines.append(("XRCL", "sky130_fd_pr__res_high_po_0p69 x w 0.69 l 275 guard 0"))
     with open(f"{OUT_DIR}/dev/gen.tcl", "w") as tcl:
         for name, args in lines:
             tcl.write(f"load {name}\nbox 0 0 0 0\nmagic::gencell sky130::{args}\n"
@@ -202,6 +217,7 @@ class Mos:
         self.name = name
         self.model, self.w, self.l, self.nf, self.dum, self.d, self.g, self.s, self.b = MOS[name]
         self.cell = load(name)
+        self.outer = False                      # beyond another device of a stack: straps in met4
         bb = self.cell.dbbox()
         self.width, self.height = bb.width(), bb.height()
         inner = boxes(self.cell, "m1")
@@ -290,7 +306,7 @@ class Mos:
             rect("m1", outer.left, min(outer.bottom, p.bottom), outer.right, max(outer.top, p.top))
         if self.s != self.b:                              # the ring's own strap, near the channel
             yt = self.ring.bottom + 0.6 if self.facing < 0 else self.ring.top - 0.6
-            xt = self.ring_tab(yt, 0.95)
+            xt = self.ring_tab(yt, 0.95 + NUDGE.get((self.name, "b"), 0))
             via(xt, yt, 1, 3)
             terminals[self.b + "#b"] = (xt, yt)
         self.terminals = terminals
@@ -335,8 +351,17 @@ def centred(group):
 
 def place_row(items, y_edge, facing, x):
     """Place a row from x; its rings' edges nearest the channel at y_edge, a group's diffusions on one
-    centre line. Returns the row's right end."""
+    centre line, a stack's devices one beyond the other. Returns the row's right end."""
     for item in items:
+        if isinstance(item, list):   # a stack: the first device at the channel, each next one beyond it
+            y = y_edge
+            for name in item:
+                d = devices[name]
+                d.outer = y != y_edge
+                d.place(x, y if facing < 0 else y - d.height, facing)
+                y -= facing * (d.height + GAP)
+            x += max(devices[n].width for n in item) + GAP
+            continue
         group = item if isinstance(item, tuple) else ([item],)
         xs, width = centred(group)
         ds = [devices[n] for n in xs]
@@ -356,6 +381,8 @@ def strap(x, y_from, net, lay="m3", width=STUB, who=""):
     x = snap(x)
     yt = track_y[net]
     lo = 3 if lay == "m3" else 4
+    if lay == "m4":   # from the terminal's met3 pad up
+        via(x, y_from, 3, 4)
     rect(lay, x - width / 2, min(y_from, yt) - 0.2, x + width / 2, max(y_from, yt) + 0.2)
     via(x, yt, 2, lo)
     straps.append((lay, x, min(y_from, yt) - 0.2, max(y_from, yt) + 0.2, width / 2, net, who))
@@ -382,12 +409,13 @@ if __name__ == "__main__":
     devices = {name: Mos(name) for name in MOS}
     # Channel: tracks from y = 0 upward.
     track_y, y = {}, 0.0
-    for net, w in TRACKS:
-        track_y[net] = y + w / 2
-        y += w + 0.5
-    ch_top = y - 0.5
-    track_w = dict(TRACKS)
-    track_x = {net: (1e9, -1e9) for net, _ in TRACKS}
+    for lane, w in TRACKS:
+        for net in lane.split("|"):
+            track_y[net] = y + w / 2
+        y += w + TRACK_GAP
+    ch_top = y - TRACK_GAP
+    track_w = {net: w for lane, w in TRACKS for net in lane.split("|")}
+    track_x = {net: (1e9, -1e9) for net in track_w}
     # Rows: top row above the channel (straps go down), bottom row below it (straps go up).
     x0 = 2 * CC_UNIT + 8
     xt = place_row(TOP, ch_top + 1.5, -1, x0)
@@ -399,46 +427,35 @@ if __name__ == "__main__":
         xq += max(devices[a].width, devices[b].width) + GAP
     for d in devices.values():
         for key, (x, y) in d.terminals.items():
-            strap(x, y, key.split("#")[0], who=d.name)
-    # XRC (RCM to RCB) lies on its side under the bottom row; its heads rise in met4 across it.
+            strap(x, y, key.split("#")[0], lay="m4" if d.outer else "m3", who=d.name)
+    # XRC (VDD to RCB) lies on its side under the bottom row; its heads rise in met4 across it.
     res = load("XRC", stretch=1.0 - 0.69)
     heads = boxes(res, "m1")
-    y_low = min(d.ring.bottom for d in devices.values()) - 3.0
     x_res = x0 + 62.5
+    ends = [x_res - h.center().y for h in heads]
+    y_low = min(d.ring.bottom for d in devices.values() if d.ring.right > min(ends) - 3 and d.ring.left < max(ends) + 3) - 3.0
     top.insert(db.DCellInstArray(res.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(x_res, y_low))))
-    for head, net in zip(sorted(heads, key=lambda b: b.center().y), ("RCB", "RCM")):
+    for head, net in zip(sorted(heads, key=lambda b: b.center().y), ("RCB", "VDD")):
         x, y = x_res - head.center().y, y_low + head.center().x
         via(x, y, 1, 4)
         strap(x, y, net, lay="m4", who="XRC")
-        if net == "RCM":
-            x_rcm = x
-    # XRCL (VDD to RCM, 275 squares) lies in a second lane 2.5 um lower (rpm spacing 0.84), below Cc
-    # at its left end: its right head rises in met4 to VDD, and its left head joins XRC's RCM head by
-    # a met2 wire along the lane.
-    resl = load("XRCL", stretch=1.0 - 0.69)
-    y_lp, x_lp = y_low - 2.5, x0 + 95.0
-    top.insert(db.DCellInstArray(resl.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(x_lp, y_lp))))
-    x_vdd, x_left = [x_lp - h.center().y for h in sorted(boxes(resl, "m1"), key=lambda b: b.center().y)]
-    via(x_vdd, y_lp, 1, 4)
-    strap(x_vdd, y_lp, "VDD", lay="m4", who="XRCL")
-    via(x_left, y_lp, 1, 2)
-    rect("m2", x_left - 0.16, y_lp - 0.16, x_rcm + 0.16, y_lp + 0.16)
-    rect("m2", x_rcm - 0.16, y_lp - 0.16, x_rcm + 0.16, y_low + 0.16)
     # Cc: four units of 25.7 x 25.7 in two columns; the left column is mirrored so that both
     # columns' bottom-plate contacts lie on the outer sides, and one met4 plate joins the four top
     # plates (CX) while one met3 plate joins the bottom plates (OUT). The rows are 27.2 apart so
-    # that the CX tab passes between the right column's bottom-plate contacts.
+    # that the CX tab passes between the right column's bottom-plate contacts. Cc's top is level
+    # with the top row's; the tab drops in met4 to the CX track.
     cc = load("CC")
     x_tab = x0 - 3.0
     cxr = x_tab - 1.0 - 13.78
-    cxl, cy = cxr - 28.1, track_y["CX"]
+    cxl, cy = cxr - 28.1, max(d.ring.top for d in devices.values()) - 13.6 - 13.05
     for cx, mirror in ((cxl, True), (cxr, False)):
         for dy in (-13.6, 13.6):
             top.insert(db.DCellInstArray(cc.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(cx, cy + dy))))
     rect("m3", cxl - 13.78, cy - 13.6 - 13.05, cxr + 13.78, cy + 13.6 + 13.05)
     rect("m4", cxl - 11.925, cy - 13.6 - 12.655, cxr + 11.925, cy + 13.6 + 12.655)
-    rect("m4", cxr + 11.0, cy - 0.3, x_tab + 0.2, cy + 0.3)
-    via(x_tab, cy, 2, 4)
+    rect("m4", cxr + 11.0, cy - 0.3, x_tab + 0.3, cy + 0.3)
+    rect("m4", x_tab - 0.3, track_y["CX"] - 0.3, x_tab + 0.3, cy + 0.3)
+    via(x_tab, track_y["CX"], 2, 4)
     track_x["CX"] = (x_tab, track_x["CX"][1])
     via(cxr + 13.28, track_y["OUT"], 2, 3)
     track_x["OUT"] = (cxr + 13.28, track_x["OUT"][1])
@@ -447,7 +464,11 @@ if __name__ == "__main__":
         for st in sorted(straps, key=lambda t: t[1]):
             print(*st)
     # Tracks, each from its leftmost to its rightmost strap.
-    for net, w in TRACKS:
+    for lane, _ in TRACKS:   # nets that share a lane keep apart along it
+        spans = sorted(track_x[n] for n in lane.split("|"))
+        if any(a[1] + 1.0 > b[0] for a, b in zip(spans, spans[1:])):
+            raise SystemExit(f"the tracks of lane {lane} overlap: {spans}")
+    for net, w in track_w.items():
         x1, x2 = track_x[net]
         rect("m2", x1 - 0.3, track_y[net] - w / 2, x2 + 0.3, track_y[net] + w / 2)
     # Ports: a label on each port's track, at its left end, in the top cell.
