@@ -3,7 +3,8 @@
 * from a diode-connected N unit (nfet_01v8_lvt w=10 l=2), each fed by a 5 uA bench source. D3 ends in
 * a diode-connected nfet_01v8_lvt as the fold of rv_input would (its load XM3, w=20 l=4). Node A is
 * driven by a high-gain behavioural loop (1e4 V/V) that holds OUT at 0.3 V into 10 kOhm; the loop
-* also takes the class-AB current that the fold takes in the buffer. PD = 0, LPI = 0 (full speed).
+* also takes the class-AB current that the fold takes in the buffer. PD = 0, LPM low and LPMB high
+* (full speed).
 * Prints: idd_ua, the core's supply current (output stage quiescent current, the 30 uA of the load
 * and the class-AB, cascode-bias and replica branches); iq_ua, idd_ua less the load's V(OUT)/10 kOhm; va_mv, V(A) = V_GS of the output NMOS;
 * itwin_ua, the twin's current into D3; ia_ua, the current the loop takes from A.

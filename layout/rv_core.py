@@ -4,20 +4,24 @@ Writes build/layout/rv_core.gds. Run from the project's root with $PYTHON_EXE (i
     $PYTHON_EXE layout/rv_core.py
 Devices come from the kit's Magic generators (one run of magic writes each into its own GDS); this
 script places them and wires them by hand with straight straps and vias:
-  - two rows of devices, each in its own guard ring, face one horizontal channel;
+  - two rows of devices, each in its own guard ring, face one horizontal channel; short devices
+    stand in stacks, one beyond the other, the outer ones' straps in met4 over the inner ones (the
+    legs of the class-AB references, the replica and PF's feed, with their drain switches beside);
   - each replica stands common-centroid with the device it tracks, in the same row and orientation:
     MPa between MP's two halves; MNb between MN's halves, with TG's halves around those and the TG's
     replica diodes D2, D1 on either side of MNb; the top source MT and its twin MT2 form an ABBA quad
-    across the channel. MN (12 + 13 fingers) and TG (9 + 10) have odd counts: the smaller half
-    stands further out, and both centroids fall on MNb's to within the 10 nm placement grid (1 and
-    2 nm); D2 and D1 each lie one device pitch (4.6 um) off that centre, their pair on it, as the
-    TG's V_GS needs. The script prints each group's centroid offsets;
+    across the channel, on PF, with PF's diode beside it. MN (12 + 13 fingers) and TG (9 + 10)
+    have odd counts: the smaller half stands further out, and both centroids fall on MNb's to
+    within the 10 nm placement grid (1 and 2 nm); D2 and D1 each lie one device pitch (4.6 um)
+    off that centre, their pair on it, as the TG's V_GS needs. The script prints each group's
+    centroid offsets;
   - inside a device, via1 and a met2 bar join its sources (bar at the bottom of the fingers) and its
     drains (bar at the top); a met1 bar joins its gate contacts;
   - each terminal drops by a straight met3 strap (met4 for the resistors, which lie under the bottom
     row) to its own net's met2 track in the channel, with a via2 where the two meet;
   - Cc (four equal MIM units in parallel, 2 x 2) sits at the channel's left end, beside node A, its
-    met3 bottom plate on the OUT track and its joined met4 top plate on the CX track.
+    met3 bottom plate on the OUT track and its joined met4 top plate on the CX track;
+  - tracks are 0.3 um apart, and nets whose straps lie far apart along the channel share a lane.
 Units are um; the database unit is 1 nm.
 """
 import os
@@ -106,8 +110,8 @@ MOS = {
 #    MN (25) and TG (19) have odd finger counts, so their halves differ by one finger: the half with
 #    fewer fingers stands further out (centred() below), which puts the centroid on the middle's to
 #    within the 10 nm placement grid. Each of D2, D1 alone is one device pitch from the centre.
-# The loop partners MNa (of MFN) and MPb (of MFP) come next. The top source quad ends both rows.
-# MLC, a PMOS in its own n-well ring, takes the bottom row's free end, which costs no width.
+# The loop partners MNa (of MFN) and MPb (of MFP) come next. A list is a stack, the first device at
+# the channel. The top source quad ends both rows.
 TOP = ["MTP", (["MPa"], ("MP_a", "MP_b")), "MPb", "MFP", "SW", "MCP", "MTC", "MT2C", ["PDP", "PDF"], ["MTNK", "MTNL"],
        ["STN", "SRL"], ["MRK", "MRL"], "MCB"]
 BOTTOM = [(["D2", "MNb", "D1"], ("MN_a", "MN_b"), ("TG_a", "TG_b")), "MNa", "MFN", ["SN", "SP"], ["PDN", "PDG"],
@@ -122,7 +126,12 @@ TRACKS = [("VSS", 1.6), ("OUT", 1.0), ("A", 0.4), ("CX", 0.4), ("Y1", 0.4), ("VG
           ("VBP", 0.4), ("YP|RL", 0.4), ("GP|TNL", 0.4), ("VDDO", 1.0), ("VDD", 1.6)]
 PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB", "LPM", "LPMB"]
 # Straps that would run beside another net's strap across the channel are moved along their bar.
-NUDGE = {("TG_a", "g"): 0.6, ("SW", "d"): -2.0, ("SW", "g"): 1.5, ("MTC", "s"): 0.6, ("MTC", "g"): -0.45, ("MT2C", "g"): 1.0, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56, ("MFP", "d"): -0.08, ("PDN", "d"): 0.05, ("MPF", "s"): 1.2, ("MTNK", "s"): 0.75, ("STN", "s"): -1.6, ("MFK", "s"): 0.75, ("MRK", "s"): 0.75, ("SSPP", "g"): 0.35, ("SSPP", "d"): -1.15, ("SSPN", "s"): -1.75, ("SSPN", "d"): 0.85, ("PDG", "s"): -0.8, ("PDG", "d"): 0.8}
+NUDGE = {("TG_a", "g"): 0.6, ("SW", "d"): -2.0, ("SW", "g"): 1.5, ("MTC", "s"): 0.6, ("MTC", "g"): -0.45,
+         ("MT2C", "g"): 1.0, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56,
+         ("MFP", "d"): -0.08, ("PDN", "d"): 0.05, ("MPF", "s"): 1.2, ("MTNK", "s"): 0.75,
+         ("STN", "s"): -1.6, ("MFK", "s"): 0.75, ("MRK", "s"): 0.75, ("SSPP", "g"): 0.35,
+         ("SSPP", "d"): -1.15, ("SSPN", "s"): -1.75, ("SSPN", "d"): 0.85, ("PDG", "s"): -0.8,
+         ("PDG", "d"): 0.8}
 GAP = 2.5          # between guard rings of neighbouring devices
 TRACK_GAP = 0.3    # between channel tracks (met2 spacing 0.14)
 STUB = 0.4         # met3/met4 strap width

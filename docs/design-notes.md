@@ -450,3 +450,70 @@ change named, run the same way and not kept.
   supply dip?** rv_bias alone (bias_op's deck at tt, full speed, PD low), VDD dropped from 1.8 V to 0,
   0.3 or 0.6 V for 10 us at 30 us and back: the P unit carries 4.62, 4.65 and 4.49 uA at 79 us against
   4.61 uA before the dip (scratch runs of commit 2527abb). Only these three dips were run.
+
+## Revision 4: the core's low-power mode as mirror ratios
+
+Figures from `signoff sim signoff/ribvane.toml BENCH --corner C [--at lp=1]` (core extracted unless
+marked "schematic core", `--schematic`), on the circuit of the commit that adds this section; the DAC's
+low-power share and the input stage are as they stand in this tree (the tail in legs, the DAC not yet).
+
+**How the core is wired.** rv_core (ports VDD VSS A D3 OUT PB NB PD PDB LPM LPMB) holds only the
+three blocks; node A is the output NMOS's gate GN. rv_classab takes the first stage's signal from GN
+to GP through the floating pair MFN/MFP, while two translinear loops set the output's quiescent current:
+V_GS(MNa) + V_GS(MNb) = V_GS(MFN) + V_GS(MN_out) and V_SG(MPa) + V_SG(MPb) = V_SG(MFP) + V_SG(MP_out);
+MNb and MPa are replicas of the output devices. The top source MT feeds GP; its twin MT2 feeds the
+fold's diode side D3 through MCP, which holds MT2C's drain at V(GP). There is no sink at A: the fold
+takes MT's current, and only MT against MT2 lands on A. rv_output is the push-pull pair with its
+power-down switches; rv_comp is Cc (bottom plate on OUT) in series with a transmission gate whose NMOS
+is biased by the replica diodes D1, D2, so k = Rc*gm_out holds over the corners. In power-down (PD = 1)
+VBN goes to VSS, VBP and PF to VDD, GN to VSS, GP a threshold below VDD, VG to VSS. LPM is high in
+low-power mode and gates the P switches; LPMB is its inverse and gates the N switches.
+
+**The legs.** You will find MTN, MSP, the replica's MR and PF's feed as 11 legs of one size, 3 kept
+(instance ...K, nf=3) and 8 cut (...L, nf=8) by one switch in the cut legs' drain, so their gates stay
+on PB and NB. VCP's feed CBN, RC and everything else is held. MT and MT2 sit on PF, set by the diode MPF
+(w=70 l=7, MT's length and density), and every finger of theirs stays on; PDF pulls PF to VDD in
+power-down. Currents at tt, full speed (core_op, schematic core): MTN 7.4 uA, MSP 7.6, MR 9.9, PF's feed
+4.7, MT 9.0, Iq 238 uA (OUT = 0.3 V); in low-power mode 2.04, 2.14, 2.73, 1.31, 2.56 uA and Iq 74 uA.
+
+- **Legs of w=2.75 at l=2 fell in another model bin.** At the planned widths (w=2.75 for MTN, 1.36 for
+  MSP, 0.91 for the feed) MTN gave 9.4 uA and MSP 5.8 uA at tt, and at ss the floating pair split
+  3.73 : 0.22 uA (core_op, schematic core, a first cut). Per square, a pfet_01v8_lvt finger of 2 um at
+  l=2 carries 1.42, 1.54, 1.31 and 1.35 times the P unit's (10 um fingers) at tt, ss, ss_hot and ff; an
+  nfet_01v8_lvt finger of 1.36 um 0.98, 0.88, 1.03, 1.09 times the N unit's (scratch decks, one leg
+  per finger at the kit's corners). Fix: widths set for the currents at tt (MTN legs w=2.12, MSP 1.75,
+  MR 2.9), and the feed at l=4 (w=1.7), whose current a square holds within 3 % over the corners; at
+  l=2 the feed moved -30 % at ss and +40 % at ff, and MT left saturation at ff (-4.5 mV). What is left:
+  MTN against MSP still moves about 10 % over the corners, so the floating pair splits 4.5 : 1.45 uA
+  at ss (2.2 uA on the P side before), k spans 1.72 to 5.75 (1.82 to 4.79 before) and MT's
+  V_SD - V_DSAT at ff is 13 mV (38 before): legs in the units' own bin (fingers of 7 um and more) would
+  cost three times the gate area.
+- **Switches by the level of the node they feed.** An nfet_01v8 in the feed's legs dropped 178 mV at ss
+  and 402 mV at ff, since PF sits 0.88 to 1.57 V above VSS; VBP runs from 0.30 V (ss) to 1.40 V (ff).
+  So the feed's switch is a pfet_01v8_lvt (gate LPM; w=8 l=0.35), MSP's a transmission gate
+  (nfet_01v8 w=2 on LPMB and pfet_01v8_lvt w=8 l=0.35 on LPM), and MTN's and MR's regular pfet_01v8 on
+  LPM (VBN and VG sit 1.0 to 1.3 V up). At l=0.15 a regular-Vt switch of w=12 passed 0.3 uA in
+  low-power mode at ff, 125 C, a tenth of the kept legs' current; at l=0.25 w=16 it passes 0.09 nA and
+  drops 3 to 8 mV. Every leg keeps V_DS - V_DSAT of at least 200 mV in both modes at the four corners;
+  the largest switch drop is 23 mV (MSP's gate at ff, in a leg with 1.2 V of margin).
+- **PF settles slower than the plan's 0.1 us.** At ss_hot in low-power mode PF's time constant is
+  0.43 us on entering low power and 0.17 us on leaving it (tail of the settling; 63 % at 0.36 and
+  0.20 us), 0.32 and 0.14 us at tt (modechange's deck at tt and ss_hot with one buffer, PF written out;
+  scratch copies of the run folder). PF carries MT's, MT2's and the diode's gate, about 2,450 um2, on
+  the diode's gm at 1.1 uA. Meeting 0.1 us would take about four times the feed's current (about 14 uA
+  at full speed, 4 uA in low-power mode), which the supply row cannot carry.
+- **The pin moves by 74 to 120 mV at a mode change.** modechange: 95.3 mV at tt and 120.5 mV at
+  ss_hot (mode_change_glitch, row 10 mV), settling 1.8 and 2.6 us. At mid-code too: at tt, as LP rises,
+  VBN falls 123 mV and VBP rises 224 mV within 20 ns while MT still carries its full-speed current
+  (PF lags), so GP jumps 0.23 V and OUT dips 73 mV before the loop takes it back. The loops' references
+  step at once and MT follows PF's time constant: the plan's "one instant" does not hold for MT, and
+  a faster PF alone would shorten the kick, not remove it. Not mended here.
+- **NB moves at a mode change.** In the buffer at tt NB moves 17.6 mV entering low power and 35.2 mV
+  leaving it (20.0 and 39.2 mV at ss_hot), recovering within about 50 ns; only the core's legs
+  (MSP's and the feed's) switch on NB in this tree. PB moves 4.6 and 4.8 mV at tt (5.2 and 5.4 mV at
+  ss_hot) with the tail's legs included. Both are over the 2 mV budget; no dummy is drawn yet.
+- **The drawing.** The legs are short devices (3.7 to 5.1 um rings), so the script stacks them two
+  deep, the outer device's straps in met4; tracks are 0.3 um apart and short nets share lanes; Cc's
+  top is level with the top row and its tab drops in met4 to CX; RC's low-power segment and its
+  switch are gone. 334.2 x 57.7 um, 19,297 um2 (`$PYTHON_EXE layout/rv_core.py`); `signoff run
+  signoff/rv_core.toml` passes, core_quiescent 223.6 to 420.3 uA over the four corners.
