@@ -39,16 +39,16 @@ XMFN GP VBN GN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd
 XCBN VCP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * MCB: a diode copy of MTC at its density, so V(TC) = VDD - I_U*RC.
 XMCB VCP VCP RCB VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* RC: 110 squares of res_high_po (about 1.38 RB), so I_U*RC tracks MT's V_DSAT over the corners.
-XRC VDD RCB VSS sky130_fd_pr__res_high_po w=1 l=110
+* RC: 136 squares of res_high_po (about 1.7 RB) at full speed: MT's V_SD tracks its V_DSAT over the corners.
+XRC RCM RCB VSS sky130_fd_pr__res_high_po w=1 l=50
+* RCS: 86 of RC's squares, shorted in low-power mode: MT then needs less V_SD, and MTC keeps its
+*   headroom under a higher GP (fast and hot).
+XRCS VDD RCM VSS sky130_fd_pr__res_high_po w=1 l=86
+* SRC: shorts RCS while LPMB is low; about 300 ohm against 28 kOhm.
+XSRC RCM LPMB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * --- N translinear loop ---
-* MTN: 11 legs of w=2.12 l=2 on PB, 7.4 uA at tt; 3 kept, 8 cut. Narrow legs carry about 40 % more
-*   current a square than the P unit's 10 um fingers, hence w=2.12 rather than 2.75.
-XMTNK VBN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.36 l=2 nf=3 ad=1.23 as=1.23 pd=9.64 ps=9.64
-XMTNL TNL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.96 l=2 nf=8 ad=2.459 as=3.074 pd=19.28 ps=24.1
-* STN: cuts MTNL in its drain (LPM high); w=16 drops 3 to 6 mV. l=0.25: at l=0.15 it passed 0.3 uA
-*   in low-power mode at ff, 125 C.
-XSTN VBN LPM TNL VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45
+* MTN: 3/4 of MT on PF, at MT's length and density (7.5 uA), so the loop's reference follows MT in both modes.
+XMTN VBN PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=105 l=7 nf=15 ad=15.225 as=16.24 pd=109.06 ps=116.32
 * MNa: MFN's loop partner, equal to it; its source sits near V(A) as MFN's does.
 XMNa VBN VBN XN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * MNb: replica of the output NMOS, one of its 10 um fingers.
@@ -59,14 +59,15 @@ XMPa YP YP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.16
 * MPb: MFP's loop partner, w=12 l=0.6; n-well on its source. w=8 left the P stack 15 mV short at
 *   ss, -40 C with the wells at VDD; w=12 restores Iq without the body effect.
 XMPb VBP VBP YP YP sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 nf=3 ad=2.32 as=2.32 pd=18.32 ps=18.32
-* MSP: 11 legs of w=1.75 l=2 on NB, 7.6 uA at tt; 3 kept, 8 cut.
-XMSPK VBP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.25 l=2 nf=3 ad=1.015 as=1.015 pd=8.16 ps=8.16
-XMSPL SPL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=2 nf=8 ad=2.03 as=2.537 pd=16.32 ps=20.4
-* SSPN, SSPP: MSPL's drain switch, a transmission gate (LPMB low, LPM high cut it): VBP sits at
-*   0.30 V at ss and 1.40 V at ff, which no single switch passes at both ends.
-XSSPN VBP LPMB SPL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSSPP VBP LPM SPL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* MSP: 1.5 N units (7.5 uA) on NF, a line that follows PF.
+XMSP VBP NF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=2 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
+* --- NF, the P loop's gate line, from PF ---
+* MNF: a quarter of MTN on PF (1.9 uA), its length and density.
+XMNF NF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=26.25 l=7 nf=3 ad=3.81 as=5.08 pd=28.4 ps=37.8
+* MDF: NF's diode, a quarter of MSP at its density; NF settles in tens of ns.
+XMDF NF NF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.75 l=2 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
 * --- power-down: floating pair off ---
 XPDN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XPDP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XPDNF NF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 .ends rv_classab

@@ -42,19 +42,17 @@ foreach vin 0.1 0.3 0.5
   let k = rc*(gmn + gmp)*1e-3
   let va = v(xdut.a)
   let vgp = v(xdut.xcore.gp)
-  let nm = (vs - v(xdut.xcore.xclassab.vbn) - abs(@m.xdut.xcore.xclassab.xmtnk.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.07)*1e3
-  let pm = (v(xdut.xcore.xclassab.vbp) - abs(@m.xdut.xcore.xclassab.xmspk.msky130_fd_pr__nfet_01v8_lvt[vdsat]) - 0.07)*1e3
-  let mtnk = @m.xdut.xcore.xclassab.xmtnk.msky130_fd_pr__pfet_01v8_lvt[id]
-  let mtnl = @m.xdut.xcore.xclassab.xmtnl.msky130_fd_pr__pfet_01v8_lvt[id]
-  let mspk = @m.xdut.xcore.xclassab.xmspk.msky130_fd_pr__nfet_01v8_lvt[id]
-  let mspl = @m.xdut.xcore.xclassab.xmspl.msky130_fd_pr__nfet_01v8_lvt[id]
+  let nm = (vs - v(xdut.xcore.xclassab.vbn) - abs(@m.xdut.xcore.xclassab.xmtn.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.07)*1e3
+  let pm = (v(xdut.xcore.xclassab.vbp) - abs(@m.xdut.xcore.xclassab.xmsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]) - 0.07)*1e3
+  let mtn = @m.xdut.xcore.xclassab.xmtn.msky130_fd_pr__pfet_01v8_lvt[id]
+  let msp = @m.xdut.xcore.xclassab.xmsp.msky130_fd_pr__nfet_01v8_lvt[id]
   let mrk = @m.xdut.xcore.xcomp.xmrk.msky130_fd_pr__pfet_01v8_lvt[id]
   let mrl = @m.xdut.xcore.xcomp.xmrl.msky130_fd_pr__pfet_01v8_lvt[id]
   let mfk = @m.xdut.xcore.xclassab.xmfk.msky130_fd_pr__nfet_01v8_lvt[id]
   let mfl = @m.xdut.xcore.xclassab.xmfl.msky130_fd_pr__nfet_01v8_lvt[id]
   let imt = abs(@m.xdut.xcore.xclassab.xmt.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-  let itn = abs(mtnk + mtnl)*1e6
-  let isp = abs(mspk + mspl)*1e6
+  let itn = abs(mtn)*1e6
+  let isp = abs(msp)*1e6
   let imr = abs(mrk + mrl)*1e6
   let imf = abs(mfk + mfl)*1e6
   let vpf = (vs - v(xdut.xcore.xclassab.pf))*1e3
@@ -62,37 +60,31 @@ foreach vin 0.1 0.3 0.5
   let vbp = v(xdut.xcore.xclassab.vbp)
   let vg = v(xdut.xcore.xcomp.vg)
   let vpfn = v(xdut.xcore.xclassab.pf)
-  let mk1 = (vs - vbn - abs(@m.xdut.xcore.xclassab.xmtnk.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-  let mk2 = (vbp - abs(@m.xdut.xcore.xclassab.xmspk.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+  let mk1 = (vs - vbn - abs(@m.xdut.xcore.xclassab.xmtn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+  let mk2 = (vbp - abs(@m.xdut.xcore.xclassab.xmsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
   let mk3 = (vs - vg - abs(@m.xdut.xcore.xcomp.xmrk.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
   let mk4 = (vpfn - abs(@m.xdut.xcore.xclassab.xmfk.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-  let ml1 = (vs - v(xdut.xcore.xclassab.tnl) - abs(@m.xdut.xcore.xclassab.xmtnl.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-  let ml2 = (v(xdut.xcore.xclassab.spl) - abs(@m.xdut.xcore.xclassab.xmspl.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
   let ml3 = (vs - v(xdut.xcore.xcomp.rl) - abs(@m.xdut.xcore.xcomp.xmrl.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
   let ml4 = (v(xdut.xcore.xclassab.fl) - abs(@m.xdut.xcore.xclassab.xmfl.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-  let sw1 = (v(xdut.xcore.xclassab.tnl) - vbn)*1e3
-  let sw2 = (vbp - v(xdut.xcore.xclassab.spl))*1e3
   let sw3 = (v(xdut.xcore.xcomp.rl) - vg)*1e3
   let sw4 = (vpfn - v(xdut.xcore.xclassab.fl))*1e3
   set pfv = "$&vpf"
   let lpv = v(lp)
   echo "OUT $vin V: VBN $&vbn V, VBP $&vbp V, VG $&vg V, PF $&vpfn V"
   echo "OUT $vin V: legs MTN $&itn uA, MSP $&isp uA, MR $&imr uA, PF's feed $&imf uA, MT $&imt uA, V_SG of PF $&vpf mV"
-  echo "OUT $vin V: kept legs' V_DS - V_DSAT: MTN $&mk1, MSP $&mk2, MR $&mk3, feed $&mk4 mV"
+  echo "OUT $vin V: V_DS - V_DSAT: MTN $&mk1, MSP $&mk2, MR's kept legs $&mk3, the feed's kept legs $&mk4 mV"
   let lw = min(min(mk1, mk2), min(mk3, mk4))
   if lpv < 0.9
-    echo "OUT $vin V: cut legs' V_DS - V_DSAT: MTN $&ml1, MSP $&ml2, MR $&ml3, feed $&ml4 mV; switch drops $&sw1, $&sw2, $&sw3, $&sw4 mV"
-    let lw = min(lw, min(min(ml1, ml2), min(ml3, ml4)))
-    let swm = max(max(abs(sw1), abs(sw2)), max(abs(sw3), abs(sw4)))
+    echo "OUT $vin V: cut legs' V_DS - V_DSAT: MR $&ml3, feed $&ml4 mV; switch drops $&sw3, $&sw4 mV"
+    let lw = min(lw, min(ml3, ml4))
+    let swm = max(abs(sw3), abs(sw4))
     if swm > $swmax
       set swmax = "$&swm"
     end
   else
-    let lk = abs(mtnl)*1e9
-    let lk2 = abs(mspl)*1e9
     let lk3 = abs(mrl)*1e9
     let lk4 = abs(mfl)*1e9
-    echo "OUT $vin V: cut legs pass MTN $&lk, MSP $&lk2, MR $&lk3, feed $&lk4 nA"
+    echo "OUT $vin V: cut legs pass MR $&lk3, feed $&lk4 nA"
   end
   if lw < $legw
     set legw = "$&lw"
