@@ -19,7 +19,7 @@ XD3 d3m d3m 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=22.32
 * A: the loop holds OUT at 0.3 V (A up pulls OUT down, so the sign is plus).
 Ba a 0 V = 0.5 + 1e4*(v(out) - 0.3)
 RL out 0 10k
-Xcore vddc 0 a d3 out pb nb pd pdb lpm lpmb rv_core
+Xcore vddc 0 a d3 out pb nb pd pdb lpm lpmb pdb rv_core
 .control
 op
 let idd_ua = i(vmeas)*1e6

@@ -3,7 +3,7 @@
 * --- blocks ---
 Xbias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP LPM LPMB rv_bias
 Xinput VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB LPM LPMB rv_input
-Xcore VDD VSS A D3 OUT PB NB PDC PDCB LPM LPMB rv_core
+Xcore VDD VSS A D3 OUT PB NB PDC PDCB LPM LPMB PDB rv_core
 * --- estimated wire loads between the blocks, about 0.1 fF/um over a 150 um macro ---
 * A and D3 run between the input stage and the core.
 CWA A VSS 15f

@@ -1,5 +1,5 @@
 * rv_classab: floating class-AB control and the fold's top source
-.subckt rv_classab VDD VSS GP GN D3 PB NB PD PDB LPM LPMB
+.subckt rv_classab VDD VSS GP GN D3 PB NB PD PDB LPM LPMB PF PDEB
 * --- top source and its twin, on PF ---
 * MT: 9 uA at tt, w=140 l=7 (980 um2), about the P unit's density, so that MT against MT2
 *   is about 0.3 mV at node A (R17). Drawn as two halves of five 14 um fingers, an ABBA quad with MT2.
@@ -26,26 +26,42 @@ XMFL FL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=4 nf=8 ad=1.972 as=2.465
 * SFL: cuts MFL in its drain (LPM high). A PMOS, since PF sits 0.88 to 1.57 V up (ss to ff), where an
 *   nfet_01v8 switch dropped 178 mV at ss; LVT, since a regular-Vt one is near cut-off at ss.
 XSFL PF LPM FL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* PDF: PF to VDD in power-down, so MT and MT2 are off.
-XPDF PF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* DNB: NB's dummy, source and drain on LPM, the opposite phase of the feed's cut legs: it gives NB
+*   back the charge that they take at a change of mode (R24); w=20 l=0.5 from mode_lines.
+XDNB LPM NB LPM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+* PDF: PF to VDD in power-down, so MT and MT2 are off; released with the macro's PD, not the core's,
+*   so that PF and its loads run before the core wakes.
+XPDF PF PDEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* --- PF's kick: pulls PF down while its sense copy carries under 0.4 of its share ---
+* MSF: a fifth of MPF on PF (1 uA at full speed).
+XMSF XF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=7 nf=2 ad=2.03 as=4.06 pd=16.58 ps=33.16
+* MRFK, MRFL: the sense's reference on NB, kept and cut as the feed (0.38 uA at full speed).
+XMRFK XF NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRFL RFL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84
+* SRF: cuts MRFL in low-power mode, as SFL.
+XSRF XF LPM RFL VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* PUF: holds XF high in power-down, so the kick waits for the reference.
+XPUF XF PDEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* KF: XF inverted, no static current.
+XKFP KF XF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKFN KF XF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MKF: the kick, about 20 uA into PF's 25 pF: PF falls about 1 V/us until the sense trips.
+XMKF PF KF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * --- floating pair, equal currents ---
 * MFP: w=20 l=0.6 in 4 um fingers, 5/3 of MPb, so its current equals MFN's. Its n-well is on its
 *   source GP, as MPb's is on YP: no body effect, which gives the P stack its headroom.
 XMFP GN VBP GP GP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.6 nf=5 ad=2.9 as=3.48 pd=22.9 ps=27.48
 * MFN: w=8 l=0.6 in 4 um fingers, as MNa; small, since its C_GS is on node A.
 XMFN GP VBN GN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-* --- cascode bias VCP (R14) ---
-* CBN: one N unit, held in both modes, so MT's V_SD (I_U*RC) stays near 150 mV.
-XCBN VCP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-* MCB: a diode copy of MTC at its density, so V(TC) = VDD - I_U*RC.
-XMCB VCP VCP RCB VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* RC: 136 squares of res_high_po (about 1.7 RB) at full speed: MT's V_SD tracks its V_DSAT over the corners.
-XRC RCM RCB VSS sky130_fd_pr__res_high_po w=1 l=50
-* RCS: 86 of RC's squares, shorted in low-power mode: MT then needs less V_SD, and MTC keeps its
-*   headroom under a higher GP (fast and hot).
-XRCS VDD RCM VSS sky130_fd_pr__res_high_po w=1 l=86
-* SRC: shorts RCS while LPMB is low; about 300 ohm against 28 kOhm.
-XSRC RCM LPMB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- cascode bias VCP (R14): V(TC) = VDD - I*RC, I mostly from NF, so MT's V_SD follows its current ---
+* CBN: 3 uA held on NB (w=6 l=2), so that MT keeps enough V_SD in low-power mode.
+XCBN VCP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* CBF: 4.5 uA at full speed on NF (MSP's density), which falls with PF in low-power mode.
+XCBF VCP NF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=2 nf=2 ad=1.305 as=2.61 pd=10.58 ps=21.16
+* MCB: a diode copy of MTC at its density at full speed (7.5 uA), so V(TC) = VDD - I*RC.
+XMCB VCP VCP RCB VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=5 ad=10.875 as=13.05 pd=77.9 ps=93.48
+* RC: 75 squares of res_high_po (about 25 kOhm): 185 mV at 7.5 uA, tt, and 57 % of that in low-power mode.
+XRC VDD RCB VSS sky130_fd_pr__res_high_po w=1 l=75
 * --- N translinear loop ---
 * MTN: 3/4 of MT on PF, at MT's length and density (7.5 uA), so the loop's reference follows MT in both modes.
 XMTN VBN PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=105 l=7 nf=15 ad=15.225 as=16.24 pd=109.06 ps=116.32

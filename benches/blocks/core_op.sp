@@ -46,45 +46,41 @@ foreach vin 0.1 0.3 0.5
   let pm = (v(xdut.xcore.xclassab.vbp) - abs(@m.xdut.xcore.xclassab.xmsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]) - 0.07)*1e3
   let mtn = @m.xdut.xcore.xclassab.xmtn.msky130_fd_pr__pfet_01v8_lvt[id]
   let msp = @m.xdut.xcore.xclassab.xmsp.msky130_fd_pr__nfet_01v8_lvt[id]
-  let mrk = @m.xdut.xcore.xcomp.xmrk.msky130_fd_pr__pfet_01v8_lvt[id]
-  let mrl = @m.xdut.xcore.xcomp.xmrl.msky130_fd_pr__pfet_01v8_lvt[id]
+  let mr = @m.xdut.xcore.xcomp.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
   let mfk = @m.xdut.xcore.xclassab.xmfk.msky130_fd_pr__nfet_01v8_lvt[id]
   let mfl = @m.xdut.xcore.xclassab.xmfl.msky130_fd_pr__nfet_01v8_lvt[id]
   let imt = abs(@m.xdut.xcore.xclassab.xmt.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let itn = abs(mtn)*1e6
   let isp = abs(msp)*1e6
-  let imr = abs(mrk + mrl)*1e6
+  let imr = abs(mr)*1e6
   let imf = abs(mfk + mfl)*1e6
-  let vpf = (vs - v(xdut.xcore.xclassab.pf))*1e3
+  let vpf = (vs - v(xdut.xcore.pf))*1e3
   let vbn = v(xdut.xcore.xclassab.vbn)
   let vbp = v(xdut.xcore.xclassab.vbp)
   let vg = v(xdut.xcore.xcomp.vg)
-  let vpfn = v(xdut.xcore.xclassab.pf)
+  let vpfn = v(xdut.xcore.pf)
   let mk1 = (vs - vbn - abs(@m.xdut.xcore.xclassab.xmtn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
   let mk2 = (vbp - abs(@m.xdut.xcore.xclassab.xmsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-  let mk3 = (vs - vg - abs(@m.xdut.xcore.xcomp.xmrk.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+  let mk3 = (vs - vg - abs(@m.xdut.xcore.xcomp.xmr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
   let mk4 = (vpfn - abs(@m.xdut.xcore.xclassab.xmfk.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-  let ml3 = (vs - v(xdut.xcore.xcomp.rl) - abs(@m.xdut.xcore.xcomp.xmrl.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
   let ml4 = (v(xdut.xcore.xclassab.fl) - abs(@m.xdut.xcore.xclassab.xmfl.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-  let sw3 = (v(xdut.xcore.xcomp.rl) - vg)*1e3
   let sw4 = (vpfn - v(xdut.xcore.xclassab.fl))*1e3
   set pfv = "$&vpf"
   let lpv = v(lp)
   echo "OUT $vin V: VBN $&vbn V, VBP $&vbp V, VG $&vg V, PF $&vpfn V"
   echo "OUT $vin V: legs MTN $&itn uA, MSP $&isp uA, MR $&imr uA, PF's feed $&imf uA, MT $&imt uA, V_SG of PF $&vpf mV"
-  echo "OUT $vin V: V_DS - V_DSAT: MTN $&mk1, MSP $&mk2, MR's kept legs $&mk3, the feed's kept legs $&mk4 mV"
+  echo "OUT $vin V: V_DS - V_DSAT: MTN $&mk1, MSP $&mk2, MR $&mk3, the feed's kept legs $&mk4 mV"
   let lw = min(min(mk1, mk2), min(mk3, mk4))
   if lpv < 0.9
-    echo "OUT $vin V: cut legs' V_DS - V_DSAT: MR $&ml3, feed $&ml4 mV; switch drops $&sw3, $&sw4 mV"
-    let lw = min(lw, min(ml3, ml4))
-    let swm = max(abs(sw3), abs(sw4))
+    echo "OUT $vin V: cut legs' V_DS - V_DSAT: feed $&ml4 mV; switch drop $&sw4 mV"
+    let lw = min(lw, ml4)
+    let swm = abs(sw4)
     if swm > $swmax
       set swmax = "$&swm"
     end
   else
-    let lk3 = abs(mrl)*1e9
     let lk4 = abs(mfl)*1e9
-    echo "OUT $vin V: cut legs pass MR $&lk3, feed $&lk4 nA"
+    echo "OUT $vin V: cut legs pass $&lk4 nA"
   end
   if lw < $legw
     set legw = "$&lw"

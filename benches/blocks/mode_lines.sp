@@ -12,9 +12,9 @@ RL out 0 10k
 CL out 0 {cload}
 .option reltol=1e-5
 .control
-save v(vdd) v(out) v(xdut.pb) v(xdut.nb) v(xdut.xinput.xdac.gd) v(xdut.xcore.xclassab.pf) v(xdut.lpm) v(xdut.lpmb)
+save v(vdd) v(out) v(xdut.pb) v(xdut.nb) v(xdut.xinput.xdac.gd) v(xdut.xcore.pf) v(xdut.lpm) v(xdut.lpmb)
 tran 2n 50u
-set lines = ( xdut.pb xdut.nb xdut.xinput.xdac.gd xdut.xcore.xclassab.pf )
+set lines = ( xdut.pb xdut.nb xdut.xinput.xdac.gd xdut.xcore.pf )
 set short = ( pb nb gd pf )
 let k = 0
 foreach line $lines
