@@ -18,17 +18,19 @@ XMCP D3 VBP TW TW sky130_fd_pr__pfet_01v8_lvt w=40 l=0.6 nf=10 ad=5.8 as=6.96 pd
 * MPF: PF's diode, half of MT at MT's density and length (w=70 l=7): its feed sets MT and MT2 at twice it.
 *   PF carries about 20 pF of gate, so in low-power mode it settles slower than the plan's 0.1 us.
 XMPF PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=70 l=7 nf=5 ad=12.18 as=12.18 pd=85.74 ps=85.74
-* MFK, MFL: PF's feed, 11 legs of w=1.7 l=4 on NB, about 4.7 uA at tt; 3 kept, 8 cut. l=4, not the
+* MFK, MFL: PF's feed on NBF, 11 legs of w=1.7 l=4 on NB, about 4.7 uA at tt; 3 kept, 8 cut. l=4, not the
 *   unit's 2: legs of w=1 l=2 fall in a narrow-width model bin whose current moved -30 % at ss and
 *   +40 % at ff against tt, and MT at ff left saturation.
-XMFK PF NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.1 l=4 nf=3 ad=0.986 as=0.986 pd=7.96 ps=7.96
-XMFL FL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=4 nf=8 ad=1.972 as=2.465 pd=15.92 ps=19.9
+XMFK PF NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.1 l=4 nf=3 ad=0.986 as=0.986 pd=7.96 ps=7.96
+XMFL FL NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=4 nf=8 ad=1.972 as=2.465 pd=15.92 ps=19.9
 * SFL: cuts MFL in its drain (LPM high). A PMOS, since PF sits 0.88 to 1.57 V up (ss to ff), where an
 *   nfet_01v8 switch dropped 178 mV at ss; LVT, since a regular-Vt one is near cut-off at ss.
 XSFL PF LPM FL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* DNB: NB's dummy, source and drain on LPM, the opposite phase of the feed's cut legs: it gives NB
-*   back the charge that they take at a change of mode (R24); w=20 l=0.5 from mode_lines.
-XDNB LPM NB LPM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+* RNF: NBF, the feed's gate line, hangs from NB through about 160 kOhm (no DC current): the cut
+*   legs' channel charge then reaches NB over tens of ns instead of a few (R24).
+XRNF NB NBF VSS sky130_fd_pr__res_high_po w=0.35 l=170
+* DNB: NBF's dummy, source and drain on LPM, the opposite phase of the cut legs (R24).
+XDNB LPM NBF LPM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 * PDF: PF to VDD in power-down, so MT and MT2 are off; released with the macro's PD, not the core's,
 *   so that PF and its loads run before the core wakes.
 XPDF PF PDEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -36,8 +38,8 @@ XPDF PF PDEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * MSF: a fifth of MPF on PF (1 uA at full speed).
 XMSF XF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=7 nf=2 ad=2.03 as=4.06 pd=16.58 ps=33.16
 * MRFK, MRFL: the sense's reference on NB, kept and cut as the feed (0.38 uA at full speed).
-XMRFK XF NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRFL RFL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84
+XMRFK XF NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRFL RFL NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84
 * SRF: cuts MRFL in low-power mode, as SFL.
 XSRF XF LPM RFL VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * PUF: holds XF high in power-down, so the kick waits for the reference.
