@@ -1,30 +1,29 @@
-* trimdac: the offset of the follower at 0.3 V (10 kOhm source, 10 kOhm on OUT) at all 64 trim codes
-* in signed order -31 .. -0, +0 .. +31, from operating points (reltol 1e-6: the steps are ~0.3 mV).
-* range_mv: the correction reached at both full-scale codes against the zero code of the same sign,
-*   off(+31) - off(+0) and off(-0) - off(-31), the smaller of the two (a DAC that corrects the wrong
-*   way gives a negative range).
-* step_uv: the largest |off(n+1) - off(n)| between neighbours in signed order, never sorted.
-* Each operating point is checked for a running reference (I*RB over 55 mV, half its 110 mV design value).
+* trimdac: the trim's offset at all 64 codes
 .include ../ip/ribvane.sp
-* LP: 1 = low-power mode (deck parameter lp, 0 by default)
+* mode and supply
+* lp = 1 runs the sweep in low-power mode.
 .param lp=0
 Vlp lp 0 {lp*vdd}
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
+* the follower at 0.3 V
+* The DAC's 10 kOhm source and 10 kOhm on OUT, as at the trim.
 Vsrc src 0 0.3
 Rsrc src inp 10k
 Xdut vdd 0 inp out out pd t5 t4 t3 t2 t1 t0 lp ribvane
 RL out 0 10k
+* trim code
 Vt5 t5 0 0
 Vt4 t4 0 0
 Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
+* Tight tolerances: the steps are about 0.3 mV.
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 .control
 let vs = @vdd[dc]
-* the deck's mode and the other one (LP's level), kept as variables: each op starts a new plot
+* Each op starts a new plot, so the modes are kept as variables.
 let lpnow = @vlp[dc]/vs
 let lpo = (1 - lpnow)*vs
 set lpother = "$&lpo"
@@ -70,12 +69,36 @@ foreach sign 0 1
       if m = 0
         set offm0 = "$&off"
       end
+      if m = 16
+        set offm16 = "$&off"
+      end
+      if m = 15
+        set offm15 = "$&off"
+      end
+      if m = 8
+        set offm8 = "$&off"
+      end
+      if m = 7
+        set offm7 = "$&off"
+      end
     else
       if m = 0
         set offp0 = "$&off"
       end
       if m = 31
         set offp31 = "$&off"
+      end
+      if m = 16
+        set offp16 = "$&off"
+      end
+      if m = 15
+        set offp15 = "$&off"
+      end
+      if m = 8
+        set offp8 = "$&off"
+      end
+      if m = 7
+        set offp7 = "$&off"
       end
     end
     if $havep = 1
@@ -88,7 +111,8 @@ foreach sign 0 1
     set havep = 1
   end
 end
-* the other power mode: the four end codes again, for the LSB's ratio between the modes (R19)
+* the other mode
+* The four end codes again, for lsb_ratio = LSB_LP / LSB_FS, a ratio of the spans +31 to -31.
 alter vlp dc = $lpother
 foreach sc 0 1 2 3
   let v5 = 0
@@ -129,6 +153,21 @@ let range_mv = rp
 if rm < rp
   let range_mv = rm
 end
+* the carries in the sweep's mode, in LSB of their own sign (a span over 31)
+let lsbp = ($offp31 - $offp0)/31
+let lsbm = ($offm0 - $offm31)/31
+let carry15_lsb = ($offp16 - $offp15)/lsbp
+let carry7_lsb = ($offp8 - $offp7)/lsbp
+let carry15_minus_lsb = ($offm15 - $offm16)/lsbm
+let carry7_minus_lsb = ($offm7 - $offm8)/lsbm
+let lsb_plus_uv = lsbp
+let lsb_minus_uv = lsbm
+echo "lsb_plus_uv = $&lsb_plus_uv"
+echo "lsb_minus_uv = $&lsb_minus_uv"
+echo "carry15_lsb = $&carry15_lsb"
+echo "carry7_lsb = $&carry7_lsb"
+echo "carry15_minus_lsb = $&carry15_minus_lsb"
+echo "carry7_minus_lsb = $&carry7_minus_lsb"
 echo "range_plus_mv = $&rp"
 echo "range_minus_mv = $&rm"
 if $dead = 0
