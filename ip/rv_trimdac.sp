@@ -1,9 +1,9 @@
 * rv_trimdac: Ribvane's trim DAC
 .subckt rv_trimcell D G VSS
-* w=0.42 l=15 twice in series (12.6 um2): three sub-cells make a unit whose 15 -> 16 carry has
-* sigma 0.061 LSB; the minimum width keeps 22 nA near moderate inversion (gm/Id 13).
+* w=0.42 l=15, the upper half of a stack of two (12.6 um2, as one l=30 device): three sub-cells make a
+* unit whose 15 -> 16 carry has sigma 0.061 LSB; the narrowest bin keeps 22 nA in moderate inversion.
 XMA D G M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the lower half of the same stack.
+* the lower half: one device is at most l=20 in the kit's bins, too short for the matching.
 XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends rv_trimcell
 .subckt rv_trimdac VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPM LPMB
@@ -11,7 +11,7 @@ XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=
 * 48 diode units of 67 nA: I_ref 3.2 uA at tt sets the LSB; l=20 tracks the pair's I/gm over process.
 XMR GD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=154.2 l=20 nf=3 ad=22.4 as=29.8 pd=156.4 ps=208.5
 * diode units
-* Each unit is three sub-cells, as the bit units, all on GD in both modes.
+* Three sub-cells a unit, the bit units' own cell, so that the kit's width terms act alike on both.
 XD00a GD GD VSS rv_trimcell
 XD00b GD GD VSS rv_trimcell
 XD00c GD GD VSS rv_trimcell
@@ -180,25 +180,27 @@ XMKIN KB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMK GD KB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum: holds X at VSS in power-down, so that MK stays off while GD is down.
 XMXP X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mode-change dummy
+* Cut sub-cells take channel charge from GD as their drains fall, and give it back as they rise.
+* 63 um2 on LPM, the opposite phase: GD's largest move at a mode change 12.4 mV, 19.3 without (dac_mode).
+XDM LPM GD LPM VSS sky130_fd_pr__nfet_01v8 w=4.2 l=15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * bit 0 units
-* 1 unit: sub-cell a kept on U0, b and c cut on U0C in low power.
+* Each unit is sub-cells a (kept) and b, c (cut in low-power mode: r_D = 1/3).
 XU0_00a U0 GD VSS rv_trimcell
 XU0_00b U0C GD VSS rv_trimcell
 XU0_00c U0C GD VSS rv_trimcell
-* minimum: at most 44 nA flows; opens (LPMB low) in low-power mode.
+* minimum nfet_01v8: two thirds of a bit pass it (about 1 uA at most, bit 4 at ff); opens with LPMB low.
 XL0 U0 LPMB U0C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 1 units
-* 2 units: sub-cell a kept on U1, b and c cut on U1C in low power.
 XU1_00a U1 GD VSS rv_trimcell
 XU1_00b U1C GD VSS rv_trimcell
 XU1_00c U1C GD VSS rv_trimcell
 XU1_01a U1 GD VSS rv_trimcell
 XU1_01b U1C GD VSS rv_trimcell
 XU1_01c U1C GD VSS rv_trimcell
-* minimum: at most 88 nA flows; opens (LPMB low) in low-power mode.
+* minimum, as XL0.
 XL1 U1 LPMB U1C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 2 units
-* 4 units: sub-cell a kept on U2, b and c cut on U2C in low power.
 XU2_00a U2 GD VSS rv_trimcell
 XU2_00b U2C GD VSS rv_trimcell
 XU2_00c U2C GD VSS rv_trimcell
@@ -211,10 +213,9 @@ XU2_02c U2C GD VSS rv_trimcell
 XU2_03a U2 GD VSS rv_trimcell
 XU2_03b U2C GD VSS rv_trimcell
 XU2_03c U2C GD VSS rv_trimcell
-* minimum: at most 176 nA flows; opens (LPMB low) in low-power mode.
+* minimum, as XL0.
 XL2 U2 LPMB U2C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 3 units
-* 8 units: sub-cell a kept on U3, b and c cut on U3C in low power.
 XU3_00a U3 GD VSS rv_trimcell
 XU3_00b U3C GD VSS rv_trimcell
 XU3_00c U3C GD VSS rv_trimcell
@@ -239,10 +240,9 @@ XU3_06c U3C GD VSS rv_trimcell
 XU3_07a U3 GD VSS rv_trimcell
 XU3_07b U3C GD VSS rv_trimcell
 XU3_07c U3C GD VSS rv_trimcell
-* minimum: at most 352 nA flows; opens (LPMB low) in low-power mode.
+* minimum, as XL0.
 XL3 U3 LPMB U3C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 4 units
-* 16 units: sub-cell a kept on U4, b and c cut on U4C in low power.
 XU4_00a U4 GD VSS rv_trimcell
 XU4_00b U4C GD VSS rv_trimcell
 XU4_00c U4C GD VSS rv_trimcell
@@ -291,7 +291,7 @@ XU4_14c U4C GD VSS rv_trimcell
 XU4_15a U4 GD VSS rv_trimcell
 XU4_15b U4C GD VSS rv_trimcell
 XU4_15c U4C GD VSS rv_trimcell
-* minimum: at most 704 nA flows; opens (LPMB low) in low-power mode.
+* minimum, as XL0.
 XL4 U4 LPMB U4C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * steering switches
 * Minimum nfet_01v8 (at most 2.1 uA flows), so that A and D3 see only small junctions: XSE enables
