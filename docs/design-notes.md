@@ -20,7 +20,7 @@ the repository); every other figure names its bench, corner and commit, from
 
 - **A DAC unit fell into a broken model bin.** ngspice chooses the bin by total width, so a unit
   of w=4 nf=4 l=8 stopped with "Vsat not positive". Fix: every DAC NMOS had fingers of w=7.5 l=4.5
-  (the first cut's units; the DAC now uses one cell of nfet_01v8 w=1.5 l=20, see below).
+  (the first cut's units; the DAC's cell as it now stands is in "The trim DAC in revision 4").
 - **A plain mirror load held A1 to 38 dB.** A long-L nfet_01v8_lvt has gds about Id/17 V at any L,
   and an l=2 pair has gm/gds of only 77 at V_SD = 0.3 V (fixture, tt). Fix: a low-voltage cascode on
   the load (XMC3, XMC4) and the pair at l=3.4. This departs from the plan's plain mirror.
@@ -450,3 +450,79 @@ change named, run the same way and not kept.
   supply dip?** rv_bias alone (bias_op's deck at tt, full speed, PD low), VDD dropped from 1.8 V to 0,
   0.3 or 0.6 V for 10 us at 30 us and back: the P unit carries 4.62, 4.65 and 4.49 uA at 79 us against
   4.61 uA before the dip (scratch runs of commit 2527abb). Only these three dips were run.
+
+## The trim DAC in revision 4
+
+Figures from `signoff sim signoff/ribvane.toml BENCH --corner C --schematic` unless a line says
+otherwise; "scratch" marks a deck run by hand with the kit's sections as signoff loads them, not kept.
+
+The DAC now changes mode by mirror ratios alone. Its gate line GD keeps one level in both modes: MR,
+the 48 diode units and the kick's four sense units and its reference MRS are never cut. Each bit
+unit is three sub-cells on GD. Sub-cell a stays on the bit's node Uk; b and c sit on a node UkC of
+their own, which reaches Uk through one minimum nfet_01v8 switch whose gate is LPMB. In low-power
+mode the switch opens, UkC falls to VSS, and two thirds of every bit stops: r_D = 1/3. The diode's
+units are the same three sub-cells, so that the kit's width terms of the threshold act alike on the
+diode and on the bits.
+
+- **The kit's nfet_01v8 starts at w=0.42 and stops at l=20.** Its bins here run from w=0.42 and up to
+  l=20.2 um: w=0.36, and l=30 or l=100 as one device, stop ngspice with "could not find a valid
+  modelname" (scratch, tt). A longer sub-cell is therefore two devices in series.
+- **A 22 um2 unit cannot give the carry.** The kit's only mismatch term for nfet_01v8 is the
+  threshold's, 3.356 mV um / sqrt(W L) times (0.245 um / W + 0.965), which is 1.55 at the narrowest
+  width. The carry 15 -> 16 is 16 units against 15, so its sigma is sqrt(31) times a unit's, and a
+  unit's is a sub-cell's over sqrt(3). Each sub-cell's sigma below is from 600 separate instances
+  on one gate line at 22 nA each (a third of the 67 nA unit; scratch, tt, two seeds where marked):
+
+  | Sub-cell (w=0.42) | Unit area | Sub-cell sigma(I)/I | gm/Id | Carry sigma |
+  |---|---|---|---|---|
+  | l=17.5, one device | 22.0 um2 | 3.09 % | 16.3 /V | 0.099 LSB |
+  | l=20, one device | 25.2 um2 | 2.78 % | 15.8 /V | 0.089 LSB |
+  | l=12.5 twice in series | 31.5 um2 | 2.16 % | 14.0 /V | 0.069 LSB |
+  | l=14 twice (two seeds) | 35.3 um2 | 2.01, 2.01 % | 13.5 /V | 0.065 LSB |
+  | l=15 twice (two seeds) | 37.8 um2 | 1.86, 1.90 % | 13.2 /V | 0.060, 0.061 LSB |
+  | l=20 twice | 50.4 um2 | 1.46 % | 12.0 /V | 0.047 LSB |
+
+  A wider sub-cell of the same area is worse (w=0.5 l=20, 30 um2: 0.081 LSB), because it sits in
+  weaker inversion. A sample of 600 leaves its own sigma uncertain by about 3 %, so l=14 twice sits
+  on the limit; l=15 twice, 37.8 um2 a unit, is the smallest that clears it. A stack of l=20 over
+  l=10 matches as well (0.061 LSB) but moves GD more at a mode change (below). Over the 10 seeds of
+  the trim rows the 15 -> 16 carry has sigma 0.049 LSB and the 7 -> 8 carry 0.055 LSB (carry15_lsb
+  and carry7_lsb; `signoff sim signoff/ribvane.toml trimdac --corner tt --samples 10 --at temp=27
+  --at vdd=1.8 --schematic`, commit 1b3e54a); range 9.71 to 10.10 mV and step 323 to 356 uV there.
+- **The LSB.** MR is unchanged (w=154.2 l=20, I_ref 3.2 uA into 48 units): the LSB is 318 uV at tt,
+  323 uV on ss and 320 uV on ff at 27 C and 1.8 V (trimdac, `--samples 0`, commit 6b8da88), inside
+  0.31 to 0.35 mV, and low enough that a carry 2.5 sigma high stays under the 400 uV step. In
+  low-power mode it is 320 uV at tt (trimdac `--at lp=1`, commit 1b3e54a).
+- **The LSB ratio between the modes follows the first stage, not the DAC.** lsb_ratio is 1.006 at
+  tt, 1.083 at ss, 0.991 at ss_hot and 0.919 at ff (trimdac, `--samples 0`, each corner's own supply
+  and temperature, commit 6b8da88). The model's fits give the DAC's own ratio: a unit's current in
+  low-power mode over full speed is 0.3333 at tt and 0.3337 at ff, while Gm1's is 0.332 at tt and
+  0.363 at ff (model, tt and ff, commit 6b8da88). The needed share thus runs from about 0.308 (ss) to
+  0.363 (ff), and 1/3 sits in the middle of that span: no fixed share of whole sub-cells brings all
+  four corners within 1 +- 5 %.
+- **GD at a change of mode (R24).** A cut sub-cell's channel goes from saturation to V_DS = 0 as its
+  drain falls, and takes charge from GD; it gives it back when the switch closes. With no dummy GD
+  moved -11.2 mV going to low power and +19.3 mV going back (dac_mode, tt, commit 6b8da88). The charge
+  comes in two parts: the drains within about 15 ns of LPM's edge, then the stacks' middle nodes
+  (about 39 mV at tt) over 50 to 100 ns, while a dummy on LPM acts within the edge. An NMOS MOS
+  capacitor of 63 um2 (w=4.2 l=15) with its gate on GD and source and drain on LPM brings the largest
+  move to 12.4 mV (dac_mode, tt, commit f6894a2), against the plan's 2 mV. Tried in scratch copies
+  of the same deck: the dummy doubled, 21.8 mV (it leads the sub-cells by a few ns going to low
+  power); a pull-down on each UkC (gate LPM) so that both edges are fast, 19.3 mV alone and 21.9 mV
+  with the doubled dummy; the l=20 over l=10 stack with the pull-downs and no dummy, 22.5 mV.
+- **A return to full speed pulls charge out of node A.** In low-power mode the cut nodes UkC sit at
+  VSS. When the switches close, UkC and the cut channels charge from the bit's destination: at code
+  +31 that is A, which dips 41 mV within 10 ns, and OUT rises 37.6 mV for about 50 ns (dac_mode's
+  waveform, tt, commit f6894a2), against 8.0 mV at mid-code, where the bits are dumped to VDD (GD
+  moves 12.6 mV there). The pin's row at a mode change is 10 mV.
+- **Trim wake-up.** GD holds its level in both modes, and the sub-cells carry less gate than the old
+  units, so the trim wakes alike in both: trim_wake 3.16 us and lp_trim_wake 3.25 us at tt, 3.69 and
+  3.64 us at ss_hot (trimwake, commits 1b3e54a and f6894a2). The 48 diode units are kept.
+- **Supply.** In low-power mode the DAC draws about 4.0 uA (I_ref 3.2 uA, MRS, a third of the units)
+  against 5.4 uA at full speed: idd in low-power mode at tt reads 317.5 uA, against 318.9 uA with the
+  DAC of commit bd8ee07, which had no low-power share (commits f6894a2 and bd8ee07).
+- **The planted faults.** bit3_unit_short leaves out one unit's three sub-cells: err_uv 326.3 uV at
+  tt (model, a patched copy of commit f6894a2). bit4_subcells_uncut leaves bit 4's cut sub-cells on
+  U4 without their switch: nothing moves at full speed; in low-power mode lsb_ratio reads 2.06 and
+  the 15 -> 16 step 10.6 mV (trimdac `--at lp=1`), and the model's low-power err_uv 10,421 uV (model
+  `--at lp=1`), both at tt on a patched copy of commit f6894a2.
