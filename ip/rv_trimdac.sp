@@ -1,7 +1,7 @@
 * rv_trimdac: Ribvane's trim DAC
 .subckt rv_trimcell D G VSS
 * w=0.42 l=15, the upper half of a stack of two (12.6 um2, as one l=30 device): three sub-cells make a
-* unit whose 15 -> 16 carry has sigma 0.061 LSB; the narrowest bin keeps 22 nA in moderate inversion.
+* unit whose 15 -> 16 carry has sigma 0.061 LSB by estimate; the narrowest bin keeps 22 nA in moderate inversion.
 XMA D G M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the lower half: one device is at most l=20 in the kit's bins, too short for the matching.
 XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
