@@ -18,11 +18,12 @@ XMCP D3 VBP TW TW sky130_fd_pr__pfet_01v8_lvt w=40 l=0.6 nf=10 ad=5.8 as=6.96 pd
 * MPF: PF's diode, half of MT at MT's density and length (w=70 l=7): its feed sets MT and MT2 at twice it.
 *   PF carries about 20 pF of gate, so in low-power mode it settles slower than the plan's 0.1 us.
 XMPF PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=70 l=7 nf=5 ad=12.18 as=12.18 pd=85.74 ps=85.74
-* MFK, MFL: PF's feed on NBF, 11 legs of w=1.7 l=4 on NB, about 4.7 uA at tt; 3 kept, 8 cut. l=4, not the
+* MFK, MFL: PF's feed on NBF, 11 legs of w=1.7 l=4, about 4.7 uA at tt; 2 kept, 9 cut, so that the class-AB
+*   and Iq fall to 2/11 against the tail's 3/11 (the low-power supply row). l=4, not the
 *   unit's 2: legs of w=1 l=2 fall in a narrow-width model bin whose current moved -30 % at ss and
 *   +40 % at ff against tt, and MT at ff left saturation.
-XMFK PF NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.1 l=4 nf=3 ad=0.986 as=0.986 pd=7.96 ps=7.96
-XMFL FL NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=4 nf=8 ad=1.972 as=2.465 pd=15.92 ps=19.9
+XMFK PF NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=4 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96
+XMFL FL NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15.3 l=4 nf=9 ad=2.465 as=2.465 pd=19.9 ps=19.9
 * SFL: cuts MFL in its drain (LPM high). A PMOS, since PF sits 0.88 to 1.57 V up (ss to ff), where an
 *   nfet_01v8 switch dropped 178 mV at ss; LVT, since a regular-Vt one is near cut-off at ss.
 XSFL PF LPM FL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -39,7 +40,7 @@ XPDF PF PDEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMSF XF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=7 nf=2 ad=2.03 as=4.06 pd=16.58 ps=33.16
 * MRFK, MRFL: the sense's reference on NB, kept and cut as the feed (0.38 uA at full speed).
 XMRFK XF NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRFL RFL NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84
+XMRFL RFL NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=3 nf=2 ad=0.2 as=0.4 pd=2.4 ps=4.8
 * SRF: cuts MRFL in low-power mode, as SFL.
 XSRF XF LPM RFL VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * PUF: holds XF high in power-down, so the kick waits for the reference.
@@ -56,13 +57,13 @@ XMFP GN VBP GP GP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.6 nf=5 ad=2.9 as=3.48 pd=
 * MFN: w=8 l=0.6 in 4 um fingers, as MNa; small, since its C_GS is on node A.
 XMFN GP VBN GN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * --- cascode bias VCP (R14): V(TC) = VDD - I*RC, I mostly from NF, so MT's V_SD follows its current ---
-* CBN: 3 uA held on NB (w=6 l=2), so that MT keeps enough V_SD in low-power mode.
-XCBN VCP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* CBF: 4.5 uA at full speed on NF (MSP's density), which falls with PF in low-power mode.
-XCBF VCP NF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=2 nf=2 ad=1.305 as=2.61 pd=10.58 ps=21.16
+* CBN: 2.2 uA held on NB (w=4.4 l=2), so that MT keeps enough V_SD in low-power mode.
+XCBN VCP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.78 ps=9.78
+* CBF: 5.3 uA at full speed on NF (MSP's density), which falls with PF in low-power mode.
+XCBF VCP NF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.6 l=2 nf=2 ad=1.537 as=3.074 pd=12.18 ps=24.36
 * MCB: a diode copy of MTC at its density at full speed (7.5 uA), so V(TC) = VDD - I*RC.
 XMCB VCP VCP RCB VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=5 ad=10.875 as=13.05 pd=77.9 ps=93.48
-* RC: 75 squares of res_high_po (about 25 kOhm): 185 mV at 7.5 uA, tt, and 57 % of that in low-power mode.
+* RC: 75 squares of res_high_po (about 25 kOhm): 185 mV at 7.5 uA, tt, and about 45 % of that in low-power mode.
 XRC VDD RCB VSS sky130_fd_pr__res_high_po w=1 l=75
 * --- N translinear loop ---
 * MTN: 3/4 of MT on PF, at MT's length and density (7.5 uA), so the loop's reference follows MT in both modes.

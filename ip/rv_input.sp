@@ -19,10 +19,14 @@ XM4 X4 D3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=22.
 XMC3 D3 NC X3 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMC4 A NC X4 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * --- cascode gate ---
-* XMRC: 7.5/20 of a P unit, 1.9 uA, held in both modes.
-XMRC NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* XMRCK, XMRCL: 7.5/20 of a P unit, 1.9 uA, in 11 legs as the tail: in low-power mode NC falls with
+*   the fold's current, so the cascodes keep their headroom under a lower node A.
+XMRCK NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.045 l=2 nf=1 ad=0.593 as=0.593 pd=4.93 ps=4.93
+XMRCL NCL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.455 l=2 nf=1 ad=1.582 as=1.582 pd=11.82 ps=11.82
+* XSNC: cuts XMRCL (LPM high), minimum length.
+XSNC NC LPM NCL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XMB: W/L = 0.15, strong inversion; w=1.5 balances the load's margin at ss against the cascodes' at ff.
-XMB NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.65 l=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * --- trim DAC ---
 XDAC VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPM LPMB rv_trimdac
 * --- lift of node A at the core's wake-up ---
