@@ -180,119 +180,132 @@ XMKIN KB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMK GD KB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum: holds X at VSS in power-down, so that MK stays off while GD is down.
 XMXP X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* mode-change dummy
-* Cut sub-cells take channel charge from GD as their drains fall, and give it back as they rise.
-* 63 um2 on LPM, the opposite phase: GD's largest move at a mode change 12.4 mV, 19.3 without (dac_mode).
-XDM LPM GD LPM VSS sky130_fd_pr__nfet_01v8 w=4.2 l=15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * bit 0 units
-* Each unit is sub-cells a (kept) and b, c (cut in low-power mode: r_D = 1/3).
+* Each unit is sub-cells a (kept) and b, c (steered off the bit in low-power mode: r_D = 1/3).
 XU0_00a U0 GD VSS rv_trimcell
-XU0_00b U0C GD VSS rv_trimcell
+XU0_00b U0B GD VSS rv_trimcell
 XU0_00c U0C GD VSS rv_trimcell
-* minimum nfet_01v8: two thirds of a bit pass it (about 1 uA at most, bit 4 at ff); opens with LPMB low.
-XL0 U0 LPMB U0C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Low-power steering: at full speed XLB, XLC join the cut sub-cells to the bit; in low-power mode XAB
+*   and XDC steer b to A and c to D3, equal currents that cancel at A, so every node stays near its level.
+*   Minimum nfet_01v8: a third of a bit passes each (0.7 uA at most, bit 4 at ff).
+XLB0 U0 LPMB U0B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLC0 U0 LPMB U0C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAB0 A LPM U0B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC0 D3 LPM U0C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 1 units
 XU1_00a U1 GD VSS rv_trimcell
-XU1_00b U1C GD VSS rv_trimcell
+XU1_00b U1B GD VSS rv_trimcell
 XU1_00c U1C GD VSS rv_trimcell
 XU1_01a U1 GD VSS rv_trimcell
-XU1_01b U1C GD VSS rv_trimcell
+XU1_01b U1B GD VSS rv_trimcell
 XU1_01c U1C GD VSS rv_trimcell
-* minimum, as XL0.
-XL1 U1 LPMB U1C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, as bit 0's.
+XLB1 U1 LPMB U1B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLC1 U1 LPMB U1C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAB1 A LPM U1B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC1 D3 LPM U1C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 2 units
 XU2_00a U2 GD VSS rv_trimcell
-XU2_00b U2C GD VSS rv_trimcell
+XU2_00b U2B GD VSS rv_trimcell
 XU2_00c U2C GD VSS rv_trimcell
 XU2_01a U2 GD VSS rv_trimcell
-XU2_01b U2C GD VSS rv_trimcell
+XU2_01b U2B GD VSS rv_trimcell
 XU2_01c U2C GD VSS rv_trimcell
 XU2_02a U2 GD VSS rv_trimcell
-XU2_02b U2C GD VSS rv_trimcell
+XU2_02b U2B GD VSS rv_trimcell
 XU2_02c U2C GD VSS rv_trimcell
 XU2_03a U2 GD VSS rv_trimcell
-XU2_03b U2C GD VSS rv_trimcell
+XU2_03b U2B GD VSS rv_trimcell
 XU2_03c U2C GD VSS rv_trimcell
-* minimum, as XL0.
-XL2 U2 LPMB U2C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, as bit 0's.
+XLB2 U2 LPMB U2B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLC2 U2 LPMB U2C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAB2 A LPM U2B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC2 D3 LPM U2C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 3 units
 XU3_00a U3 GD VSS rv_trimcell
-XU3_00b U3C GD VSS rv_trimcell
+XU3_00b U3B GD VSS rv_trimcell
 XU3_00c U3C GD VSS rv_trimcell
 XU3_01a U3 GD VSS rv_trimcell
-XU3_01b U3C GD VSS rv_trimcell
+XU3_01b U3B GD VSS rv_trimcell
 XU3_01c U3C GD VSS rv_trimcell
 XU3_02a U3 GD VSS rv_trimcell
-XU3_02b U3C GD VSS rv_trimcell
+XU3_02b U3B GD VSS rv_trimcell
 XU3_02c U3C GD VSS rv_trimcell
 XU3_03a U3 GD VSS rv_trimcell
-XU3_03b U3C GD VSS rv_trimcell
+XU3_03b U3B GD VSS rv_trimcell
 XU3_03c U3C GD VSS rv_trimcell
 XU3_04a U3 GD VSS rv_trimcell
-XU3_04b U3C GD VSS rv_trimcell
+XU3_04b U3B GD VSS rv_trimcell
 XU3_04c U3C GD VSS rv_trimcell
 XU3_05a U3 GD VSS rv_trimcell
-XU3_05b U3C GD VSS rv_trimcell
+XU3_05b U3B GD VSS rv_trimcell
 XU3_05c U3C GD VSS rv_trimcell
 XU3_06a U3 GD VSS rv_trimcell
-XU3_06b U3C GD VSS rv_trimcell
+XU3_06b U3B GD VSS rv_trimcell
 XU3_06c U3C GD VSS rv_trimcell
 XU3_07a U3 GD VSS rv_trimcell
-XU3_07b U3C GD VSS rv_trimcell
+XU3_07b U3B GD VSS rv_trimcell
 XU3_07c U3C GD VSS rv_trimcell
-* minimum, as XL0.
-XL3 U3 LPMB U3C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, as bit 0's.
+XLB3 U3 LPMB U3B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLC3 U3 LPMB U3C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAB3 A LPM U3B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC3 D3 LPM U3C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 4 units
 XU4_00a U4 GD VSS rv_trimcell
-XU4_00b U4C GD VSS rv_trimcell
+XU4_00b U4B GD VSS rv_trimcell
 XU4_00c U4C GD VSS rv_trimcell
 XU4_01a U4 GD VSS rv_trimcell
-XU4_01b U4C GD VSS rv_trimcell
+XU4_01b U4B GD VSS rv_trimcell
 XU4_01c U4C GD VSS rv_trimcell
 XU4_02a U4 GD VSS rv_trimcell
-XU4_02b U4C GD VSS rv_trimcell
+XU4_02b U4B GD VSS rv_trimcell
 XU4_02c U4C GD VSS rv_trimcell
 XU4_03a U4 GD VSS rv_trimcell
-XU4_03b U4C GD VSS rv_trimcell
+XU4_03b U4B GD VSS rv_trimcell
 XU4_03c U4C GD VSS rv_trimcell
 XU4_04a U4 GD VSS rv_trimcell
-XU4_04b U4C GD VSS rv_trimcell
+XU4_04b U4B GD VSS rv_trimcell
 XU4_04c U4C GD VSS rv_trimcell
 XU4_05a U4 GD VSS rv_trimcell
-XU4_05b U4C GD VSS rv_trimcell
+XU4_05b U4B GD VSS rv_trimcell
 XU4_05c U4C GD VSS rv_trimcell
 XU4_06a U4 GD VSS rv_trimcell
-XU4_06b U4C GD VSS rv_trimcell
+XU4_06b U4B GD VSS rv_trimcell
 XU4_06c U4C GD VSS rv_trimcell
 XU4_07a U4 GD VSS rv_trimcell
-XU4_07b U4C GD VSS rv_trimcell
+XU4_07b U4B GD VSS rv_trimcell
 XU4_07c U4C GD VSS rv_trimcell
 XU4_08a U4 GD VSS rv_trimcell
-XU4_08b U4C GD VSS rv_trimcell
+XU4_08b U4B GD VSS rv_trimcell
 XU4_08c U4C GD VSS rv_trimcell
 XU4_09a U4 GD VSS rv_trimcell
-XU4_09b U4C GD VSS rv_trimcell
+XU4_09b U4B GD VSS rv_trimcell
 XU4_09c U4C GD VSS rv_trimcell
 XU4_10a U4 GD VSS rv_trimcell
-XU4_10b U4C GD VSS rv_trimcell
+XU4_10b U4B GD VSS rv_trimcell
 XU4_10c U4C GD VSS rv_trimcell
 XU4_11a U4 GD VSS rv_trimcell
-XU4_11b U4C GD VSS rv_trimcell
+XU4_11b U4B GD VSS rv_trimcell
 XU4_11c U4C GD VSS rv_trimcell
 XU4_12a U4 GD VSS rv_trimcell
-XU4_12b U4C GD VSS rv_trimcell
+XU4_12b U4B GD VSS rv_trimcell
 XU4_12c U4C GD VSS rv_trimcell
 XU4_13a U4 GD VSS rv_trimcell
-XU4_13b U4C GD VSS rv_trimcell
+XU4_13b U4B GD VSS rv_trimcell
 XU4_13c U4C GD VSS rv_trimcell
 XU4_14a U4 GD VSS rv_trimcell
-XU4_14b U4C GD VSS rv_trimcell
+XU4_14b U4B GD VSS rv_trimcell
 XU4_14c U4C GD VSS rv_trimcell
 XU4_15a U4 GD VSS rv_trimcell
-XU4_15b U4C GD VSS rv_trimcell
+XU4_15b U4B GD VSS rv_trimcell
 XU4_15c U4C GD VSS rv_trimcell
-* minimum, as XL0.
-XL4 U4 LPMB U4C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, as bit 0's.
+XLB4 U4 LPMB U4B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLC4 U4 LPMB U4C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAB4 A LPM U4B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC4 D3 LPM U4C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * steering switches
 * Minimum nfet_01v8 (at most 2.1 uA flows), so that A and D3 see only small junctions: XSE enables
 * a bit, XSA or XSD picks the sign, XSX dumps the bit to VDD when it is off.
