@@ -73,9 +73,9 @@ XLXN X LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 p
 * Drivers: long, narrow devices ramp the lines over a few hundred ns, so that every switched leg turns
 *   over gradually and the fold and the class-AB keep up with the tail.
 XLBP LPMB LP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLBN LPMB LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLBN LPMB LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLMP LPM X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLMN LPM X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLMN LPM X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * CLM, CLMB: 20 x 20 um of MIM on each line (about 0.8 pF) set its ramp with the drivers.
 XCLM LPM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCLMB LPMB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
