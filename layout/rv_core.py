@@ -65,35 +65,46 @@ MOS = {
     "MCP":  (PL, 4, 0.6, 10, 0, "D3", "VBP", "TW", "TW"),
     "MFP":  (PL, 4, 0.6, 5, 0, "A", "VBP", "GP", "GP"),
     "MFN":  (NL, 4, 0.6, 2, 0, "GP", "VBN", "A", "VSS"),
-    "CBN":  (NL, 5, 2, 2, 0, "VCP", "NB", "VSS", "VSS"),
-    "MCB":  (PL, 10, 1, 5, 0, "VCP", "VCP", "RCB", "VDD"),
+    "CBN":  (NL, 4.4, 2, 1, 0, "VCP", "NB", "VSS", "VSS"),
+    "CBF":  (NL, 5.3, 2, 2, 0, "VCP", "NF", "VSS", "VSS"),
+    "MCB":  (PL, 15, 1, 5, 0, "VCP", "VCP", "RCB", "VDD"),
     "MNa":  (NL, 4, 0.6, 2, 0, "VBN", "VBN", "XN", "VSS"),
     "MNb":  (NL, 10, 0.25, 1, 0, "XN", "XN", "VSS", "VSS"),
     "MPa":  (PL, 10, 0.5, 1, 0, "YP", "YP", "VDD", "VDD"),
     "MPb":  (PL, 4, 0.6, 3, 0, "VBP", "VBP", "YP", "YP"),
+    "MSP":  (NL, 7.5, 2, 2, 0, "VBP", "NF", "VSS", "VSS"),
+    "MDF":  (NL, 3.75, 2, 1, 0, "NF", "NF", "VSS", "VSS"),
     "PDN":  (N, 0.42, 0.15, 1, 0, "VBN", "PD", "VSS", "VSS"),
     "PDP":  (P, 0.84, 0.15, 1, 0, "VBP", "PDB", "VDD", "VDD"),
-    # PF's diode (five 14 um fingers, as MT's halves) and its pull-up in power-down.
+    "PDNF": (N, 0.42, 0.15, 1, 0, "NF", "PD", "VSS", "VSS"),
+    # The mirrors of PF at MT's length, in MT's 14 um fingers or near them (one model bin with MT):
+    # PF's diode MPF, the loops' references MTN (7 x 15 um) and MNF (3 x 8.75 um), the replica's
+    # feed MR and the kick's sense copy MSF.
     "MPF":  (PL, 14, 7, 5, 0, "PF", "PF", "VDD", "VDD"),
-    "PDF":  (P, 0.84, 0.15, 1, 0, "PF", "PDB", "VDD", "VDD"),
-    # Legs: each consumer's 3 kept legs (K) and 8 cut legs (L), one finger a leg, and the switch in
-    # the cut legs' drain (S): MTN and MSP of the translinear loops, MR of the replica, MF, PF's feed.
-    "MTNK": (PL, 2.12, 2, 3, 0, "VBN", "PB", "VDD", "VDD"),
-    "MTNL": (PL, 2.12, 2, 8, 0, "TNL", "PB", "VDD", "VDD"),
-    "STN":  (P, 4, 0.25, 4, 0, "VBN", "LPM", "TNL", "VDD"),
-    "MSPK": (NL, 1.75, 2, 3, 0, "VBP", "NB", "VSS", "VSS"),
-    "MSPL": (NL, 1.75, 2, 8, 0, "SPL", "NB", "VSS", "VSS"),
-    "SSPN": (N, 2, 0.15, 1, 0, "VBP", "LPMB", "SPL", "VSS"),
-    "SSPP": (PL, 4, 0.35, 2, 0, "VBP", "LPM", "SPL", "VDD"),
-    "MFK":  (NL, 1.7, 4, 3, 0, "PF", "NB", "VSS", "VSS"),
-    "MFL":  (NL, 1.7, 4, 8, 0, "FL", "NB", "VSS", "VSS"),
+    "MTN":  (PL, 15, 7, 7, 0, "VBN", "PF", "VDD", "VDD"),
+    "MNF":  (PL, 8.75, 7, 3, 0, "NF", "PF", "VDD", "VDD"),
+    "MR":   (PL, 14, 7, 5, 0, "VG", "PF", "VDD", "VDD"),
+    "MSF":  (PL, 14, 7, 1, 0, "XF", "PF", "VDD", "VDD"),
+    "PDF":  (P, 0.84, 0.15, 1, 0, "PF", "PDEB", "VDD", "VDD"),
+    # PF's feed on NBF: 2 kept legs (K) and 9 cut legs (L), one finger a leg, the switch SFL in the
+    # cut legs' drain; NBF's dummy DNB; the kick's reference (kept and cut, with its switch SRF), its
+    # pull-up PUF, the inverter KFP/KFN and the kick MKF.
+    "MFK":  (NL, 1.7, 4, 2, 0, "PF", "NBF", "VSS", "VSS"),
+    "MFL":  (NL, 1.7, 4, 9, 0, "FL", "NBF", "VSS", "VSS"),
     "SFL":  (PL, 4, 0.35, 2, 0, "PF", "LPM", "FL", "VDD"),
+    "DNB":  (NL, 10, 0.5, 2, 0, "LPM", "NBF", "LPM", "VSS"),
+    "MRFK": (NL, 0.42, 4, 1, 0, "XF", "NBF", "VSS", "VSS"),
+    # MRFL's two 0.7 um fingers are two devices: a diffusion that narrow leaves no room for both bars.
+    "MRFL_a": (NL, 0.7, 3, 1, 0, "RFL", "NBF", "VSS", "VSS"),
+    "MRFL_b": (NL, 0.7, 3, 1, 0, "RFL", "NBF", "VSS", "VSS"),
+    "SRF":  (PL, 0.84, 0.35, 1, 0, "XF", "LPM", "RFL", "VDD"),
+    "PUF":  (P, 0.42, 0.15, 1, 0, "XF", "PDEB", "VDD", "VDD"),
+    "KFP":  (P, 0.42, 1, 1, 0, "KF", "XF", "VDD", "VDD"),
+    "KFN":  (N, 0.42, 1, 1, 0, "KF", "XF", "VSS", "VSS"),
+    "MKF":  (N, 0.42, 1, 1, 0, "PF", "KF", "VSS", "VSS"),
     # rv_comp
-    "MRK":  (PL, 2.9, 2, 3, 0, "VG", "PB", "VDD", "VDD"),
-    "MRL":  (PL, 2.9, 2, 8, 0, "RL", "PB", "VDD", "VDD"),
-    "SRL":  (P, 4, 0.25, 4, 0, "VG", "LPM", "RL", "VDD"),
-    "D2":   (NL, 11.4, 0.25, 1, 0, "VG", "VG", "Y1", "VSS"),
-    "D1":   (NL, 11.4, 0.25, 1, 0, "Y1", "Y1", "VSS", "VSS"),
+    "D2":   (NL, 5.7, 0.25, 1, 0, "VG", "VG", "Y1", "VSS"),
+    "D1":   (NL, 5.7, 0.25, 1, 0, "Y1", "Y1", "VSS", "VSS"),
     "TG_a": (NL, 10, 0.25, 9, 0, "A", "VG", "CX", "VSS"),    # XMTN of rv_comp (19 fingers), in
     "TG_b": (NL, 10, 0.25, 10, 0, "A", "VG", "CX", "VSS"),   # two halves as MN
     "MTP":  (PL, 0.42, 1, 1, 0, "A", "VSS", "CX", "VDD"),
@@ -112,29 +123,27 @@ MOS = {
 #    within the 10 nm placement grid. Each of D2, D1 alone is one device pitch from the centre.
 # The loop partners MNa (of MFN) and MPb (of MFP) come next. A list is a stack, the first device at
 # the channel. The top source quad ends both rows.
-TOP = ["MTP", (["MPa"], ("MP_a", "MP_b")), "MPb", "MFP", "SW", "MCP", "MTC", "MT2C", ["PDP", "PDF"], ["MTNK", "MTNL"],
-       ["STN", "SRL"], ["MRK", "MRL"], "MCB"]
-BOTTOM = [(["D2", "MNb", "D1"], ("MN_a", "MN_b"), ("TG_a", "TG_b")), "MNa", "MFN", ["SN", "SP"], ["PDN", "PDG"],
-          ["MSPK", "MSPL"], ["SSPN", "SSPP"], ["MFK", "MFL"], ["CBN", "SFL"], "MPF"]
+TOP = ["MTP", (["MPa"], ("MP_a", "MP_b")), "MPb", "MFP", ["SW", "MFL"], ["MCP", "MSP"], ["MTC", "MFK"],
+       ["MT2C", "MRFL_a"], ["PDP", "PDF"], ["PUF", "KFP"], ["SRF", "SFL"], ["CBF", "MRFL_b"], "MCB", "MSF", "MR"]
+BOTTOM = [(["D2", "MNb", "D1"], ("MN_a", "MN_b"), ("TG_a", "TG_b")), ["MNa", "MFN"], ["SN", "SP"], ["PDN", "PDG"],
+          ["MKF", "PDNF"], ["KFN", "MRFK"], ["CBN", "MDF"], "DNB", "MTN", "MNF", "MPF"]
 QUAD = (["MT_a", "MT2_a"], ["MT2_b", "MT_b"])   # top row A B over bottom row B A
 
 # Channel tracks, bottom to top (met2): net -> width. VSS and VDD run next to their rows' sources;
 # the wide ones carry the output stage's current.
-TRACKS = [("VSS", 1.6), ("OUT", 1.0), ("A", 0.4), ("CX", 0.4), ("Y1", 0.4), ("VG", 0.4), ("XN|FL", 0.4),
-          ("VBN", 0.4), ("NB", 0.4), ("PD|SPL", 0.4), ("PDB", 0.4), ("LPMB", 0.4), ("LPM", 0.4), ("D3", 0.4),
-          ("TC", 0.4), ("TC2", 0.4), ("TW", 0.4), ("VCP", 0.4), ("PF", 0.4), ("RCB", 0.4), ("PB", 0.4),
-          ("VBP", 0.4), ("YP|RL", 0.4), ("GP|TNL", 0.4), ("VDDO", 1.0), ("VDD", 1.6)]
-PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB", "LPM", "LPMB"]
+TRACKS = [("VSS", 1.6), ("NB|FL", 0.4), ("Y1|PF", 0.4), ("A|KF", 0.4), ("OUT|VBN", 1.0), ("CX|NF", 0.4),
+          ("XN|PD", 0.4), ("PB|VG", 0.4), ("LPMB|XF", 0.4), ("LPM", 0.4), ("YP|NBF", 0.4), ("PDEB", 0.4), ("RFL", 0.4),
+          ("TW|PDB", 0.4), ("D3|TC", 0.4), ("GP|TC2", 0.4), ("VDDO|VCP", 1.0), ("VBP|RCB", 0.4), ("VDD", 1.6)]
+PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB", "LPM", "LPMB", "PDEB"]
 # Straps that would run beside another net's strap across the channel are moved along their bar.
-NUDGE = {("TG_a", "g"): 0.6, ("SW", "d"): -2.0, ("SW", "g"): 1.5, ("MTC", "s"): 0.6, ("MTC", "g"): -0.45,
-         ("MT2C", "g"): 1.0, ("MT2_b", "d"): -1.5, ("MTP", "s"): -0.25, ("MCP", "g"): 0.56,
-         ("MFP", "d"): -0.08, ("PDN", "d"): 0.05, ("MPF", "s"): 1.2, ("MTNK", "s"): 0.75,
-         ("STN", "s"): -1.6, ("MFK", "s"): 0.75, ("MRK", "s"): 0.75, ("SSPP", "g"): 0.35,
-         ("SSPP", "d"): -1.15, ("SSPN", "s"): -1.75, ("SSPN", "d"): 0.85, ("PDG", "s"): -0.8,
-         ("PDG", "d"): 0.8}
-GAP = 2.5          # between guard rings of neighbouring devices
+NUDGE = {("MN_b", "g"): 0.15, ("MFL", "g"): 0.15, ("MT_a", "d"): -0.9, ("MCP", "g"): 0.3, ("MFN", "s"): 0.75,
+         ("CBN", "d"): -0.75, ("MTN", "d"): -1.5, ("MSP", "s"): 0.9, ("DNB", "g"): 0.15, ("DNB", "d"): -3.0,
+         ("MDF", "d"): -1.5, ("PDNF", "d"): 0.15, ("MPF", "s"): 0.3, ("MPF", "g"): -0.15, ("SFL", "g"): -0.3,
+         ("TG_a", "g"): 0.3, ("PDG", "d"): 0.15, ("CBF", "g"): 0.15, ("CBF", "d"): 0.15, ("MNF", "s"): 3.4}
+GAP = 1.5          # between guard rings of neighbouring devices (n-well spacing 1.27)
 TRACK_GAP = 0.3    # between channel tracks (met2 spacing 0.14)
 STUB = 0.4         # met3/met4 strap width
+X_XRC, X_XRNF = 140.0, 20.0   # the resistors' left ends in the channel, from the rows' start
 CC_UNIT = 25.7     # four units of 25.7 x 25.7 in parallel = one 51.4 x 51.4 Cc
 
 
@@ -147,11 +156,12 @@ def generate():
     for name, (model, w, l, nf, dum, *_) in MOS.items():
         lines.append((name, f"{model} x w {w} l {l} nf {nf + 2 * dum} {rings}"))
     lines.append(("CC", f"sky130_fd_pr__cap_mim_m3_1 x w {CC_UNIT} l {CC_UNIT}"))
-    # The kit's generator draws res_high_po only at its fixed widths; XRC (w=1 l=110) is drawn at
-    # 0.69 and widened to 1.0 below.
+    # The kit's generator draws res_high_po only at its fixed widths; XRC (w=1 l=75) is drawn at
+    # 0.69 and widened to 1.0 below; XRNF (w=0.35 l=170) is drawn as it is.
     # No guard ring: a poly resistor on field oxide needs none, and its body is VSS through the
     # substrate, which the NMOS rings tie.
-    lines.append(("XRC", "sky130_fd_pr__res_high_po_0p69 x w 0.69 l 110 guard 0"))
+    lines.append(("XRC", "sky130_fd_pr__res_high_po_0p69 x w 0.69 l 75 guard 0"))
+    lines.append(("XRNF", "sky130_fd_pr__res_high_po_0p35 x w 0.35 l 170 guard 0"))
     with open(f"{OUT_DIR}/dev/gen.tcl", "w") as tcl:
         for name, args in lines:
             tcl.write(f"load {name}\nbox 0 0 0 0\nmagic::gencell sky130::{args}\n"
@@ -401,12 +411,13 @@ def strap(x, y_from, net, lay="m3", width=STUB, who=""):
 
 
 def check_straps():
-    """Straps of different nets on one layer must keep the metal's spacing (0.3 um) where they run side by side."""
+    """Straps on one layer must keep the metal's spacing (0.3 um) where they run side by side, unless
+    they are of one net and overlap."""
     bad = []
     for i, (la, x, a1, a2, h, n, wa) in enumerate(straps):
         for lb, xb, b1, b2, hb, nb, wb in straps[i + 1:]:
             near = a1 < b2 + 0.3 and b1 < a2 + 0.3 and abs(x - xb) < h + hb + 0.3
-            if la == lb and near and (n != nb or abs(x - xb) > 1e-6):
+            if la == lb and near and (n != nb or abs(x - xb) >= h + hb or a1 > b2 or b1 > a2):
                 bad.append(f"straps of {n} ({wa}) and {nb} ({wb}) on {la} collide at x = {x:.2f} / {xb:.2f}")
     if bad:
         raise SystemExit("\n".join(bad))
@@ -430,6 +441,7 @@ if __name__ == "__main__":
     xt = place_row(TOP, ch_top + 1.5, -1, x0)
     xb = place_row(BOTTOM, -1.5, +1, x0)
     xq = max(xt, xb)
+    print(f"rows end at {xt - x0:.1f} (top), {xb - x0:.1f} (bottom)")
     for (a, b) in zip(*QUAD):
         devices[a].place(xq, ch_top + 1.5, -1)
         devices[b].place(xq, -1.5 - devices[b].height, +1)
@@ -437,17 +449,21 @@ if __name__ == "__main__":
     for d in devices.values():
         for key, (x, y) in d.terminals.items():
             strap(x, y, key.split("#")[0], lay="m4" if d.outer else "m3", who=d.name)
-    # XRC (VDD to RCB) lies on its side under the bottom row; its heads rise in met4 across it.
-    res = load("XRC", stretch=1.0 - 0.69)
-    heads = boxes(res, "m1")
-    x_res = x0 + 62.5
-    ends = [x_res - h.center().y for h in heads]
-    y_low = min(d.ring.bottom for d in devices.values() if d.ring.right > min(ends) - 3 and d.ring.left < max(ends) + 3) - 3.0
-    top.insert(db.DCellInstArray(res.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(x_res, y_low))))
-    for head, net in zip(sorted(heads, key=lambda b: b.center().y), ("RCB", "VDD")):
-        x, y = x_res - head.center().y, y_low + head.center().x
-        via(x, y, 1, 4)
-        strap(x, y, net, lay="m4", who="XRC")
+    # The resistors lie on their sides in the channel, under the wide track of their quiet end (XRC
+    # under VDD, XRNF under VSS, which shields NBF from the tracks above): the head under its own
+    # track joins it by a via1, the other head rises in met1 to its track.
+    for name, stretch, under, nets, x_left in (("XRC", 1.0 - 0.69, "VDD", ("VDD", "RCB"), X_XRC),
+                                               ("XRNF", 0.0, "VSS", ("NB", "NBF"), X_XRNF)):
+        res = load(name, stretch)
+        bb = res.dbbox()
+        vx, vy = snap(x0 + x_left + bb.top), snap(track_y[under] - bb.center().x)
+        top.insert(db.DCellInstArray(res.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(vx, vy))))
+        for head, net in zip(sorted(boxes(res, "m1"), key=lambda h: -h.center().y), nets):
+            x, y = snap(vx - head.center().y), snap(vy + head.center().x)
+            rect("m1", x - 0.15, min(y, track_y[net]) - 0.15, x + 0.15, max(y, track_y[net]) + 0.15)
+            via(x, track_y[net], 1, 2)
+            track_x[net] = (min(track_x[net][0], x), max(track_x[net][1], x))
+        track_x[under] = (min(track_x[under][0], vx - bb.top), max(track_x[under][1], vx - bb.bottom))
     # Cc: four units of 25.7 x 25.7 in two columns; the left column is mirrored so that both
     # columns' bottom-plate contacts lie on the outer sides, and one met4 plate joins the four top
     # plates (CX) while one met3 plate joins the bottom plates (OUT). The rows are 27.2 apart so
@@ -472,6 +488,12 @@ if __name__ == "__main__":
     if os.environ.get("RV_CORE_STRAPS"):
         for st in sorted(straps, key=lambda t: t[1]):
             print(*st)
+    for net in PORTS:   # a port that no device uses (PB, LPMB) gets a short stub for its label
+        if track_x[net][0] > track_x[net][1]:
+            track_x[net] = (x0, x0 + 1.0)
+    if os.environ.get("RV_CORE_SPANS"):
+        for net, (a, b) in sorted(track_x.items(), key=lambda t: t[1]):
+            print(f"{net:6s} {a - x0:8.2f} {b - x0:8.2f}")
     # Tracks, each from its leftmost to its rightmost strap.
     for lane, _ in TRACKS:   # nets that share a lane keep apart along it
         spans = sorted(track_x[n] for n in lane.split("|"))
