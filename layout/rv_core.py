@@ -124,7 +124,7 @@ MOS = {
 # The loop partners MNa (of MFN) and MPb (of MFP) come next. A list is a stack, the first device at
 # the channel. The top source quad ends both rows.
 TOP = ["MTP", (["MPa"], ("MP_a", "MP_b")), "MPb", "MFP", ["SW", "MFL"], ["MCP", "MSP"], ["MTC", "MFK"],
-       ["MT2C", "MRFL_a"], ["PDP", "PDF"], ["PUF", "KFP"], ["SRF", "SFL"], ["CBF", "MRFL_b"], "MCB", "MSF", "MR"]
+       ["MT2C", "MRFL_a"], ["PDP", "KFP"], ["PUF", "PDF"], ["SRF", "SFL"], ["CBF", "MRFL_b"], "MCB", "MSF", "MR"]
 BOTTOM = [(["D2", "MNb", "D1"], ("MN_a", "MN_b"), ("TG_a", "TG_b")), ["MNa", "MFN"], ["SN", "SP"], ["PDN", "PDG"],
           ["MKF", "PDNF"], ["KFN", "MRFK"], ["CBN", "MDF"], "DNB", "MTN", "MNF", "MPF"]
 QUAD = (["MT_a", "MT2_a"], ["MT2_b", "MT_b"])   # top row A B over bottom row B A
@@ -136,10 +136,11 @@ TRACKS = [("VSS", 1.6), ("NB|FL", 0.4), ("Y1|PF", 0.4), ("A|KF", 0.4), ("OUT|VBN
           ("TW|PDB", 0.4), ("D3|TC", 0.4), ("GP|TC2", 0.4), ("VDDO|VCP", 1.0), ("VBP|RCB", 0.4), ("VDD", 1.6)]
 PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB", "LPM", "LPMB", "PDEB"]
 # Straps that would run beside another net's strap across the channel are moved along their bar.
-NUDGE = {("MN_b", "g"): 0.15, ("MFL", "g"): 0.15, ("MT_a", "d"): -0.9, ("MCP", "g"): 0.3, ("MFN", "s"): 0.75,
-         ("CBN", "d"): -0.75, ("MTN", "d"): -1.5, ("MSP", "s"): 0.9, ("DNB", "g"): 0.15, ("DNB", "d"): -3.0,
-         ("MDF", "d"): -1.5, ("PDNF", "d"): 0.15, ("MPF", "s"): 0.3, ("MPF", "g"): -0.15, ("SFL", "g"): -0.3,
-         ("TG_a", "g"): 0.3, ("PDG", "d"): 0.15, ("CBF", "g"): 0.15, ("CBF", "d"): 0.15, ("MNF", "s"): 3.4}
+NUDGE = {("MTP", "s"): -0.25, ("TG_a", "g"): 0.6, ("SFL", "g"): -0.31, ("MN_b", "g"): -0.3,
+         ("MP_b", "d"): -2.5, ("MFL", "g"): 0.15, ("MT_a", "d"): -0.9, ("MCP", "g"): 0.3, ("MNa", "s"): 0.8,
+         ("CBN", "d"): -0.9, ("CBF", "s"): 0.15, ("MTN", "d"): -1.2, ("CBF", "g"): 0.15, ("CBF", "d"): 0.3,
+         ("MSP", "s"): 0.9, ("DNB", "g"): 0.15, ("MSP", "g"): 0.9, ("MSP", "d"): -0.9, ("MDF", "d"): -2.6,
+         ("MPF", "s"): 1.5, ("MPF", "g"): -0.15, ("MNF", "s"): 3.3, ("TG_a", "s"): 0.75}
 GAP = 1.5          # between guard rings of neighbouring devices (n-well spacing 1.27)
 TRACK_GAP = 0.3    # between channel tracks (met2 spacing 0.14)
 STUB = 0.4         # met3/met4 strap width
@@ -279,7 +280,7 @@ class Mos:
             tnet = self.s if term == "s" else self.d
             xs = [self.stripes[k].center().x for k in net if net[k] == tnet]
             if single:   # one finger: the via sits beside its stripe, clear of the other's and the gate's
-                x = xs[0] + 0.55 * side
+                x = xs[0] + 0.6 * side
                 rect("m1", min(x, xs[0]), y - 0.145, max(x, xs[0]), y + 0.145)
                 xs = [x]
             for x in xs:
@@ -412,12 +413,12 @@ def strap(x, y_from, net, lay="m3", width=STUB, who=""):
 
 def check_straps():
     """Straps on one layer must keep the metal's spacing (0.3 um) where they run side by side, unless
-    they are of one net and overlap."""
+    they are of one net, on one line and overlap."""
     bad = []
     for i, (la, x, a1, a2, h, n, wa) in enumerate(straps):
         for lb, xb, b1, b2, hb, nb, wb in straps[i + 1:]:
             near = a1 < b2 + 0.3 and b1 < a2 + 0.3 and abs(x - xb) < h + hb + 0.3
-            if la == lb and near and (n != nb or abs(x - xb) >= h + hb or a1 > b2 or b1 > a2):
+            if la == lb and near and (n != nb or abs(x - xb) > 1e-6 or a1 > b2 or b1 > a2):
                 bad.append(f"straps of {n} ({wa}) and {nb} ({wb}) on {la} collide at x = {x:.2f} / {xb:.2f}")
     if bad:
         raise SystemExit("\n".join(bad))
