@@ -4,24 +4,30 @@ Writes build/layout/rv_core.gds. Run from the project's root with $PYTHON_EXE (i
     $PYTHON_EXE layout/rv_core.py
 Devices come from the kit's Magic generators (one run of magic writes each into its own GDS); this
 script places them and wires them by hand with straight straps and vias:
-  - two rows of devices, each in its own guard ring, face one horizontal channel; short devices
-    stand in stacks, one beyond the other, the outer ones' straps in met4 over the inner ones (the
-    legs of the class-AB references, the replica and PF's feed, with their drain switches beside);
+  - two rows of devices, each in its own guard ring (1.5 um apart), face one horizontal channel;
+    short devices stand in stacks, one beyond the other, the outer ones' straps in met4 over the
+    inner ones (PF's feed legs beyond SW and MTC, the small switches, the kick and NF's devices in
+    pairs whose straps clear each other);
   - each replica stands common-centroid with the device it tracks, in the same row and orientation:
     MPa between MP's two halves; MNb between MN's halves, with TG's halves around those and the TG's
-    replica diodes D2, D1 on either side of MNb; the top source MT and its twin MT2 form an ABBA quad
-    across the channel, on PF, with PF's diode beside it. MN (12 + 13 fingers) and TG (9 + 10)
-    have odd counts: the smaller half stands further out, and both centroids fall on MNb's to
-    within the 10 nm placement grid (1 and 2 nm); D2 and D1 each lie one device pitch (4.6 um)
-    off that centre, their pair on it, as the TG's V_GS needs. The script prints each group's
-    centroid offsets;
+    replica diodes D2, D1 on either side of MNb. MN (12 + 13 fingers) and TG (9 + 10) have odd
+    counts: the smaller half stands further out, and both centroids fall on MNb's to within the
+    10 nm placement grid (0 and 2 nm); D2 and D1 each lie one device pitch (3.6 um) off that
+    centre, their pair on it, as the TG's V_GS needs. The script prints each group's centroid
+    offsets;
+  - the top source MT and its twin MT2 form an ABBA quad across the channel, on PF; PF's other
+    mirrors at MT's length (its diode MPF, the loops' references MTN and MNF, the replica's feed MR
+    and the kick's sense copy MSF) stand beside the quad in both rows;
   - inside a device, via1 and a met2 bar join its sources (bar at the bottom of the fingers) and its
     drains (bar at the top); a met1 bar joins its gate contacts;
-  - each terminal drops by a straight met3 strap (met4 for the resistors, which lie under the bottom
-    row) to its own net's met2 track in the channel, with a via2 where the two meet;
+  - each terminal drops by a straight met3 strap to its own net's met2 track in the channel, with a
+    via2 where the two meet;
+  - the two resistors lie on their sides in the channel, XRC under the VDD track and XRNF (NB to
+    NBF) under the VSS track, which shields NBF; their heads join their tracks in met1 and via1;
   - Cc (four equal MIM units in parallel, 2 x 2) sits at the channel's left end, beside node A, its
     met3 bottom plate on the OUT track and its joined met4 top plate on the CX track;
-  - tracks are 0.3 um apart, and nets whose straps lie far apart along the channel share a lane.
+  - tracks are 0.3 um apart, and nets whose straps lie far apart along the channel share a lane
+    (RV_CORE_SPANS=1 prints each net's span along the channel).
 Units are um; the database unit is 1 nm.
 """
 import os
@@ -121,8 +127,9 @@ MOS = {
 #    MN (25) and TG (19) have odd finger counts, so their halves differ by one finger: the half with
 #    fewer fingers stands further out (centred() below), which puts the centroid on the middle's to
 #    within the 10 nm placement grid. Each of D2, D1 alone is one device pitch from the centre.
-# The loop partners MNa (of MFN) and MPb (of MFP) come next. A list is a stack, the first device at
-# the channel. The top source quad ends both rows.
+# The loop partners MNa (stacked with MFN) and MPb (beside MFP) come next, then VCP's and NF's devices
+# and the power-down switches; PF's feed and kick lie among them in stacks (a list: the first device at
+# the channel). PF's mirrors at MT's length stand next to the top source quad, which ends both rows.
 TOP = ["MTP", (["MPa"], ("MP_a", "MP_b")), "MPb", "MFP", ["SW", "MFL"], ["MCP", "MSP"], ["MTC", "MFK"],
        ["MT2C", "MRFL_a"], ["PDP", "KFP"], ["PUF", "PDF"], ["SRF", "SFL"], ["CBF", "MRFL_b"], "MCB", "MSF", "MR"]
 BOTTOM = [(["D2", "MNb", "D1"], ("MN_a", "MN_b"), ("TG_a", "TG_b")), ["MNa", "MFN"], ["SN", "SP"], ["PDN", "PDG"],
@@ -144,7 +151,7 @@ NUDGE = {("MTP", "s"): -0.25, ("TG_a", "g"): 0.6, ("SFL", "g"): -0.31, ("MN_b", 
 GAP = 1.5          # between guard rings of neighbouring devices (n-well spacing 1.27)
 TRACK_GAP = 0.3    # between channel tracks (met2 spacing 0.14)
 STUB = 0.4         # met3/met4 strap width
-X_XRC, X_XRNF = 140.0, 20.0   # the resistors' left ends in the channel, from the rows' start
+X_XRC, X_XRNF = 66.0, 20.0    # the resistors' left ends in the channel, from the rows' start
 CC_UNIT = 25.7     # four units of 25.7 x 25.7 in parallel = one 51.4 x 51.4 Cc
 
 
@@ -442,7 +449,6 @@ if __name__ == "__main__":
     xt = place_row(TOP, ch_top + 1.5, -1, x0)
     xb = place_row(BOTTOM, -1.5, +1, x0)
     xq = max(xt, xb)
-    print(f"rows end at {xt - x0:.1f} (top), {xb - x0:.1f} (bottom)")
     for (a, b) in zip(*QUAD):
         devices[a].place(xq, ch_top + 1.5, -1)
         devices[b].place(xq, -1.5 - devices[b].height, +1)
