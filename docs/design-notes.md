@@ -701,6 +701,24 @@ power-down. Currents at tt, full speed (core_op, schematic core): MTN 7.4 uA, MS
   top is level with the top row and its tab drops in met4 to CX; RC's low-power segment and its
   switch are gone. 334.2 x 57.7 um, 19,297 um2 (`$PYTHON_EXE layout/rv_core.py`); `signoff run
   signoff/rv_core.toml` passes, core_quiescent 223.6 to 420.3 uA over the four corners.
+- **The drawing after the mirror ratios.** You will find the core drawn as its netlist now stands in
+  342.6 x 54.2 um, 18,561 um2 against the 19,500 um2 budget (`$PYTHON_EXE layout/rv_core.py`). The legs
+  of the class-AB references and of the replica, with their switches, are gone. PF's other mirrors at
+  MT's length (MPF, MTN, MNF, MR and MSF) stand beside the ABBA quad of MT and MT2 in both rows, drawn in
+  MT's 14 um fingers or near them (MTN as 7 x 15 um, MNF as 3 x 8.75 um, MSF as one 14 um finger), so
+  that all of them fall in MT's model bin. PF's feed legs (2 kept, 9 cut), its switch, NBF's dummy, the
+  kick and NF's small devices stand in stacks of two beyond taller devices; MRFL's two 0.7 um fingers
+  are two devices, since a diffusion that narrow leaves no room for both bars. The resistors moved from
+  under the bottom row into the channel: XRC (75 squares) lies under the VDD track and XRNF (170 um)
+  under the VSS track, which shields NBF from the switching lines above it. The guard rings stand
+  1.5 um apart instead of 2.5, and the nets share 19 lanes instead of 26, which pays for the added
+  devices. D1 and D2, now 5.7 um wide, lie 3.6 um on either side of MNb. PB and LPMB now reach no
+  device in the core; each keeps a labelled stub of metal as its port. `signoff run
+  signoff/rv_core.toml` ends SIGNOFF PASS, with core_quiescent at 241.5 (ss), 295.4 (ss_hot), 337.3
+  (tt) and 426.8 uA (ff) against 248.5, 301.1, 336.0 and 416.9 uA on the schematic. With the extracted
+  core, `signoff sim signoff/ribvane.toml ac --corner ss_hot` gives a UGB of 3.38 MHz (3.55 with the
+  schematic core), 67.5 deg of phase margin at 50 pF and 75.4 dB of gain; in low-power mode the UGB is
+  1.004 MHz (1.061 with the schematic core), just above its 1 MHz row.
 
 ## The trim DAC in revision 4
 
