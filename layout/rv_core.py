@@ -12,7 +12,7 @@ script places them and wires them by hand with straight straps and vias:
     MPa between MP's two halves; MNb between MN's halves, with TG's halves around those and the TG's
     replica diodes D2, D1 on either side of MNb. MN (12 + 13 fingers) and TG (9 + 10) have odd
     counts: the smaller half stands further out, and both centroids fall on MNb's to within the
-    10 nm placement grid (0 and 2 nm); D2 and D1 each lie one device pitch (3.6 um) off that
+    10 nm placement grid (2 and 0 nm); D2 and D1 each lie one device pitch (3.6 um) off that
     centre, their pair on it, as the TG's V_GS needs. The script prints each group's centroid
     offsets;
   - the top source MT and its twin MT2 form an ABBA quad across the channel, on PF; PF's other
