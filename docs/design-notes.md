@@ -810,53 +810,53 @@ mode lines ramp over about half a microsecond instead of 20 ns.
 
 - **The class-AB's references stepped at once while the top source lagged.** With MTN, MSP and the
   replica in legs on PB and NB, and MT on PF, the pin moved 95.3 mV at tt and 120.5 mV at ss_hot at a
-  change of mode (modechange, commit 204e45e): VBN and VBP step within 20 ns, MT keeps its full-speed
+  change of mode (modechange, tt and ss_hot, commit 5d37709): VBN and VBP step within 20 ns, MT keeps its full-speed
   current for PF's 0.3 to 0.5 us, and GP jumps 0.23 V. Fix: MTN (3/4 of MT), the replica's feed MR (half
   of MT, with D1 and D2 halved) and NF's feed MNF sit on PF at MT's length and density, and MSP sits on
   NF, a line fed from PF: every current of the class-AB follows PF together, and the loops no longer see
-  a ratio step (commits 9f1ad05 and after).
+  a ratio step (commits 4968ce1 and e637233).
 - **RC's low-power segment stepped VCP.** MT and MTC share the headroom VDD - V(GP), and with RC fixed,
   MTC went 39 mV into triode in low-power mode at ff (core_op, OUT = 0.1 V). A segment of RC shorted in
   low-power mode balanced them, but its switch stepped VCP by 150 mV within 30 ns and moved OUT by
-  +17 mV at mid-code (waveform of mode_lines at code 0, tt). Fix: VCP's current is 2.2 uA held on NB and
+  +17 mV at mid-code (waveform of mode_lines at code 0, tt, commit 4968ce1). Fix: VCP's current is 2.2 uA held on NB and
   5.3 uA from NF, so MT's V_SD falls with its current over PF's time constant: MT's and MTC's
-  V_DS - V_DSAT stay 42 to 58 mV and at least 52 mV at the four corners in both modes (core_op).
+  V_DS - V_DSAT stay 42 to 58 mV and at least 52 mV at the four corners in both modes (core_op, commit ee34bee).
 - **The wake-up broke with the class-AB on PF.** PF was held at VDD until the core's release, then fell
   on its feed (5 uA into about 25 pF): the loops' references came up after the lift of node A had
-  ended, and OUT jumped to 1 V at tt (wake, wake_pd_mv 1,001 mV). Fix: PF is released with the macro's
+  ended, and OUT jumped to 1 V at tt (wake, wake_pd_mv 1,001 mV, a state between commits 4968ce1 and e637233). Fix: PF is released with the macro's
   PD (new core port PDEB) and kicked by MKF while a sense copy MSF carries under 0.4 of its share, so PF
   is at its level before the core wakes: wake_glitch 6.2 mV worst and lp_wake_glitch 1.7 mV (wake, tt,
-  ss_hot and ff).
+  ss_hot and ff, commit e637233).
 - **PF's cut feed legs stepped NB.** Their channel charge moved NB by 30 to 38 mV for tens of ns
-  (mode_lines); a dummy on NB left 17 to 29 mV. Fix: the feed and the kick's reference sit on NBF, a
+  (mode_lines, commit e637233); a dummy on NB left 17 to 29 mV. Fix: the feed and the kick's reference sit on NBF, a
   line that hangs from NB through 170 um of res_high_po (about 160 kOhm, no DC current), with the
-  dummy on NBF: NB's largest move is 1.2 to 3.6 mV over the four corners. A channel resistor in its
+  dummy on NBF: NB's largest move is 1.2 to 3.6 mV over the four corners (commit 019e385). A channel resistor in its
   place (nfet_01v8 w=0.42 l=20, gate on VDD) left NBF with no DC path at t = 0 and the operating point
   failed at ss_hot.
 - **The low-power supply at a share of 3/11 for the class-AB.** 148 uA at tt against the 130 uA row
-  (idd), the output stage's Iq 29 % above proportion. Fix: PF's feed keeps 2 of its 11 legs: 114 uA at
-  tt (idd). The tail keeps 3 of 10 legs, so the UGB in low-power mode stays at 1.16 MHz at ss_hot.
+  (idd, commit 019e385), the output stage's Iq 29 % above proportion. Fix: PF's feed keeps 2 of its 11 legs: 114 uA at
+  tt (idd, commit ee34bee). The tail keeps 3 of 10 legs, so the UGB in low-power mode stays at 1.16 MHz at ss_hot.
 - **The fold's cascode was in triode in low-power mode.** With NC's feed held, node A fell (a lower Iq
   lowers the output NMOS's V_GS) while X did not, and XMC4 carried 1.55 uA with gds = 23 uS against
   gm = 29 uS at ff: the low-power gain was 53.3 dB at ff (ac, OUT = 0.1 V). Fix: NC's feed in 11 legs
   like the tail's, 3 kept, and XMB at w=1.65: the load's and the cascodes' V_DS - V_DSAT stay at least
-  62 mV in both modes at the four corners (input_op), and the low-power gain is 73.4 dB at ff.
+  62 mV in both modes at the four corners (input_op), and the low-power gain is 73.4 dB at ff (ac, commit ee34bee).
 - **The DAC's cut nodes kicked node A on the way back to full speed.** With b and c cut by a drain
   switch, their node sat at VSS in low-power mode and charged from the bit's destination when the
   switch closed: the pin moved 122 to 166 mV at code -31 and 52 to 76 mV at +31 (modechange, tt and
-  ss_hot, 10 and 50 pF). Fix: in low-power mode b is steered to A and c to D3, equal currents that
+  ss_hot, 10 and 50 pF, commit f1694cc). Fix: in low-power mode b is steered to A and c to D3, equal currents that
   cancel at A, and at full speed both join the bit. Every node stays near its level and GD's sub-cells
   stay saturated. Their mismatch is an offset in low-power mode only: about 0.07 mV sigma (31 pairs of
   22 nA, 2.5 % each, over a low-power gm1 of about 60 uS, by estimate).
 - **A fast mode line starved the fold.** With 20 ns edges the tail's current rose 3.3 times at once on
   the way back to full speed, while D3 could rise only as fast as MT2's low-power current charges it:
   X4 rose 0.9 V, the A-side cascode cut off, and OUT moved +30 mV at mid-code (waveform of mode_lines at
-  code 0, tt). Fix: the mode lines ramp over about 0.4 to 1.8 us (long drivers into 0.8 pF of MIM each),
-  so every leg turns over gradually: OUT moved -4.9 and +8.1 mV there. The plan's skew budget of 30 ns
-  is then missed (skew_ns 210 to 864 ns between LPM's and LPMB's half-supply crossings, mode_lines).
+  code 0, tt, commit 050d74f). Fix: the mode lines ramp over about 0.4 to 1.8 us (long drivers into 0.8 pF of MIM each),
+  so every leg turns over gradually: OUT moved -4.9 and +8.1 mV there (commit 5a208e4). The plan's skew budget of 30 ns
+  is then missed (skew_ns 210 to 864 ns between LPM's and LPMB's half-supply crossings, mode_lines, commit 7103401).
   The mode-line drivers' NMOS is l=15: at l=20 the ss model has no working bin for w=0.42 (the
   operating point failed at ss and ss_hot).
 - **The LSB ratio with the tail at 3/11.** With PF's feed at 2/11 the fold's cascodes carry less, Gm1 in
-  low-power mode fell, and lsb_ratio read 1.073 at tt and 1.177 at ss. Fix: the tail keeps 3 of 10
+  low-power mode fell, and lsb_ratio read 1.073 at tt and 1.177 at ss (trimdac, each corner's supply and temperature, commit 050d74f). Fix: the tail keeps 3 of 10
   legs; at the trim conditions (27 C, 1.8 V) lsb_ratio is 0.990 (tt), 1.025 (ss) and 0.949 (ff), and the
-  largest low-power step 359 uV (trimdac `--samples 0 --at temp=27 --at vdd=1.8 --at lp=1`).
+  largest low-power step 359 uV (trimdac `--samples 0 --at temp=27 --at vdd=1.8 --at lp=1`, commit 5a208e4).
