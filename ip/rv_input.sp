@@ -2,11 +2,11 @@
 .include rv_trimdac.sp
 .subckt rv_input VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB LPM LPMB
 * --- tail ---
-* XMTK, XMTL: 10 legs of w=12 l=2, the P unit's density, 30 uA; 3 legs stay on in low power (r = 3/10,
-*   which puts the trim's LSB in low-power mode within a few % of its full-speed value at tt).
-XMTK S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=3 ad=5.22 as=6.96 pd=39.48 ps=52.64
-XMTL TL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=84 l=2 nf=7 ad=12.18 as=13.92 pd=88.74 ps=101.48
-* XSTL: cuts the 7 legs (LPM high); w=8 drops about 10 mV at 21 uA when slow and cold.
+* XMTK, XMTL: 12 legs of w=10 l=2, the P unit's density, 30 uA; 4 legs stay on in low power (r = 1/3,
+*   which keeps the low-power UGB above 1 MHz when slow and cold with some margin).
+XMTK S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=7.25 pd=43.16 ps=53.95
+XMTL TL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* XSTL: cuts the 8 legs (LPM high); w=8 drops about 10 mV at 20 uA when slow and cold.
 XSTL S LPM TL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * --- pair ---
 * XM1, XM2: 240 um2 each for sigma(Vth) about 0.7 mV; no larger, as Cgs behind the DAC's 10 kOhm is a pole.
