@@ -3,15 +3,15 @@
 .param cload=30p
 * --- supply, mode and power-down ---
 * LP high during the ramp (3 to 6 us), raised and lowered while running (16, 24 us), raised in
-* power-down (33 us, released at 36 us), lowered while running (44 us), raised during the wake-up
-* sequence (54.3 us, 0.3 us after the release at 54 us).
+* power-down (33 us, released at 36 us), lowered during the wake-up sequence (46.3 us, 0.3 us after
+* the release at 46 us).
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vhi hi 0 pwl(0 0 10u {vdd})
-Vlp lp 0 pwl(0 0 3u 0 3.01u {vdd} 6u {vdd} 6.01u 0 16u 0 16.01u {vdd} 24u {vdd} 24.01u 0 33u 0 33.01u {vdd} 44u {vdd} 44.01u 0 54.3u 0 54.31u {vdd})
-* The twins' LP makes no change during a wake: low through the ramp, high from 16 to 44 us and
-* from 48 us, so each twin wakes in the mode its copy ends in.
-Vlpt lpt 0 pwl(0 0 16u 0 16.01u {vdd} 44u {vdd} 44.01u 0 48u 0 48.01u {vdd})
-Vpd pd 0 pwl(0 0 31u 0 31.01u {vdd} 36u {vdd} 36.01u 0 50u 0 50.01u {vdd} 54u {vdd} 54.01u 0)
+Vlp lp 0 pwl(0 0 3u 0 3.01u {vdd} 6u {vdd} 6.01u 0 16u 0 16.01u {vdd} 24u {vdd} 24.01u 0 33u 0 33.01u {vdd} 46.3u {vdd} 46.31u 0)
+* The twins' LP makes no change during a wake: low through the ramp, high from 16 to 40 us, so
+* each twin wakes in the mode its copy ends in.
+Vlpt lpt 0 pwl(0 0 16u 0 16.01u {vdd} 40u {vdd} 40.01u 0)
+Vpd pd 0 pwl(0 0 31u 0 31.01u {vdd} 36u {vdd} 36.01u 0 42u 0 42.01u {vdd} 46u {vdd} 46.01u 0)
 Vsrc src 0 0.3
 * --- three followers: mid-code, +31 and -31 ---
 Rs0 src in0 10k
@@ -42,17 +42,17 @@ CLtm tm 0 {cload}
 .option reltol=1e-5
 .control
 save v(o0) v(op) v(om) v(t0) v(tp) v(tm)
-tran 20n 64u
+tran 50n 56u
 set mworst = 0
 set tworst = 0
 * Each event: the time its level before is read (tb), the watch's start (ts), the end of the
 * event from which settling is timed (te: the LP edge, the ramp's end or the PD release) and the
 * time its final level is read (tf, 0.1 us before the next event). Before a wake the pin is off, at 0 V.
-set names = ( ramp run_up run_down pd_up run_down2 wake_up )
-set tbs = ( 0 15.9u 23.9u 32.9u 43.9u 53.9u )
-set tss = ( 0 16u 24u 33u 44u 54u )
-set tes = ( 10u 16.01u 24.01u 36.01u 44.01u 54.31u )
-set tfs = ( 15.9u 23.9u 30.9u 43.9u 49.9u 63.9u )
+set names = ( ramp run_up run_down pd_up wake_down )
+set tbs = ( 0 15.9u 23.9u 32.9u 45.9u )
+set tss = ( 0 16u 24u 33u 46u )
+set tes = ( 10u 16.01u 24.01u 36.01u 46.31u )
+set tfs = ( 15.9u 23.9u 30.9u 41.9u 55.9u )
 set twins = ( t0 tp tm )
 let n = 0
 foreach node o0 op om
@@ -88,7 +88,7 @@ foreach node o0 op om
     * A wake's own excursion is the wake rows' (wake_glitch): for the ramp, power-down and wake-up
     * events the figure is what the change of mode adds to it, the excursion outside the same band
     * less its twin's, which wakes with no change of mode.
-    if $kk = 1 or $kk = 4 or $kk = 6
+    if $kk = 1 or $kk = 4 or $kk = 5
       meas tran whi max v($twin) from=$ts to=$tf
       meas tran wlo min v($twin) from=$ts to=$tf
       let xt = 0
