@@ -4,7 +4,8 @@ Ribvane design review table
 
 One row for each finding of the design review of the plan: R1 to R12 (the plan), S1 and S2 (the
 first cut), R13 to R17 (revision 2), R18 to R21 (revision 3: the low-power mode, the rest of the
-layout, the macro) and R22 to R26 (revision 4: the low-power mode as mirror ratios). Each row gives
+layout, the macro), R22 to R26 (revision 4: the low-power mode as mirror ratios) and B1 to B6
+(found while building revision 4). Each row gives
 the failing case, its severity, the fix or the reason for none, and the bench, test or run that
 covers it with its status now. The history behind the rows is in the design notes (Design notes,
 section Review findings: history).
@@ -190,34 +191,71 @@ Runs named in the table:
    * - R22
      - low-power supply 134 uA against 130 at a share of 1/3
      - high
-     - one share of 1/4 for the tail, class-AB references, replica and PF's feed
-     - idd --at lp=1 at tt (row lp_supply_current); ac --at lp=1 at ff and ss_hot, 10 and 50 pF;
-       ribvane
-     - open: being built
+     - the tail keeps 4 of 12 legs, PF's feed (the whole class-AB) 2 of 11, the DAC 1 of 3 sub-cells
+     - idd --at lp=1 at tt (row lp_supply_current); ac --at lp=1; ribvane
+     - met: 115 uA at tt; low-power UGB 1.10 MHz at ss, PM 60.3 deg at ff, 50 pF (schematic
+       blocks, extracted core)
    * - R23
      - cut top-source and twin legs leave an offset the full-speed code cannot cancel
      - high
      - MT and MT2 on a gate line PF of their own, every leg on; PF's feed in legs
      - trim, 20 seeds, every corner: low-power offset with the full-speed code (rows lp_offset_tt,
        lp_offset_corners); ribvane
-     - open: being built
+     - met: 344 uV at tt, 447 uV over the corners (rehearsal run, tail 3 of 10)
    * - R24
      - cut legs draw channel charge from their gate line
      - high
-     - MT, MT2 and MR out of the cut set; a dummy on the opposite phase cancels the rest
-     - modechange: largest move of PB, NB and GD at a mode change (plan budget 2 mV each); ribvane
-     - open: being built
+     - MT, MT2 and MR out of the cut set; PF's feed on a filtered line NBF with a dummy; the DAC's
+       sub-cells steered, not cut
+     - mode_lines (largest move of PB, NB, GD; plan budget 2 mV each)
+     - open: PB 3.0, NB 3.6, GD 12.1 mV worst (pending, budget_line_moves)
    * - R25
      - trim correction lags the tail at a mode change
      - high
-     - GD holds; bit units of sub-cells, a share cut on the tail's mode line; fast LPM edges
-     - modechange at codes +-31, 10 and 50 pF (rows mode_change_glitch, mode_change_settle);
-       ribvane
-     - open: being built
+     - GD holds; sub-cells steered on the mode lines; the lines ramp over about 1 us (B6)
+     - modechange at codes 0 and +-31, 10 and 50 pF (rows mode_change_glitch, mode_change_settle)
+     - see signoff/pending for the figures of the last run
    * - R26
      - carry sigma of 0.15 LSB too loose for trim_step
      - high
-     - units of about 22 um2, carry sigma at most 0.065 LSB
-     - trimdac, 10 seeds at tt, ss and ff, each carry's step printed (rows trim_step,
-       trim_range); ribvane
-     - open: being built
+     - units of three sub-cells, 37.8 um2 (22 um2 gives 0.099 LSB in this kit)
+     - trimdac, 10 seeds (rows trim_step, trim_range; carry15_lsb, carry7_lsb)
+     - met: carry sigma 0.049 and 0.055 LSB, step 323 to 356 uV, range at least 9.71 mV
+   * - B1
+     - class-AB references in legs step before the top source on PF (95 to 120 mV at the pin)
+     - high
+     - references and replica on PF, MSP on NF fed from PF
+     - modechange; core_op
+     - fixed (design notes, the change of mode as built)
+   * - B2
+     - class-AB on PF wakes late: OUT to 1 V at a wake-up; 300 mV during a slow, cold supply ramp
+     - high
+     - PF released with the macro's PD (port PDEB), PF's kick; the core's release 0.6 us after the
+       reference
+     - wake, both modes, four corners (rows wake_glitch, lp_wake_glitch)
+     - met: 5.0 and 6.9 mV worst (schematic blocks)
+   * - B3
+     - the fold's cascode in triode in low-power mode (gain 53 dB at ff)
+     - high
+     - NC's feed in legs; XMB w=1.65
+     - input_op margins, both modes; ac --at lp=1
+     - met: margins at least 62 mV; 73.8 dB at ff
+   * - B4
+     - the DAC's cut nodes kick node A at the return to full speed (166 mV at code -31)
+     - high
+     - sub-cells steered to A and D3 in low-power mode instead of cut
+     - modechange
+     - fixed for this mechanism
+   * - B5
+     - PF's cut feed legs step NB by 30 to 38 mV
+     - medium
+     - the feed on NBF, 160 kOhm from NB, dummy on NBF
+     - mode_lines
+     - NB 1.2 to 3.6 mV (pending, budget_line_moves)
+   * - B6
+     - 20 ns mode lines: the tail's step starves the fold (X4 up 0.9 V)
+     - high
+     - mode lines ramp over 0.4 to 1.8 us
+     - modechange; mode_lines
+     - the plan's 30 ns skew budget missed on purpose (pending, budget_mode_lines)
+
