@@ -39,10 +39,10 @@ Rtm src itm 10k
 Xtm vdd 0 itm tm tm pd 0 hi hi hi hi hi lpt ribvane
 RLtm tm 0 10k
 CLtm tm 0 {cload}
-.option reltol=1e-4 klu
+.option reltol=1e-4 klu interp
 .control
 save v(o0) v(op) v(om) v(t0) v(tp) v(tm)
-tran 50n 56u
+tran 20n 56u
 set mworst = 0
 set tworst = 0
 * Each event: the time its level before is read (tb), the watch's start (ts), the end of the
