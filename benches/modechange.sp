@@ -39,7 +39,7 @@ Rtm src itm 10k
 Xtm vdd 0 itm tm tm pd 0 hi hi hi hi hi lpt ribvane
 RLtm tm 0 10k
 CLtm tm 0 {cload}
-.option reltol=1e-4 klu interp
+.option reltol=1e-4 interp
 .control
 save v(o0) v(op) v(om) v(t0) v(tp) v(tm)
 tran 20n 56u
