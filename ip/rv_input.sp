@@ -20,7 +20,7 @@ XM4 X4 D3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=22.
 XMC3 D3 NC X3 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMC4 A NC X4 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * --- cascode gate ---
-* XMRCK, XMRCL: 7.5/20 of a P unit, 1.9 uA, in 11 legs as the tail: in low-power mode NC falls with
+* XMRCK, XMRCL: 7.5/20 of a P unit, 1.9 uA, in 11 legs, 3 kept: in low-power mode NC falls with
 *   the fold's current, so the cascodes keep their headroom under a lower node A.
 XMRCK NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.045 l=2 nf=1 ad=0.593 as=0.593 pd=4.93 ps=4.93
 XMRCL NCL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.455 l=2 nf=1 ad=1.582 as=1.582 pd=11.82 ps=11.82
