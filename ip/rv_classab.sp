@@ -16,10 +16,10 @@ XMT2C TW VCP TC2 VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4
 XMCP D3 VBP TW TW sky130_fd_pr__pfet_01v8_lvt w=40 l=0.6 nf=10 ad=5.8 as=6.96 pd=45.8 ps=54.96
 * --- PF, the top source's gate line ---
 * MPF: PF's diode, half of MT at MT's density and length (w=70 l=7): its feed sets MT and MT2 at twice it.
-*   PF carries about 20 pF of gate, so in low-power mode it settles slower than the plan's 0.1 us.
+*   PF carries about 25 pF of gate, so in low-power mode it settles slower than the plan's 0.1 us.
 XMPF PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=70 l=7 nf=5 ad=12.18 as=12.18 pd=85.74 ps=85.74
 * MFK, MFL: PF's feed on NBF, 11 legs of w=1.7 l=4, about 4.7 uA at tt; 2 kept, 9 cut, so that the class-AB
-*   and Iq fall to 2/11 against the tail's 3/11 (the low-power supply row). l=4, not the
+*   and Iq fall to 2/11 against the tail's 4/12 (the low-power supply row). l=4, not the
 *   unit's 2: legs of w=1 l=2 fall in a narrow-width model bin whose current moved -30 % at ss and
 *   +40 % at ff against tt, and MT at ff left saturation.
 XMFK PF NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=4 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96
@@ -38,7 +38,7 @@ XPDF PF PDEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * --- PF's kick: pulls PF down while its sense copy carries under 0.4 of its share ---
 * MSF: a fifth of MPF on PF (1 uA at full speed).
 XMSF XF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=7 nf=2 ad=2.03 as=4.06 pd=16.58 ps=33.16
-* MRFK, MRFL: the sense's reference on NB, kept and cut as the feed (0.38 uA at full speed).
+* MRFK, MRFL: the sense's reference on NBF, kept and cut as the feed (0.38 uA at full speed).
 XMRFK XF NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRFL RFL NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=3 nf=2 ad=0.2 as=0.4 pd=2.4 ps=4.8
 * SRF: cuts MRFL in low-power mode, as SFL.

@@ -805,7 +805,7 @@ folder's deck run by hand under the sign-off's start-up file, with more nodes wr
 The mode is a set of mirror ratios, as the plan's revision 4 asks, with these departures, each forced
 by a failure below: the class-AB loops' references and the replica sit on PF with the top source
 instead of in legs on PB and NB; VCP's current is partly PF's; PF's feed keeps 2 of 11 legs, the tail
-3 of 10, the fold's cascode gate feed 3 of 11; the DAC's cut sub-cells are steered, not cut; and the
+4 of 12, the fold's cascode gate feed 3 of 11; the DAC's cut sub-cells are steered, not cut; and the
 mode lines ramp over about half a microsecond instead of 20 ns.
 
 - **The class-AB's references stepped at once while the top source lagged.** With MTN, MSP and the
@@ -860,3 +860,6 @@ mode lines ramp over about half a microsecond instead of 20 ns.
   low-power mode fell, and lsb_ratio read 1.073 at tt and 1.177 at ss (trimdac, each corner's supply and temperature, commit 050d74f). Fix: the tail keeps 3 of 10
   legs; at the trim conditions (27 C, 1.8 V) lsb_ratio is 0.990 (tt), 1.025 (ss) and 0.949 (ff), and the
   largest low-power step 359 uV (trimdac `--samples 0 --at temp=27 --at vdd=1.8 --at lp=1`, commit 5a208e4).
+  But the low-power UGB at ss then read 1.014 MHz against its 1 MHz row (rehearsal run, commit
+  8f575ba), so the tail keeps 4 of 12 legs: 1.10 MHz at ss, and lsb_ratio 0.906 (tt), 0.940 (ss) and
+  0.869 (ff) at the trim conditions (commit 3380d93), a budget left open in signoff/pending.
