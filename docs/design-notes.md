@@ -835,7 +835,7 @@ mode lines ramp over about half a microsecond instead of 20 ns.
   failed at ss_hot.
 - **The low-power supply at a share of 3/11 for the class-AB.** 148 uA at tt against the 130 uA row
   (idd, commit 019e385), the output stage's Iq 29 % above proportion. Fix: PF's feed keeps 2 of its 11 legs: 114 uA at
-  tt (idd, commit ee34bee). The tail keeps 3 of 10 legs, so the UGB in low-power mode stays at 1.16 MHz at ss_hot.
+  tt (idd, commit ee34bee). The tail then kept 3 of its 11 legs, and the UGB in low-power mode stayed at 1.16 MHz at ss_hot (schematic core).
 - **The fold's cascode was in triode in low-power mode.** With NC's feed held, node A fell (a lower Iq
   lowers the output NMOS's V_GS) while X did not, and XMC4 carried 1.55 uA with gds = 23 uS against
   gm = 29 uS at ff: the low-power gain was 53.3 dB at ff (ac, OUT = 0.1 V). Fix: NC's feed in 11 legs
