@@ -1,10 +1,12 @@
 * rv_trimdac: Ribvane's trim DAC
-.subckt rv_trimcell D G VSS
+.subckt rv_trimcell D G VSS count=1
+* A group of count sub-cells in parallel, their stacks' middle nodes joined. Give mult and m the same
+* count: m multiplies the current, and mult scales the kit's mismatch to the group's whole area.
 * w=0.42 l=15, the upper half of a stack of two (12.6 um2, as one l=30 device): three sub-cells make a
 * unit whose 15 -> 16 carry has sigma 0.061 LSB by estimate; the narrowest bin keeps 22 nA in moderate inversion.
-XMA D G M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA D G M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult={count} m={count}
 * the lower half: one device is at most l=20 in the kit's bins, too short for the matching.
-XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult={count} m={count}
 .ends rv_trimcell
 .subckt rv_trimdac VDD VSS PB PD D3 A TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LPM LPMB
 * reference
@@ -12,166 +14,12 @@ XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=
 XMR GD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=154.2 l=20 nf=3 ad=22.4 as=29.8 pd=156.4 ps=208.5
 * diode units
 * Three sub-cells a unit, the bit units' own cell, so that the kit's width terms act alike on both.
-XD00a GD GD VSS rv_trimcell
-XD00b GD GD VSS rv_trimcell
-XD00c GD GD VSS rv_trimcell
-XD01a GD GD VSS rv_trimcell
-XD01b GD GD VSS rv_trimcell
-XD01c GD GD VSS rv_trimcell
-XD02a GD GD VSS rv_trimcell
-XD02b GD GD VSS rv_trimcell
-XD02c GD GD VSS rv_trimcell
-XD03a GD GD VSS rv_trimcell
-XD03b GD GD VSS rv_trimcell
-XD03c GD GD VSS rv_trimcell
-XD04a GD GD VSS rv_trimcell
-XD04b GD GD VSS rv_trimcell
-XD04c GD GD VSS rv_trimcell
-XD05a GD GD VSS rv_trimcell
-XD05b GD GD VSS rv_trimcell
-XD05c GD GD VSS rv_trimcell
-XD06a GD GD VSS rv_trimcell
-XD06b GD GD VSS rv_trimcell
-XD06c GD GD VSS rv_trimcell
-XD07a GD GD VSS rv_trimcell
-XD07b GD GD VSS rv_trimcell
-XD07c GD GD VSS rv_trimcell
-XD08a GD GD VSS rv_trimcell
-XD08b GD GD VSS rv_trimcell
-XD08c GD GD VSS rv_trimcell
-XD09a GD GD VSS rv_trimcell
-XD09b GD GD VSS rv_trimcell
-XD09c GD GD VSS rv_trimcell
-XD10a GD GD VSS rv_trimcell
-XD10b GD GD VSS rv_trimcell
-XD10c GD GD VSS rv_trimcell
-XD11a GD GD VSS rv_trimcell
-XD11b GD GD VSS rv_trimcell
-XD11c GD GD VSS rv_trimcell
-XD12a GD GD VSS rv_trimcell
-XD12b GD GD VSS rv_trimcell
-XD12c GD GD VSS rv_trimcell
-XD13a GD GD VSS rv_trimcell
-XD13b GD GD VSS rv_trimcell
-XD13c GD GD VSS rv_trimcell
-XD14a GD GD VSS rv_trimcell
-XD14b GD GD VSS rv_trimcell
-XD14c GD GD VSS rv_trimcell
-XD15a GD GD VSS rv_trimcell
-XD15b GD GD VSS rv_trimcell
-XD15c GD GD VSS rv_trimcell
-XD16a GD GD VSS rv_trimcell
-XD16b GD GD VSS rv_trimcell
-XD16c GD GD VSS rv_trimcell
-XD17a GD GD VSS rv_trimcell
-XD17b GD GD VSS rv_trimcell
-XD17c GD GD VSS rv_trimcell
-XD18a GD GD VSS rv_trimcell
-XD18b GD GD VSS rv_trimcell
-XD18c GD GD VSS rv_trimcell
-XD19a GD GD VSS rv_trimcell
-XD19b GD GD VSS rv_trimcell
-XD19c GD GD VSS rv_trimcell
-XD20a GD GD VSS rv_trimcell
-XD20b GD GD VSS rv_trimcell
-XD20c GD GD VSS rv_trimcell
-XD21a GD GD VSS rv_trimcell
-XD21b GD GD VSS rv_trimcell
-XD21c GD GD VSS rv_trimcell
-XD22a GD GD VSS rv_trimcell
-XD22b GD GD VSS rv_trimcell
-XD22c GD GD VSS rv_trimcell
-XD23a GD GD VSS rv_trimcell
-XD23b GD GD VSS rv_trimcell
-XD23c GD GD VSS rv_trimcell
-XD24a GD GD VSS rv_trimcell
-XD24b GD GD VSS rv_trimcell
-XD24c GD GD VSS rv_trimcell
-XD25a GD GD VSS rv_trimcell
-XD25b GD GD VSS rv_trimcell
-XD25c GD GD VSS rv_trimcell
-XD26a GD GD VSS rv_trimcell
-XD26b GD GD VSS rv_trimcell
-XD26c GD GD VSS rv_trimcell
-XD27a GD GD VSS rv_trimcell
-XD27b GD GD VSS rv_trimcell
-XD27c GD GD VSS rv_trimcell
-XD28a GD GD VSS rv_trimcell
-XD28b GD GD VSS rv_trimcell
-XD28c GD GD VSS rv_trimcell
-XD29a GD GD VSS rv_trimcell
-XD29b GD GD VSS rv_trimcell
-XD29c GD GD VSS rv_trimcell
-XD30a GD GD VSS rv_trimcell
-XD30b GD GD VSS rv_trimcell
-XD30c GD GD VSS rv_trimcell
-XD31a GD GD VSS rv_trimcell
-XD31b GD GD VSS rv_trimcell
-XD31c GD GD VSS rv_trimcell
-XD32a GD GD VSS rv_trimcell
-XD32b GD GD VSS rv_trimcell
-XD32c GD GD VSS rv_trimcell
-XD33a GD GD VSS rv_trimcell
-XD33b GD GD VSS rv_trimcell
-XD33c GD GD VSS rv_trimcell
-XD34a GD GD VSS rv_trimcell
-XD34b GD GD VSS rv_trimcell
-XD34c GD GD VSS rv_trimcell
-XD35a GD GD VSS rv_trimcell
-XD35b GD GD VSS rv_trimcell
-XD35c GD GD VSS rv_trimcell
-XD36a GD GD VSS rv_trimcell
-XD36b GD GD VSS rv_trimcell
-XD36c GD GD VSS rv_trimcell
-XD37a GD GD VSS rv_trimcell
-XD37b GD GD VSS rv_trimcell
-XD37c GD GD VSS rv_trimcell
-XD38a GD GD VSS rv_trimcell
-XD38b GD GD VSS rv_trimcell
-XD38c GD GD VSS rv_trimcell
-XD39a GD GD VSS rv_trimcell
-XD39b GD GD VSS rv_trimcell
-XD39c GD GD VSS rv_trimcell
-XD40a GD GD VSS rv_trimcell
-XD40b GD GD VSS rv_trimcell
-XD40c GD GD VSS rv_trimcell
-XD41a GD GD VSS rv_trimcell
-XD41b GD GD VSS rv_trimcell
-XD41c GD GD VSS rv_trimcell
-XD42a GD GD VSS rv_trimcell
-XD42b GD GD VSS rv_trimcell
-XD42c GD GD VSS rv_trimcell
-XD43a GD GD VSS rv_trimcell
-XD43b GD GD VSS rv_trimcell
-XD43c GD GD VSS rv_trimcell
-XD44a GD GD VSS rv_trimcell
-XD44b GD GD VSS rv_trimcell
-XD44c GD GD VSS rv_trimcell
-XD45a GD GD VSS rv_trimcell
-XD45b GD GD VSS rv_trimcell
-XD45c GD GD VSS rv_trimcell
-XD46a GD GD VSS rv_trimcell
-XD46b GD GD VSS rv_trimcell
-XD46c GD GD VSS rv_trimcell
-XD47a GD GD VSS rv_trimcell
-XD47b GD GD VSS rv_trimcell
-XD47c GD GD VSS rv_trimcell
+XD GD GD VSS rv_trimcell count=144
 * wake-up kick
 * half of 4/48 of MR at MR's l, so that the trip holds over process: 0.13 uA into X.
 XMRS X PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.425 l=20 nf=1 ad=1.86 as=1.86 pd=13.7 ps=13.7
 * Four sense units on GD: X falls once they carry half their final current.
-XMS0a X GD VSS rv_trimcell
-XMS0b X GD VSS rv_trimcell
-XMS0c X GD VSS rv_trimcell
-XMS1a X GD VSS rv_trimcell
-XMS1b X GD VSS rv_trimcell
-XMS1c X GD VSS rv_trimcell
-XMS2a X GD VSS rv_trimcell
-XMS2b X GD VSS rv_trimcell
-XMS2c X GD VSS rv_trimcell
-XMS3a X GD VSS rv_trimcell
-XMS3b X GD VSS rv_trimcell
-XMS3c X GD VSS rv_trimcell
+XMS X GD VSS rv_trimcell count=12
 * minimum inverter, X to KB: no static current, X rests near a rail.
 XMKIP KB X VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * its pull-down, minimum.
@@ -182,9 +30,9 @@ XMK GD KB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 p
 XMXP X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 0 units
 * Each unit is sub-cells a (kept) and b, c (steered off the bit in low-power mode: r_D = 1/3).
-XU0_00a U0 GD VSS rv_trimcell
-XU0_00b U0B GD VSS rv_trimcell
-XU0_00c U0C GD VSS rv_trimcell
+XU0a U0 GD VSS rv_trimcell count=1
+XU0b U0B GD VSS rv_trimcell count=1
+XU0c U0C GD VSS rv_trimcell count=1
 * Low-power steering: at full speed XLB, XLC join the cut sub-cells to the bit; in low-power mode XAB
 *   and XDC steer b to A and c to D3, equal currents that cancel at A, so every node stays near its level.
 *   Minimum nfet_01v8: a third of a bit passes each (0.7 uA at most, bit 4 at ff).
@@ -193,114 +41,36 @@ XLC0 U0 LPMB U0C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XAB0 A LPM U0B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDC0 D3 LPM U0C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 1 units
-XU1_00a U1 GD VSS rv_trimcell
-XU1_00b U1B GD VSS rv_trimcell
-XU1_00c U1C GD VSS rv_trimcell
-XU1_01a U1 GD VSS rv_trimcell
-XU1_01b U1B GD VSS rv_trimcell
-XU1_01c U1C GD VSS rv_trimcell
+XU1a U1 GD VSS rv_trimcell count=2
+XU1b U1B GD VSS rv_trimcell count=2
+XU1c U1C GD VSS rv_trimcell count=2
 * minimum, as bit 0's.
 XLB1 U1 LPMB U1B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLC1 U1 LPMB U1C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAB1 A LPM U1B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDC1 D3 LPM U1C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 2 units
-XU2_00a U2 GD VSS rv_trimcell
-XU2_00b U2B GD VSS rv_trimcell
-XU2_00c U2C GD VSS rv_trimcell
-XU2_01a U2 GD VSS rv_trimcell
-XU2_01b U2B GD VSS rv_trimcell
-XU2_01c U2C GD VSS rv_trimcell
-XU2_02a U2 GD VSS rv_trimcell
-XU2_02b U2B GD VSS rv_trimcell
-XU2_02c U2C GD VSS rv_trimcell
-XU2_03a U2 GD VSS rv_trimcell
-XU2_03b U2B GD VSS rv_trimcell
-XU2_03c U2C GD VSS rv_trimcell
+XU2a U2 GD VSS rv_trimcell count=4
+XU2b U2B GD VSS rv_trimcell count=4
+XU2c U2C GD VSS rv_trimcell count=4
 * minimum, as bit 0's.
 XLB2 U2 LPMB U2B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLC2 U2 LPMB U2C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAB2 A LPM U2B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDC2 D3 LPM U2C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 3 units
-XU3_00a U3 GD VSS rv_trimcell
-XU3_00b U3B GD VSS rv_trimcell
-XU3_00c U3C GD VSS rv_trimcell
-XU3_01a U3 GD VSS rv_trimcell
-XU3_01b U3B GD VSS rv_trimcell
-XU3_01c U3C GD VSS rv_trimcell
-XU3_02a U3 GD VSS rv_trimcell
-XU3_02b U3B GD VSS rv_trimcell
-XU3_02c U3C GD VSS rv_trimcell
-XU3_03a U3 GD VSS rv_trimcell
-XU3_03b U3B GD VSS rv_trimcell
-XU3_03c U3C GD VSS rv_trimcell
-XU3_04a U3 GD VSS rv_trimcell
-XU3_04b U3B GD VSS rv_trimcell
-XU3_04c U3C GD VSS rv_trimcell
-XU3_05a U3 GD VSS rv_trimcell
-XU3_05b U3B GD VSS rv_trimcell
-XU3_05c U3C GD VSS rv_trimcell
-XU3_06a U3 GD VSS rv_trimcell
-XU3_06b U3B GD VSS rv_trimcell
-XU3_06c U3C GD VSS rv_trimcell
-XU3_07a U3 GD VSS rv_trimcell
-XU3_07b U3B GD VSS rv_trimcell
-XU3_07c U3C GD VSS rv_trimcell
+XU3a U3 GD VSS rv_trimcell count=8
+XU3b U3B GD VSS rv_trimcell count=8
+XU3c U3C GD VSS rv_trimcell count=8
 * minimum, as bit 0's.
 XLB3 U3 LPMB U3B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLC3 U3 LPMB U3C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAB3 A LPM U3B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDC3 D3 LPM U3C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 4 units
-XU4_00a U4 GD VSS rv_trimcell
-XU4_00b U4B GD VSS rv_trimcell
-XU4_00c U4C GD VSS rv_trimcell
-XU4_01a U4 GD VSS rv_trimcell
-XU4_01b U4B GD VSS rv_trimcell
-XU4_01c U4C GD VSS rv_trimcell
-XU4_02a U4 GD VSS rv_trimcell
-XU4_02b U4B GD VSS rv_trimcell
-XU4_02c U4C GD VSS rv_trimcell
-XU4_03a U4 GD VSS rv_trimcell
-XU4_03b U4B GD VSS rv_trimcell
-XU4_03c U4C GD VSS rv_trimcell
-XU4_04a U4 GD VSS rv_trimcell
-XU4_04b U4B GD VSS rv_trimcell
-XU4_04c U4C GD VSS rv_trimcell
-XU4_05a U4 GD VSS rv_trimcell
-XU4_05b U4B GD VSS rv_trimcell
-XU4_05c U4C GD VSS rv_trimcell
-XU4_06a U4 GD VSS rv_trimcell
-XU4_06b U4B GD VSS rv_trimcell
-XU4_06c U4C GD VSS rv_trimcell
-XU4_07a U4 GD VSS rv_trimcell
-XU4_07b U4B GD VSS rv_trimcell
-XU4_07c U4C GD VSS rv_trimcell
-XU4_08a U4 GD VSS rv_trimcell
-XU4_08b U4B GD VSS rv_trimcell
-XU4_08c U4C GD VSS rv_trimcell
-XU4_09a U4 GD VSS rv_trimcell
-XU4_09b U4B GD VSS rv_trimcell
-XU4_09c U4C GD VSS rv_trimcell
-XU4_10a U4 GD VSS rv_trimcell
-XU4_10b U4B GD VSS rv_trimcell
-XU4_10c U4C GD VSS rv_trimcell
-XU4_11a U4 GD VSS rv_trimcell
-XU4_11b U4B GD VSS rv_trimcell
-XU4_11c U4C GD VSS rv_trimcell
-XU4_12a U4 GD VSS rv_trimcell
-XU4_12b U4B GD VSS rv_trimcell
-XU4_12c U4C GD VSS rv_trimcell
-XU4_13a U4 GD VSS rv_trimcell
-XU4_13b U4B GD VSS rv_trimcell
-XU4_13c U4C GD VSS rv_trimcell
-XU4_14a U4 GD VSS rv_trimcell
-XU4_14b U4B GD VSS rv_trimcell
-XU4_14c U4C GD VSS rv_trimcell
-XU4_15a U4 GD VSS rv_trimcell
-XU4_15b U4B GD VSS rv_trimcell
-XU4_15c U4C GD VSS rv_trimcell
+XU4a U4 GD VSS rv_trimcell count=16
+XU4b U4B GD VSS rv_trimcell count=16
+XU4c U4C GD VSS rv_trimcell count=16
 * minimum, as bit 0's.
 XLB4 U4 LPMB U4B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLC4 U4 LPMB U4C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
