@@ -35,12 +35,14 @@ XDNB LPM NBF LPM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 p
 * PDF: PF to VDD in power-down, so MT and MT2 are off; released with the macro's PD, not the core's,
 *   so that PF and its loads run before the core wakes.
 XPDF PF PDEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* --- PF's kick: pulls PF down while its sense copy carries under 0.4 of its share ---
-* MSF: a fifth of MPF on PF (1 uA at full speed).
-XMSF XF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=7 nf=2 ad=2.03 as=4.06 pd=16.58 ps=33.16
-* MRFK, MRFL: the sense's reference on NBF, kept and cut as the feed (0.38 uA at full speed).
-XMRFK XF NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRFL RFL NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=3 nf=2 ad=0.2 as=0.4 pd=2.4 ps=4.8
+* --- PF's kick: pulls PF down while its sense copy carries under 0.6 of its share ---
+* MSF: two fifths of MPF on PF (1.9 uA at full speed), so that it can outrun the sense's reference.
+XMSF XF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=7 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+* MRFK, MRFL: the sense's reference on NBF, kept and cut as the feed (1.1 uA at full speed, 0.6 of
+*   MSF's share). Its current sets how fast XF falls at a wake: at a third of it the kick started too late
+*   when slow and cold, in low-power mode and during a supply ramp.
+XMRFK XF NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMRFL RFL NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=3 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56
 * SRF: cuts MRFL in low-power mode, as SFL.
 XSRF XF LPM RFL VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * PUF: holds XF high in power-down, so the kick waits for the reference.

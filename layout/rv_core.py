@@ -90,7 +90,7 @@ MOS = {
     "MTN":  (PL, 15, 7, 7, 0, "VBN", "PF", "VDD", "VDD"),
     "MNF":  (PL, 8.75, 7, 3, 0, "NF", "PF", "VDD", "VDD"),
     "MR":   (PL, 14, 7, 5, 0, "VG", "PF", "VDD", "VDD"),
-    "MSF":  (PL, 14, 7, 1, 0, "XF", "PF", "VDD", "VDD"),
+    "MSF":  (PL, 14, 7, 2, 0, "XF", "PF", "VDD", "VDD"),
     "PDF":  (P, 0.84, 0.15, 1, 0, "PF", "PDEB", "VDD", "VDD"),
     # PF's feed on NBF: 2 kept legs (K) and 9 cut legs (L), one finger a leg, the switch SFL in the
     # cut legs' drain; NBF's dummy DNB; the kick's reference (kept and cut, with its switch SRF), its
@@ -99,10 +99,10 @@ MOS = {
     "MFL":  (NL, 1.7, 4, 9, 0, "FL", "NBF", "VSS", "VSS"),
     "SFL":  (PL, 4, 0.35, 2, 0, "PF", "LPM", "FL", "VDD"),
     "DNB":  (NL, 10, 0.5, 2, 0, "LPM", "NBF", "LPM", "VSS"),
-    "MRFK": (NL, 0.42, 4, 1, 0, "XF", "NBF", "VSS", "VSS"),
-    # MRFL's two 0.7 um fingers are two devices: a diffusion that narrow leaves no room for both bars.
-    "MRFL_a": (NL, 0.7, 3, 1, 0, "RFL", "NBF", "VSS", "VSS"),
-    "MRFL_b": (NL, 0.7, 3, 1, 0, "RFL", "NBF", "VSS", "VSS"),
+    "MRFK": (NL, 1.26, 4, 1, 0, "XF", "NBF", "VSS", "VSS"),
+    # MRFL's two 2.1 um fingers are two devices, each beside a device of its stack's height.
+    "MRFL_a": (NL, 2.1, 3, 1, 0, "RFL", "NBF", "VSS", "VSS"),
+    "MRFL_b": (NL, 2.1, 3, 1, 0, "RFL", "NBF", "VSS", "VSS"),
     "SRF":  (PL, 0.84, 0.35, 1, 0, "XF", "LPM", "RFL", "VDD"),
     "PUF":  (P, 0.42, 0.15, 1, 0, "XF", "PDEB", "VDD", "VDD"),
     "KFP":  (P, 0.42, 1, 1, 0, "KF", "XF", "VDD", "VDD"),
@@ -143,7 +143,7 @@ TRACKS = [("VSS", 1.6), ("NB|FL", 0.4), ("Y1|PF", 0.4), ("A|KF", 0.4), ("OUT|VBN
           ("TW|PDB", 0.4), ("D3|TC", 0.4), ("GP|TC2", 0.4), ("VDDO|VCP", 1.0), ("VBP|RCB", 0.4), ("VDD", 1.6)]
 PORTS = ["VDD", "VSS", "A", "D3", "OUT", "PB", "NB", "PD", "PDB", "LPM", "LPMB", "PDEB"]
 # Straps that would run beside another net's strap across the channel are moved along their bar.
-NUDGE = {("MTP", "s"): -0.25, ("TG_a", "g"): 0.6, ("SFL", "g"): -0.31, ("MN_b", "g"): -0.3,
+NUDGE = {("MSF", "g"): -0.6, ("MTP", "s"): -0.25, ("TG_a", "g"): 0.6, ("SFL", "g"): -0.31, ("MN_b", "g"): -0.3,
          ("MP_b", "d"): -2.5, ("MFL", "g"): 0.15, ("MT_a", "d"): -0.9, ("MCP", "g"): 0.3, ("MNa", "s"): 0.8,
          ("CBN", "d"): -0.9, ("CBF", "s"): 0.15, ("MTN", "d"): -1.2, ("CBF", "g"): 0.15, ("CBF", "d"): 0.3,
          ("MSP", "s"): 0.9, ("DNB", "g"): 0.15, ("MSP", "g"): 0.9, ("MSP", "d"): -0.9, ("MDF", "d"): -2.6,
