@@ -790,6 +790,20 @@ diode and on the bits.
 - **Supply.** In low-power mode the DAC draws about 4.0 uA (I_ref 3.2 uA, MRS, a third of the units)
   against 5.4 uA at full speed: idd in low-power mode at tt reads 317.5 uA, against 318.9 uA with the
   DAC of commit bd8ee07, which had no low-power share (commits f6894a2 and bd8ee07).
+- **546 unit devices made the buffer's decks too large to run side by side.** Each kit device is a
+  subcircuit whose model cards ngspice copies for every instance, so a deck's start-up grows with its
+  device count. The modechange deck (six copies of the buffer, 5,100 MOSFETs) expanded to 1.0 million
+  lines and 4.5 GB, of which 450 s went to subcircuit expansion (ngspice's `rusage` on a copy of its
+  run folder, ss, 10 pF, commit 0ef4f45); eight such runs side by side took more than the machine's
+  24 GB, and the sign-off run reported ngspice's exit code -9 for modechange at ss, 10 pF. Fix: each
+  group of sub-cells that shares its nodes (the diode's 144, the sense's 12, and each bit's a, b and
+  c) is one pair of devices with mult and m set to the group's count, their stacks' middle nodes
+  joined: the DAC has 92 MOSFETs instead of 559, and modechange at ss, 10 pF took 3 min 48 s and
+  1.34 GB (commit fccba7e). m multiplies the current and mult scales the kit's threshold mismatch to
+  the group's area: over 30 seeds one group of 16 gave sigma(I)/I 0.89 % and 16 separate sub-cells
+  0.71 %, equal within the sample's spread (scratch, tt). The 15 -> 16 carry then has sigma 0.060
+  LSB over the 10 seeds, and the largest step is 369 uV (trimdac, tt, commit fccba7e): another
+  sample of the same spread, as the draws now fall per group.
 - **The planted faults.** bit3_unit_short leaves out one unit's three sub-cells: err_uv 326.3 uV at
   tt (model, a patched copy of commit f6894a2). bit4_subcells_uncut leaves bit 4's cut sub-cells on
   U4 without their switch: nothing moves at full speed; in low-power mode lsb_ratio reads 2.06 and
@@ -827,6 +841,24 @@ mode lines ramp over about half a microsecond instead of 20 ns.
   PD (new core port PDEB) and kicked by MKF while a sense copy MSF carries under 0.4 of its share, so PF
   is at its level before the core wakes: wake_glitch 6.2 mV worst and lp_wake_glitch 1.7 mV (wake, tt,
   ss_hot and ff, commit e637233).
+- **With the core drawn, the kick started too late when slow and cold.** wake_glitch read 175.7 mV
+  and lp_wake_glitch 185.5 mV at ss, during the supply ramp, and 151.7 mV for the low-power copy woken
+  from power-down (wake, ss, extracted core, commit 0ef4f45). The waveforms show why: the kick waits
+  for XF to fall, and XF's pull-down is the sense's reference alone, 0.07 uA in low-power mode, into
+  about 45 fF of drawn node; XF took 1.5 us to fall and the core was released 0.5 us before the kick
+  ended. During the supply ramp the reference starts at 1.2 V, where the regular-Vt inverter KF holds
+  a middle level until the supply reaches about 1.4 V. Tried in copies of the run folders with the
+  extracted netlist edited: KF's PMOS at w=2 l=0.5, 184.6 mV; KF's inverter in LVT devices, the full-speed
+  copies met (1.2 and 2.4 mV) but the low-power copy from power-down read 177.7 mV; the reference and
+  MSF both doubled, 118.1 mV in the low-power supply ramp; both four times, met (5.1 mV worst), but MSF's
+  extra fingers would make the core 23 um longer, over its area budget; a weaker kick (MKF l=2),
+  174.9 and 188.6 mV. Fix: the sense's reference three times (MRFK w=1.26, MRFL 2 x 2.1) and MSF
+  twice (two fingers of 14 um), so that the kick stops at about 0.6 of PF's share: wake_glitch 2.4 mV
+  and lp_wake_glitch 5.1 mV at ss (wake, ss, commit 769581c, the core redrawn at 349.9 x 54.6 um,
+  19,095 um2, rv_core's sign-off passed). lp_trim_wake moved from 5.56 to 5.28 us at ss_hot (trimwake,
+  same commit): in low-power mode the kick now overshoots PF by about 120 mV, as XF's rise lags the
+  small low-power sense currents, and PF climbs back on its diode's 1.4 us time constant; the weaker
+  kick left it at 5.53 us.
 - **PF's cut feed legs stepped NB.** Their channel charge moved NB by 30 to 38 mV for tens of ns
   (mode_lines, commit e637233); a dummy on NB left 17 to 29 mV. Fix: the feed and the kick's reference sit on NBF, a
   line that hangs from NB through 170 um of res_high_po (about 160 kOhm, no DC current), with the
