@@ -33,13 +33,14 @@ XMXP X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XU0a U0 GD VSS rv_trimcell count=1
 XU0b U0B GD VSS rv_trimcell count=1
 XU0c U0C GD VSS rv_trimcell count=1
-* Low-power steering: at full speed XLB, XLC join the cut sub-cells to the bit; in low-power mode XAB
-*   and XDC steer b to A and c to D3, equal currents that cancel at A, so every node stays near its level.
-*   Minimum nfet_01v8: a third of a bit passes each (0.7 uA at most, bit 4 at ff).
+* Low-power steering: at full speed XLB, XLC join the cut sub-cells to the bit; in low-power mode XVB
+*   and XVC steer b and c to VDD, as XSX dumps a bit that is off, so that they stay saturated and GD holds.
+*   Not to A and D3: there they loaded the fold's low-power currents, and at code -31 slow and cold D3's
+*   side starved and OUT ran away to 0 V. Minimum nfet_01v8: a third of a bit passes each (0.7 uA at most, bit 4 at ff).
 XLB0 U0 LPMB U0B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLC0 U0 LPMB U0C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAB0 A LPM U0B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC0 D3 LPM U0C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVB0 VDD LPM U0B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVC0 VDD LPM U0C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 1 units
 XU1a U1 GD VSS rv_trimcell count=2
 XU1b U1B GD VSS rv_trimcell count=2
@@ -47,8 +48,8 @@ XU1c U1C GD VSS rv_trimcell count=2
 * minimum, as bit 0's.
 XLB1 U1 LPMB U1B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLC1 U1 LPMB U1C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAB1 A LPM U1B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC1 D3 LPM U1C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVB1 VDD LPM U1B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVC1 VDD LPM U1C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 2 units
 XU2a U2 GD VSS rv_trimcell count=4
 XU2b U2B GD VSS rv_trimcell count=4
@@ -56,8 +57,8 @@ XU2c U2C GD VSS rv_trimcell count=4
 * minimum, as bit 0's.
 XLB2 U2 LPMB U2B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLC2 U2 LPMB U2C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAB2 A LPM U2B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC2 D3 LPM U2C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVB2 VDD LPM U2B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVC2 VDD LPM U2C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 3 units
 XU3a U3 GD VSS rv_trimcell count=8
 XU3b U3B GD VSS rv_trimcell count=8
@@ -65,8 +66,8 @@ XU3c U3C GD VSS rv_trimcell count=8
 * minimum, as bit 0's.
 XLB3 U3 LPMB U3B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLC3 U3 LPMB U3C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAB3 A LPM U3B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC3 D3 LPM U3C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVB3 VDD LPM U3B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVC3 VDD LPM U3C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 4 units
 XU4a U4 GD VSS rv_trimcell count=16
 XU4b U4B GD VSS rv_trimcell count=16
@@ -74,8 +75,8 @@ XU4c U4C GD VSS rv_trimcell count=16
 * minimum, as bit 0's.
 XLB4 U4 LPMB U4B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLC4 U4 LPMB U4C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAB4 A LPM U4B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC4 D3 LPM U4C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVB4 VDD LPM U4B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVC4 VDD LPM U4C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * steering switches
 * Minimum nfet_01v8 (at most 2.1 uA flows), so that A and D3 see only small junctions: XSE enables
 * a bit, XSA or XSD picks the sign, XSX dumps the bit to VDD when it is off.
