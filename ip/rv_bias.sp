@@ -1,5 +1,5 @@
 * rv_bias: beta-multiplier reference, start-up, wake-up and mode lines
-.subckt rv_bias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP LPM LPMB
+.subckt rv_bias VDD VSS PD PDB PB NB PDC PDCB WAKEB LP LPM LPMB LPS
 * --- beta multiplier, K = 4 ---
 * MP1: the P unit, 0.25 uA/square at 5 uA as the input pair; l=2 for output resistance.
 XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
@@ -73,18 +73,29 @@ XLXP X LP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 p
 XLXN X LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Drivers: long, narrow devices ramp the lines over a few hundred ns, so that every switched leg turns
 *   over gradually and the fold and the class-AB keep up with the tail.
-XLBP LPMB LP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLBP LPMB LP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLBN LPMB LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLMP LPM X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLMN LPM X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * CLM, CLMB: 20 x 20 um of MIM on each line (about 0.8 pF) set its ramp with the drivers.
 XCLM LPM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCLMB LPMB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* LPS: LPM's slow twin for the tail, the fold's cascode feed and the core. Its fall, on the way back
+*   to full speed, is half LPM's, so the legs and the class-AB's currents return over about a
+*   microsecond, while the DAC's steering keeps LPM's fast fall, which opens its dump switches before
+*   LPMB closes the bit switches.
+XLSP LPS X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XLSN, XLSN2: two of LPM's l=15 pull-downs in series, half its current.
+XLSN LPS X LSM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLSN2 LSM X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CLS: as CLM.
+XCLS LPS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * --- estimated wire loads (schematic only) ---
 CWPB PB VSS 20f
 CWNB NB VSS 20f
 CWLPM LPM VSS 20f
 CWLPMB LPMB VSS 20f
+CWLPS LPS VSS 20f
 CWR R VSS 5f
 CWR2 R2 VSS 5f
 .ends rv_bias

@@ -1,13 +1,13 @@
 * rv_input: input pair, folded cascode load and trim DAC
 .include rv_trimdac.sp
-.subckt rv_input VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB LPM LPMB
+.subckt rv_input VDD VSS INP INN PB NB PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A D3 WAKEB LPM LPMB LPS
 * --- tail ---
 * XMTK, XMTL: 12 legs of w=10 l=2, the P unit's density, 30 uA; 4 legs stay on in low power (r = 1/3,
 *   which keeps the low-power UGB above 1 MHz when slow and cold with some margin).
 XMTK S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=7.25 pd=43.16 ps=53.95
 XMTL TL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=13.05 pd=84.64 ps=95.22
-* XSTL: cuts the 8 legs (LPM high); w=8 drops about 10 mV at 20 uA when slow and cold.
-XSTL S LPM TL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* XSTL: cuts the 8 legs (LPS high); w=8 drops about 10 mV at 20 uA when slow and cold.
+XSTL S LPS TL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * --- pair ---
 * XM1, XM2: 240 um2 each for sigma(Vth) about 0.7 mV; no larger, as Cgs behind the DAC's 10 kOhm is a pole.
 XM1 X4 INP S VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
@@ -24,8 +24,8 @@ XMC4 A NC X4 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41
 *   the fold's current, so the cascodes keep their headroom under a lower node A.
 XMRCK NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.045 l=2 nf=1 ad=0.593 as=0.593 pd=4.93 ps=4.93
 XMRCL NCL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.455 l=2 nf=1 ad=1.582 as=1.582 pd=11.82 ps=11.82
-* XSNC: cuts XMRCL (LPM high), minimum length.
-XSNC NC LPM NCL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XSNC: cuts XMRCL (LPS high), minimum length.
+XSNC NC LPS NCL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XMB: W/L = 0.15, strong inversion; w=1.5 balances the load's margin at ss against the cascodes' at ff.
 XMB NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.65 l=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * --- trim DAC ---

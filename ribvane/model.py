@@ -219,9 +219,9 @@ FIXTURE = """\
 VSUP vdd 0 {vdd}
 VPD pd 0 0
 VLP lp 0 {lp}
-Xbias vdd 0 pd pdb pb nb pdc pdcb wakeb lp lpm lpmb rv_bias
-Xinput vdd 0 inp inn pb nb pd trim5 trim4 trim3 trim2 trim1 trim0 a d3 wakeb lpm lpmb rv_input
-Xcore vdd 0 a d3 out pb nb pdc pdcb lpm lpmb pdb rv_core
+Xbias vdd 0 pd pdb pb nb pdc pdcb wakeb lp lpm lpmb lps rv_bias
+Xinput vdd 0 inp inn pb nb pd trim5 trim4 trim3 trim2 trim1 trim0 a d3 wakeb lpm lpmb lps rv_input
+Xcore vdd 0 a d3 out pb nb pdc pdcb lps lpmb pdb rv_core
 VA a 0 {va}
 VINP inp 0 {vin}
 VINN inn 0 {vin}

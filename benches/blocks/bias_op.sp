@@ -8,7 +8,7 @@ Vpd pd 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
 * LP rises with the supply
 Vlp lp 0 pwl(0 0 10u {lp*vdd})
 * the bias block
-Xb vdd 0 pd pdb pb nb pdc pdcb wakeb lp lpm lpmb rv_bias
+Xb vdd 0 pd pdb pb nb pdc pdcb wakeb lp lpm lpmb lps rv_bias
 * P unit on PB, its drain held at PB
 XPU pu0 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 Epu pu 0 pb 0 1
