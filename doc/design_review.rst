@@ -4,7 +4,7 @@ Ribvane design review table
 
 One row for each finding of the design review of the plan: R1 to R12 (the plan), S1 and S2 (the
 first cut), R13 to R17 (revision 2), R18 to R21 (revision 3: the low-power mode, the rest of the
-layout, the macro), R22 to R26 (revision 4: the low-power mode as mirror ratios) and B1 to B6
+layout, the macro), R22 to R26 (revision 4: the low-power mode as mirror ratios) and B1 to B8
 (found while building revision 4). Each row gives
 the failing case, its severity, the fix or the reason for none, and the bench, test or run that
 covers it with its status now. The history behind the rows is in the design notes (Design notes,
@@ -243,7 +243,7 @@ Runs named in the table:
    * - B4
      - the DAC's cut nodes kick node A at the return to full speed (166 mV at code -31)
      - high
-     - sub-cells steered to A and D3 in low-power mode instead of cut
+     - sub-cells steered in low-power mode instead of cut, first to A and D3, now to VDD (B7)
      - modechange
      - fixed for this mechanism
    * - B5
@@ -258,4 +258,20 @@ Runs named in the table:
      - mode lines ramp over 0.4 to 1.8 us
      - modechange; mode_lines
      - the plan's 30 ns skew budget missed on purpose (pending, budget_mode_lines)
+   * - B7
+     - sub-cells steered to A and D3 load the fold's low-power current: at code -31, ss, D3's side
+       starves and OUT runs away to 0 V
+     - high
+     - in low-power mode the steered sub-cells dump to VDD
+     - a one-copy low-power run at codes -31 and +31, ss, 50 pF (a deck made from modechange's run
+       folder, not kept); modechange at 20 ns steps did not show it
+     - fixed at ss; no row holds low-power mode at codes -31 and +31 for long at every corner yet
+       (pending, lp_hold_bench)
+   * - B8
+     - with the core drawn, PF's kick starts late when slow and cold (wake_glitch 175.7 mV, lp_wake_glitch
+       185.5 mV at ss)
+     - high
+     - the kick's sense reference three times and its copy MSF twice
+     - wake, both modes (rows wake_glitch, lp_wake_glitch)
+     - met at ss: 2.4 and 5.1 mV (commit 769581c)
 

@@ -40,7 +40,7 @@ and no logic fault.
 |---|---|---|
 | rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch (its pull-up off once the core is released), power-down; wake-up sequence: the core's power-down released about 0.5 us after the reference runs, then node A lifted for about 60 ns (WAKEB); LP buffered into the mode lines LPM and LPMB (the reference keeps its level in both modes) |
 | rv_input | ip/rv_input.sp | pfet_01v8_lvt pair (30 uA tail in 10 legs, 7 of them cut in low-power mode), cascoded nfet_01v8_lvt mirror load (its cascode gate's feed cut alike), the switch that lifts node A as the core wakes |
-| rv_trimdac | ip/rv_trimdac.sp | units of three sub-cells for every bit and its 48-unit diode, an l=20 reference on PB; in low-power mode two sub-cells of each unit leave the code, one steered to A and one to D3, so that one code serves both modes; units steered to A, D3 or a dump node, a wake-up kick for the units' gate line |
+| rv_trimdac | ip/rv_trimdac.sp | units of three sub-cells for every bit and its 48-unit diode, an l=20 reference on PB; in low-power mode two sub-cells of each unit leave the code and dump to VDD, so that one code serves both modes; units steered to A, D3 or a dump node, a wake-up kick for the units' gate line |
 | rv_classab | ip/rv_classab.sp | Monticelli floating class-AB control, two translinear loops; the top source, its twin, the loops' references and the replica's feed on a gate line PF whose feed is cut in low-power mode, with a kick that brings PF to its level at a wake-up |
 | rv_output | ip/rv_output.sp | common-source push-pull (Iq about 240 uA), power-down switches |
 | rv_comp | ip/rv_comp.sp | Cc (MIM, about 5.3 pF of plate) in series with a transmission gate whose replica bias makes Rc track 1/(gm_outP + gm_outN) |

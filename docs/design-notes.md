@@ -880,6 +880,32 @@ mode lines ramp over about half a microsecond instead of 20 ns.
   cancel at A, and at full speed both join the bit. Every node stays near its level and GD's sub-cells
   stay saturated. Their mismatch is an offset in low-power mode only: about 0.07 mV sigma (31 pairs of
   22 nA, 2.5 % each, over a low-power gm1 of about 60 uS, by estimate).
+- **The steered sub-cells starved the fold's D3 side at code -31, slow and cold.** With b steered to A
+  and c to D3 in low-power mode whatever the code, D3 carried 31 c sub-cells and, at code -31, the 31
+  kept a sub-cells too: about 1.4 uA against MT2's low-power current of about the same. A copy of
+  the follower alone at code -31, ss, 50 pF, in low-power mode from the supply ramp, ran away: OUT
+  fell from 0.29 V to 0 V between 12 and 18 us and stayed there (a deck made from modechange's run
+  folder with one copy, 20 ns steps, commit 769581c; OUT moved away as exp(t / 0.45 us)). The
+  modechange deck at 20 ns steps, six copies, did not show it within its 8 us of low-power mode,
+  while its own deck at 5, 2 and 1 ns steps did, from about 4 us after the change. Fix: in low-power
+  mode b and c dump to VDD, as a bit that is off does (XVB, XVC): the same copy then held 0.2916 V
+  at code -31 and 0.3084 V at code +31 (same deck, commit f19a008), and mode_change_glitch at ss
+  read 14.1 and 16.2 mV at 10 and 50 pF (modechange, ss, commit f19a008). The dump and bit switches
+  steer each sub-cell's current as a pair on LPM and LPMB; LPM's fall must lead LPMB's rise, or the
+  dump switch sources current from VDD into the bit's node: with LPM three times slower, the pin
+  moved 156.7 mV at code -31 (a copy of the same deck with LPM's pull-down three l=15 in series).
+- **The way back to full speed at code -31 and +31.** At ss, 50 pF, the largest excursion came on
+  the way back to full speed: as LPM falls, the tail's switch turns on before PF's feed (their
+  thresholds, VDD and PF less a threshold), X3 rose 0.74 V, and then GP and A moved to the
+  full-speed class-AB level (waveform of modechange, one copy, ss, 50 pF, commit f19a008). Slowing
+  every switch of the tail, the cascode feed and the core on a line of their own, LPS, with half
+  LPM's fall, took the mid-code and -31 copies to 7.6 and 7.9 mV but the +31 copy to 16.8 mV
+  (modechange, ss, a working copy of commit e4ff575 with LPMB's pull-up at l=8); LPMB's rise slowed
+  as well (its pull-up l=10, 12 or two l=8) took +31 to 6.1 to 6.9 mV and -31 back to 12.9 to 14.0
+  mV. The DAC's bits return to A at +31 and to D3 at -31, which reaches A through the mirror with
+  the opposite sign, so no single time for the DAC's return suits both codes. Kept: LPS and LPMB's
+  pull-up at l=10, 13.7 mV at ss and 14.1 mV at ss_hot, settling within 4.52 us (modechange, ss and
+  ss_hot, commit e4ff575).
 - **A fast mode line starved the fold.** With 20 ns edges the tail's current rose 3.3 times at once on
   the way back to full speed, while D3 could rise only as fast as MT2's low-power current charges it:
   X4 rose 0.9 V, the A-side cascode cut off, and OUT moved +30 mV at mid-code (waveform of mode_lines at
