@@ -273,5 +273,5 @@ Runs named in the table:
      - high
      - the kick's sense reference three times and its copy MSF twice
      - wake, both modes (rows wake_glitch, lp_wake_glitch)
-     - met at ss: 2.4 and 5.1 mV (commit 769581c)
+     - met: wake_glitch 1.1 to 4.8 mV, lp_wake_glitch 1.6 to 6.7 mV over the four corners (CI run, commit e4ff575)
 

@@ -858,7 +858,9 @@ mode lines ramp over about half a microsecond instead of 20 ns.
   19,095 um2, rv_core's sign-off passed). lp_trim_wake moved from 5.56 to 5.28 us at ss_hot (trimwake,
   same commit): in low-power mode the kick now overshoots PF by about 120 mV, as XF's rise lags the
   small low-power sense currents, and PF climbs back on its diode's 1.4 us time constant; the weaker
-  kick left it at 5.53 us.
+  kick left it at 5.53 us. With the sub-cells' dump and the slow line LPS below, the clean-clone CI
+  run read lp_trim_wake 4.88 us at ss_hot (met, with little margin), wake_glitch 1.1 to 4.8 mV and
+  lp_wake_glitch 1.6 to 6.7 mV over the four corners (`bash .ci/run`, commit e4ff575).
 - **PF's cut feed legs stepped NB.** Their channel charge moved NB by 30 to 38 mV for tens of ns
   (mode_lines, commit e637233); a dummy on NB left 17 to 29 mV. Fix: the feed and the kick's reference sit on NBF, a
   line that hangs from NB through 170 um of res_high_po (about 160 kOhm, no DC current), with the
