@@ -908,6 +908,14 @@ mode lines ramp over about half a microsecond instead of 20 ns.
   the opposite sign, so no single time for the DAC's return suits both codes. Kept: LPS and LPMB's
   pull-up at l=10, 13.7 mV at ss and 14.1 mV at ss_hot, settling within 4.52 us (modechange, ss and
   ss_hot, commit e4ff575).
+  A return timed by the code's sign was tried next (not kept): a second line LPMBS (pull-up l=10) for
+  the bits that go to A and LPMB back at l=8 for those that go to D3, chosen by TRIM5 through two
+  transmission gates. At ss and ss_hot every copy then stayed within 8.1 to 9.3 mV (the mid-code
+  copy's class-AB step the largest), but at tt the -31 copy moved 37.7 and 38.8 mV at 10 and 50 pF
+  (modechange, the four corners, a working copy of commit b1755a6): at tt LPMB's faster rise closes
+  the bit switches while LPM still holds the dump switches on, and the dump switch, a follower from
+  VDD, drives current into D3. A break-before-make that holds whatever the corner (the bit switches
+  enabled only once LPM is below half the supply) is the next step.
 - **A fast mode line starved the fold.** With 20 ns edges the tail's current rose 3.3 times at once on
   the way back to full speed, while D3 could rise only as fast as MT2's low-power current charges it:
   X4 rose 0.9 V, the A-side cascode cut off, and OUT moved +30 mV at mid-code (waveform of mode_lines at
