@@ -914,8 +914,12 @@ mode lines ramp over about half a microsecond instead of 20 ns.
   copy's class-AB step the largest), but at tt the -31 copy moved 37.7 and 38.8 mV at 10 and 50 pF
   (modechange, the four corners, a working copy of commit b1755a6): at tt LPMB's faster rise closes
   the bit switches while LPM still holds the dump switches on, and the dump switch, a follower from
-  VDD, drives current into D3. A break-before-make that holds whatever the corner (the bit switches
-  enabled only once LPM is below half the supply) is the next step.
+  VDD, drives current into D3. With that break-before-make added as well (a series switch in each
+  bit switch's path on LPM inverted, so that the bit switches close only once LPM is below half the
+  supply), tt still read 39.0 mV at 50 pF: the waveform shows the -31 copy's bits back on D3 at
+  24.35 us and the tail's legs on LPS at 24.55 us, while PF had moved a third of its way, so X3 rose
+  0.96 V and the pin dipped 31.6 mV (a one-copy deck made from the run folder, tt, 50 pF). At ss the
+  same order came later against PF. The return must follow PF itself rather than a fixed ramp.
 - **A fast mode line starved the fold.** With 20 ns edges the tail's current rose 3.3 times at once on
   the way back to full speed, while D3 could rise only as fast as MT2's low-power current charges it:
   X4 rose 0.9 V, the A-side cascode cut off, and OUT moved +30 mV at mid-code (waveform of mode_lines at
