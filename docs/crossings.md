@@ -224,3 +224,41 @@ after that), so the figure is of a copy that never runs in this mode; XS, under 
 start-up off. The LSB ratio stays within the plan's 5 % at four of the five crossings and falls to
 0.946 with the fast transistors and the resistors low (pending, budget_lsb_ratio). k reaches 13.3
 at fast, cold, 1.98 V (pending, budget_k); the phase margin holds with the zero far above the UGB.
+
+## Revision 4: the low-power mode as mirror ratios, both modes
+
+The circuit of revision 4 as signed off in the clean-clone CI run at commit e4ff575, the core
+extracted (349.9 x 54.6 um), rv_bias and rv_input as schematics. Each bench ran as
+`signoff sim crossings/crossings.toml BENCH --corner ff_hot_lv,ff_cold_hv,ss_hot_hv,ss_cold_plow,ff_hot_phigh -j 8`
+for BENCH in ac, step, trimdac, follow and modechange, at commit eb3f987, whose circuit and bench
+files are those of e4ff575. Each of these benches runs both modes in one call (its low-power rows
+carry `lp=1`), and modechange raises and lowers LP itself. The same benches were also run with
+`--at lp=1`; they repeat the low-power figures below, and judge the full-speed rows against them.
+
+| Figure | ff_hot_lv | ff_cold_hv | ss_hot_hv | ss_cold_plow | ff_hot_phigh |
+|---|---|---|---|---|---|
+| DC gain, worst case, dB [≥ 55] | 62.8 | 86.9 | 77.2 | 83.7 | 66.9 |
+| UGB at 30 pF, MHz [≥ 3] | 5.3 | 7.96 | 3.66 | 6.26 | 3.73 |
+| Phase margin at 10 / 30 / 50 pF, deg [≥ 55] | 72.6 / 66.3 / 60.6 | 76.3 / 70.7 / 65.4 | 78.1 / 73.2 / 68.4 | 74.6 / 67.5 / 60.9 | 78.9 / 74.5 / 70.2 |
+| Settling 0.1 to 0.5 V, ns [≤ 1000] | 121 | 136 | 251 | 179 | 242 |
+| Follower error, untrimmed, uV [≤ 2000] | 110 | 19 | 30 | 25 | 53 |
+| Trim range, smaller side, 10 seeds, at 27 C and 1.8 V, mV [≥ 9] | 9.87 | 9.87 | 9.87 | 10.4 | 9.28 |
+| Largest trim step, 10 seeds, at 27 C and 1.8 V, uV [≤ 400] | 346 | 346 | 345 | 361 | 326 |
+| LP = 1: DC gain, worst case, dB [≥ 55] | 71 | 87 | 81.1 | 82.2 | 74.8 |
+| LP = 1: UGB at 30 pF, MHz [≥ 1] | 2.38 | 3.17 | 1.49 | 2.26 | 1.73 |
+| LP = 1: phase margin at 10 / 30 / 50 pF, deg [≥ 55] | 77 / 69.7 / 63 | 84.7 / 78.2 / 72.2 | 80.9 / 75.6 / 70.5 | 76.1 / 68.9 / 61.7 | 85.9 / 80.8 / 75.9 |
+| LP = 1: settling 0.1 to 0.5 V, ns [≤ 3000] | 441 | 477 | 791 | 581 | 754 |
+| LP = 1: follower error, untrimmed, uV [≤ 2000] | 56 | 11 | 30 | 21 | 64 |
+| LP = 1: largest trim step, no mismatch, at 27 C and 1.8 V, uV [≤ 400] | 276 | 276 | 295 | 301 | 269 |
+| trimdac: LSB at LP = 1 over LSB at LP = 0, at 27 C and 1.8 V [plan: 1 +- 5 %] | 0.851 | 0.851 | 0.900 | 0.877 | 0.877 |
+| Change of mode: excursion of OUT at 10 / 50 pF, mV [≤ 10; pending] | 9.09 / 9.96 | 8.41 / 9.29 | 11.8 / 13.8 | 10.1 / 10.4 | 10.3 / 11.3 |
+| Change of mode: OUT within 0.3 mV of its level, us [≤ 5] | 3.10 | 2.29 | 3.96 | 2.80 | 3.40 |
+
+Every row that is met at the four corners holds at the five crossings in both modes. The lowest
+bandwidth is 3.66 MHz at full speed and 1.49 MHz in low-power mode, both at slow, hot, 1.98 V; the
+lowest phase margin 60.6 deg at full speed (fast, hot, 1.62 V, 50 pF) and 61.7 deg in low-power mode
+(slow, cold, 1.62 V with the MIM low, 50 pF). The change of mode, open at the four corners
+(signoff/pending), is open at three crossings: 8.4 to 13.8 mV, the most at slow, hot, 1.98 V, and
+met at fast, cold, 1.98 V and at fast, hot, 1.62 V; its settling holds within 3.96 us. The LSB
+ratio between the modes stays between 0.851 and 0.900, outside the plan's 5 % (pending,
+budget_lsb_ratio), while every low-power trim step stays under 301 uV.
