@@ -6,11 +6,11 @@ unity-gain bandwidth and, after a one-point production trim, under 0.6 mV of off
 one 1.62 to 1.98 V supply, -40 to 125 C, and draws under 500 uA. A power-down pin turns the bias and
 both output devices off and leaves the pin high-impedance; a 6-bit sign-magnitude trim sets the
 offset. A low-power pin LP makes the low-power mode by mirror ratios: the reference and the bias
-lines PB and NB keep their level, LP cuts 7 of the tail's 10 legs and 9 of the 11 legs that feed PF,
+lines PB and NB keep their level, LP cuts 8 of the tail's 12 legs and 9 of the 11 legs that feed PF,
 the gate line of the class-AB stage's currents (the top source and its twin, the loops' references,
 the replica), and steers two of the three sub-cells of each trim-DAC unit off the code, so the one trim
-code that the tester records at full speed serves both modes (about 114 uA at typical in low-power
-mode); the macro wakes in its selected mode. The circuits are hand-written SPICE on the kit's devices (nfet_01v8, nfet_01v8_lvt,
+code that the tester records at full speed serves both modes (about 118 uA at typical in low-power
+mode, results below); the macro wakes in its selected mode. The circuits are hand-written SPICE on the kit's devices (nfet_01v8, nfet_01v8_lvt,
 pfet_01v8, pfet_01v8_lvt, cap_mim_m3_1, res_high_po).
 
 Every block is in transistors. The core (rv_classab, rv_output and rv_comp with its replica) is
@@ -27,7 +27,7 @@ and no logic fault.
 ```
  PD, LP ─► rv_bias ── PB, NB (bias gate lines), PDC, PDCB (core power-down) ───┐
            constant-gm beta multiplier + start-up + wake-up sequence           │
-           LP buffered into the mode lines LPM, LPMB (to both blocks)          │
+           LP buffered into the mode lines LPM, LPMB and the slow LPS          │
  INP ─► rv_input ─────── A = GN ──► rv_classab ── GP ──► rv_output ──► OUT ───┤
  INN ─►  P-LVT pair (well at VDD)    floating        GN ─►  CS push-pull       │
  TRIM ─► cascoded N-LVT load         translinear AB         PD switches        │
@@ -38,8 +38,8 @@ and no logic fault.
 
 | Block | File | Job |
 |---|---|---|
-| rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch (its pull-up off once the core is released), power-down; wake-up sequence: the core's power-down released about 0.5 us after the reference runs, then node A lifted for about 60 ns (WAKEB); LP buffered into the mode lines LPM and LPMB (the reference keeps its level in both modes) |
-| rv_input | ip/rv_input.sp | pfet_01v8_lvt pair (30 uA tail in 10 legs, 7 of them cut in low-power mode), cascoded nfet_01v8_lvt mirror load (its cascode gate's feed cut alike), the switch that lifts node A as the core wakes |
+| rv_bias | ip/rv_bias.sp | beta multiplier (K = 4, res_high_po), I_U = 5 uA, start-up branch (its pull-up off once the core is released), power-down; wake-up sequence: the core's power-down released about 0.5 us after the reference runs, then node A lifted for about 60 ns (WAKEB); LP buffered into the mode lines LPM and LPMB and their slow twin LPS for the tail, the cascode feed and the core (the reference keeps its level in both modes) |
+| rv_input | ip/rv_input.sp | pfet_01v8_lvt pair (30 uA tail in 12 legs, 8 of them cut in low-power mode), cascoded nfet_01v8_lvt mirror load (its cascode gate's feed cut alike), the switch that lifts node A as the core wakes |
 | rv_trimdac | ip/rv_trimdac.sp | units of three sub-cells for every bit and its 48-unit diode, an l=20 reference on PB; in low-power mode two sub-cells of each unit leave the code and dump to VDD, so that one code serves both modes; units steered to A, D3 or a dump node, a wake-up kick for the units' gate line |
 | rv_classab | ip/rv_classab.sp | Monticelli floating class-AB control, two translinear loops; the top source, its twin, the loops' references and the replica's feed on a gate line PF whose feed is cut in low-power mode, with a kick that brings PF to its level at a wake-up |
 | rv_output | ip/rv_output.sp | common-source push-pull (Iq about 240 uA), power-down switches |
