@@ -73,6 +73,8 @@ XLXP X LP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 p
 XLXN X LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Drivers: long, narrow devices ramp the lines over a few hundred ns, so that every switched leg turns
 *   over gradually and the fold and the class-AB keep up with the tail.
+* XLBP at l=10, against LPM's l=8: on the way back LPMB rises after LPM falls, so the DAC's bits rejoin
+*   after its dump switches open and after the class-AB has begun to move.
 XLBP LPMB LP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLBN LPMB LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLMP LPM X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42

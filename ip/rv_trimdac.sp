@@ -13,7 +13,7 @@ XMB M G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=
 * 48 diode units of 67 nA: I_ref 3.2 uA at tt sets the LSB; l=20 tracks the pair's I/gm over process.
 XMR GD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=154.2 l=20 nf=3 ad=22.4 as=29.8 pd=156.4 ps=208.5
 * diode units
-* Three sub-cells a unit, the bit units' own cell, so that the kit's width terms act alike on both.
+* 144 sub-cells, three a unit, the bit units' own cell, so that the kit's width terms act alike on both.
 XD GD GD VSS rv_trimcell count=144
 * wake-up kick
 * half of 4/48 of MR at MR's l, so that the trip holds over process: 0.13 uA into X.

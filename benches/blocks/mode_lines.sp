@@ -12,7 +12,7 @@ RL out 0 10k
 CL out 0 {cload}
 .option reltol=1e-5
 .control
-save v(vdd) v(out) v(xdut.pb) v(xdut.nb) v(xdut.xinput.xdac.gd) v(xdut.xcore.pf) v(xdut.lpm) v(xdut.lpmb)
+save v(vdd) v(out) v(xdut.pb) v(xdut.nb) v(xdut.xinput.xdac.gd) v(xdut.xcore.pf) v(xdut.lpm) v(xdut.lpmb) v(xdut.lps)
 tran 2n 50u
 set lines = ( xdut.pb xdut.nb xdut.xinput.xdac.gd xdut.xcore.pf )
 set short = ( pb nb gd pf )
@@ -70,5 +70,21 @@ let lpm_edge_ns = (m90 - m10)*1e9
 let lpmb_edge_ns = (b10 - b90)*1e9
 let skew_ns = abs(mh - bh)*1e9
 print lpm_edge_ns lpmb_edge_ns skew_ns
+* time the way back: LPM and LPS fall, LPMB rises
+* LPM must cross half supply before LPMB (lead_ns > 0), so that the DAC's dump switches open
+* before its bit switches close.
+meas tran n90 when v(xdut.lpm)=$&vhi fall=1 from=34u
+meas tran n10 when v(xdut.lpm)=$&vlo fall=1 from=34u
+meas tran nh when v(xdut.lpm)=$&vmid fall=1 from=34u
+meas tran s90 when v(xdut.lps)=$&vhi fall=1 from=34u
+meas tran s10 when v(xdut.lps)=$&vlo fall=1 from=34u
+meas tran p10 when v(xdut.lpmb)=$&vlo rise=1 from=34u
+meas tran p90 when v(xdut.lpmb)=$&vhi rise=1 from=34u
+meas tran ph when v(xdut.lpmb)=$&vmid rise=1 from=34u
+let lpm_fall_ns = (n10 - n90)*1e9
+let lps_fall_ns = (s10 - s90)*1e9
+let lpmb_rise_ns = (p90 - p10)*1e9
+let lead_ns = (ph - nh)*1e9
+print lpm_fall_ns lps_fall_ns lpmb_rise_ns lead_ns
 .endc
 .end
