@@ -4,7 +4,7 @@ Ribvane design review table
 
 One row for each finding of the design review of the plan: R1 to R12 (the plan), S1 and S2 (the
 first cut), R13 to R17 (revision 2), R18 to R21 (revision 3: the low-power mode, the rest of the
-layout, the macro), R22 to R26 (revision 4: the low-power mode as mirror ratios) and B1 to B8
+layout, the macro), R22 to R26 (revision 4: the low-power mode as mirror ratios) and B1 to B9
 (found while building revision 4). Each row gives
 the failing case, its severity, the fix or the reason for none, and the bench, test or run that
 covers it with its status now. The history behind the rows is in the design notes (Design notes,
@@ -274,4 +274,10 @@ Runs named in the table:
      - the kick's sense reference three times and its copy MSF twice
      - wake, both modes (rows wake_glitch, lp_wake_glitch)
      - met: wake_glitch 1.1 to 4.8 mV, lp_wake_glitch 1.6 to 6.7 mV over the four corners (CI run, commit e4ff575)
-
+   * - B9
+     - a 24 to 50 ns PD pulse stops the reference before CR empties; the start-up stays disarmed (ss,
+       ss_hot)
+     - high
+     - MWS w=4 l=0.15 empties CR within the pulse
+     - pdpulse, both modes
+     - met: 1.67 to 3.33 us

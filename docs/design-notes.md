@@ -935,3 +935,32 @@ mode lines ramp over about half a microsecond instead of 20 ns.
   But the low-power UGB at ss then read 1.014 MHz against its 1 MHz row (rehearsal run, commit
   8f575ba), so the tail keeps 4 of 12 legs: 1.10 MHz at ss, and lsb_ratio 0.906 (tt), 0.940 (ss) and
   0.869 (ff) at the trim conditions (commit 3380d93), a budget left open in signoff/pending.
+
+## A PD pulse while running
+
+Figures from `signoff sim signoff/ribvane.toml pdpulse --corner tt,ss,ss_hot,ff --at inp=0.1,0.3
+--at lp=0,1` (core extracted) on the rv_bias named. The bench pulses PD 64 times while the follower
+runs, 2 to 60 ns wide and then 70 ns to 2 us, one every 6 us, with 1 ns edges through 500 Ohm.
+
+- **A short PD pulse left the bias dead with the core released.** On rv_bias of commit b3d4dac a
+  pulse of 24 to 30 ns at ss and 43 to 50 ns at ss_hot brought the reference back within 2 % only
+  5.0 to 5.6 us after PD fell, or not within the 6 us that the bench gives each pulse (26, 28 and 30 ns
+  at ss, 48 and 50 ns at ss_hot), in both modes and at both inputs; tt (4.21 us worst) and ff (2.52 us)
+  met the 5 us. The pin moved by 27.6 to 253.7 mV over the four corners, and at tt it moved by 23 to
+  26 mV at full speed and about 10.7 mV in low-power mode after every pulse of 30 ns and more. Cause:
+  MPD and MND collapse PB and NB within a few ns of PD rising, but the wake-up capacitor CR was emptied
+  only by MWS (w=0.42 l=0.5). A pulse long enough to stop the reference and too short to bring R below
+  INV1's threshold left the core released (PDCB low), so MSE2 kept the start-up's pull-up cut, the kick
+  never fired, and the reference came back only through its own loop from near zero current. While R
+  fell slowly, the core also ran for tens of ns with PF already cut by the macro's PD, which is what
+  moved the pin after the longer pulses. Fix: MWS at w=4 l=0.15 empties CR within a few ns, well inside
+  the shortest pulse that stops the reference, so every such pulse holds the core and re-arms the
+  start-up, and the wake-up sequence runs from its beginning. The reference is then back within 1.67
+  to 3.33 us over the four corners (ss_hot, 30 ns, the worst), the pin moves by at most 8.5 mV (ss,
+  low-power mode, 0.1 V in), and it ends each window within 0.47 mV of its level (the same bench on
+  the fixed rv_bias). The power-down current at ff moved from 0.660 to 0.663 uA, and the start-up,
+  wake-up and trim wake-up rows kept their figures (startup, wake, trimwake, four corners, both
+  modes).
+- **Slow and cold at the top of the supply.** The worst case that the crossings do not hold, ss at
+  1.98 V and -40 C, reads 1.41 us and 0.82 mV at full speed at both inputs on the fixed rv_bias
+  (pdpulse --corner ss --at vdd=1.98 --at temp=-40, once outside CI).
