@@ -56,7 +56,8 @@ TYPICAL = "tt"
 LAYOUT_PNG = "docs/rv_core_layout.png"  # written by make layout-png
 MODEL_BENCHES = ("model",)
 # Rows of the power-down and start-up section (signoff/ribvane.toml and the locked limits).
-POWER_ROWS = ("startup_supply", "startup_power_down", "power_down_supply", "power_down_out_leakage", "trim_wake")
+POWER_ROWS = ("startup_supply", "startup_power_down", "pd_pulse_startup", "power_down_supply", "power_down_out_leakage",
+              "trim_wake")
 TRIM_ROWS = ("offset_trimmed_tt", "offset_trimmed_corners")
 # Low-power mode (pin LP): the row lp_NAME with NAME's figure is NAME's low-power twin, run at LP = 1.
 LP_PREFIX = "lp_"
@@ -86,7 +87,8 @@ LABELS = {
     "power_down_supply": "Supply current in power-down (project row)",
     "power_down_out_leakage": "Current into OUT in power-down, OUT at 0 V or VDD (project row)",
     "trim_wake": "Trim wake-up: OUT within 0.2 mV after PD release, code +31 (project row)",
-    "wake_glitch": "Wake-up glitch on OUT, 0.1 V in, 30 pF (project row)",
+    "wake_glitch": "Wake-up glitch on OUT, 0.1 V in, 30 pF, after a 10 us supply ramp or a PD release (project row)",
+    "pd_pulse_startup": "Bias start-up after a PD pulse of 2 ns to 2 us while running, 0.1 and 0.3 V in (project row)",
     "core_quiescent": "Core alone: quiescent current at OUT = 0.3 V",
     "lp_supply_current": "Low power: supply current, no load, mid-code (tt only)",
     "lp_unity_gain_bandwidth": "Low power: unity-gain bandwidth, 30 pF",
@@ -101,7 +103,8 @@ LABELS = {
     "lp_power_down_supply": "Low power: supply current in power-down",
     "lp_power_down_out_leakage": "Low power: current into OUT in power-down, OUT at 0 V or VDD",
     "lp_trim_wake": "Low power: trim wake-up, OUT within 0.2 mV after PD release, code +31",
-    "lp_wake_glitch": "Low power: wake-up glitch on OUT, 0.1 V in, 30 pF",
+    "lp_wake_glitch": "Low power: wake-up glitch on OUT, 0.1 V in, 30 pF, after a 10 us supply ramp or a PD release",
+    "lp_pd_pulse_startup": "Low power: bias start-up after a PD pulse of 2 ns to 2 us while running, 0.1 and 0.3 V in",
     "lp_input_noise": "Low power: input noise at 10 kHz",
     "lp_psrr": "Low power: PSRR at 10 kHz",
     "mode_change_glitch": "Change of mode (LP raised and lowered while running): excursion of OUT, codes 0 and +-31",
@@ -1318,8 +1321,11 @@ def write_datasheet(sources, names):
     twins = {full.spec.name: low for full, low in s.lines if full and low}
     out += ["## Power-down and start-up", "",
             f"The worst figure at each corner (R1, {', '.join(corners)}): the reference's start-up after the supply "
-            f"ramps and after the release of PD, the supply current and the current into OUT with PD = 1, and the trim's "
-            f"own wake-up; each at full speed (LP = 0) and, below it, in low-power mode (LP = 1) where the row has a twin.", ""]
+            f"ramps, after the release of PD and after a PD pulse while running, the supply current and the current into "
+            f"OUT with PD = 1, and the trim's own wake-up; each at full speed (LP = 0) and, below it, in low-power mode "
+            f"(LP = 1) where the row has a twin. The wake-up glitch rows are measured after a 10 us supply ramp and after "
+            f"a PD release. With slower supply ramps (100 us), OUT rises well above its level at ss while the supply "
+            f"passes about 1.1 V, which fails the wake-up glitch row.", ""]
     power = []
     for name in POWER_ROWS:
         for f in (next(f for f in s.figures if f.spec.name == name), twins.get(name)):

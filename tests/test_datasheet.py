@@ -270,7 +270,8 @@ def test_pins_trim_steps_and_pending():
     assert set(pins) == {"VDD, VSS", "INP", "INN", "OUT", "PD", "TRIM5..0", "LP"}
     assert pins["LP"].startswith("1 = low-power mode: 8 of the 11 legs")
     assert pins["LP"].endswith("the macro wakes in the mode it selects.")
-    assert pins["PD"] == "1 = power-down: bias off, both output devices off, OUT high-impedance."
+    assert pins["PD"].startswith("1 = power-down: bias off, both output devices off, OUT high-impedance. After a PD pulse")
+    assert pins["PD"].endswith("as far as the bench pdpulse shows (pulses of 2 ns to 2 us while running, every corner, both modes).")
     steps = ds.trim_steps()
     assert steps[0].startswith("measure at mid-code") and len(steps) == 4
     assert all(key and reason for key, reason in ds.read_pending("signoff/pending"))
