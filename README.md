@@ -3,9 +3,11 @@
 Ribvane is a trimmed class-AB output buffer, a hard macro for a SKY130 microcontroller. It copies a
 DAC or reference voltage of 0.1 to 0.5 V onto a pin loaded by 10 kOhm and 10 to 50 pF, with 3 MHz of
 unity-gain bandwidth and, after a one-point production trim, under 0.6 mV of offset. It runs from
-one 1.62 to 1.98 V supply, -40 to 125 C, and draws under 500 uA. A power-down pin turns the bias and
-both output devices off and leaves the pin high-impedance; a 6-bit sign-magnitude trim sets the
-offset. A low-power pin LP makes the low-power mode by mirror ratios: the reference and the bias
+one 1.62 to 1.98 V supply, -40 to 125 C, and draws 360.7 uA at typical (1.8 V, 27 C, no load,
+mid-code; results below); at the fast, hot corner (ff, 1.98 V, 125 C, no load, mid-code) it draws
+more than 500 uA, 570.3 uA (`signoff sim signoff/ribvane.toml idd --corner ff`, commit 50a3926). A
+power-down pin turns the bias and both output devices off and leaves the pin high-impedance; a
+6-bit sign-magnitude trim sets the offset. A low-power pin LP makes the low-power mode by mirror ratios: the reference and the bias
 lines PB and NB keep their level, LP cuts 8 of the tail's 12 legs and 9 of the 11 legs that feed PF,
 the gate line of the class-AB stage's currents (the top source and its twin, the loops' references,
 the replica), and steers two of the three sub-cells of each trim-DAC unit off the code, so the one trim
