@@ -955,12 +955,13 @@ runs, 2 to 60 ns wide and then 70 ns to 2 us, one every 6 us, with 1 ns edges th
   fell slowly, the core also ran for tens of ns with PF already cut by the macro's PD, which is what
   moved the pin after the longer pulses. Fix: MWS at w=4 l=0.15 empties CR within a few ns, well inside
   the shortest pulse that stops the reference, so every such pulse holds the core and re-arms the
-  start-up, and the wake-up sequence runs from its beginning. The reference is then back within 1.67
-  to 3.33 us over the four corners (ss_hot, 30 ns, the worst), the pin moves by at most 8.5 mV (ss,
-  low-power mode, 0.1 V in), and it ends each window within 0.47 mV of its level (the same bench on
-  the fixed rv_bias). The power-down current at ff moved from 0.660 to 0.663 uA, and the start-up,
-  wake-up and trim wake-up rows kept their figures (startup, wake, trimwake, four corners, both
-  modes).
-- **Slow and cold at the top of the supply.** The worst case that the crossings do not hold, ss at
-  1.98 V and -40 C, reads 1.41 us and 0.82 mV at full speed at both inputs on the fixed rv_bias
-  (pdpulse --corner ss --at vdd=1.98 --at temp=-40, once outside CI).
+  start-up, and the wake-up sequence runs from its beginning. The longest return of the reference
+  is then 1.67 us at ss, 2.02 us at tt, 2.52 us at ff and 3.33 us at ss_hot (a 30 ns pulse), in a
+  smooth curve over the pulse's width; the pin moves by at most 8.5 mV (ss, low-power mode), and it
+  ends each window within 0.47 mV of its level (rv_bias of commit 50a3926). The power-down current at
+  ff moved from 0.660 to 0.663 uA, and the start-up, wake-up and trim wake-up rows kept their figures
+  (startup, wake, trimwake, four corners, both modes, the same commit).
+- **Slow and cold at the top of the supply.** The worst case of the old circuit, ss at 1.98 V and
+  -40 C, which the crossings do not hold, reads 1.41 us at full speed and 1.42 us in low-power mode at
+  both inputs, with the pin moving by at most 1.26 mV (pdpulse --corner ss --at vdd=1.98 --at
+  temp=-40 --at inp=0.1,0.3, commit 50a3926, once outside CI).
