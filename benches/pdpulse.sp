@@ -10,8 +10,12 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 * --- PD pulses, one every tp from t0 ---
 * PD comes from a logic output: 1 ns edges through 500 Ohm. Each line is one pulse, its width at half
 * supply given by its third time; the pulses rise at on(0), on(1) and so on.
-.param t0=20u tp=6u tr=1n
+.param t0=20u tp=6u tr=1n npulse=64
 .func on(k) {t0 + k*tp}
+* the control section reads the sweep's times and its count of pulses from these
+.csparam t0={t0}
+.csparam tp={tp}
+.csparam npulse={npulse}
 Vpd pds 0 pwl(0 0
 + {on(0)} 0 {on(0)+tr} {vdd} {on(0)+2n} {vdd} {on(0)+2n+tr} 0
 + {on(1)} 0 {on(1)+tr} {vdd} {on(1)+4n} {vdd} {on(1)+4n+tr} 0
@@ -87,10 +91,7 @@ CL out 0 {cload}
 Vt5 t5 0 pwl(0 0 10u {vdd})
 .option reltol=1e-4
 .control
-* The sweep's length: npulse pulses, one every tp, the first at t0 (as the deck's parameters).
-let npulse = 64
-let t0 = 20u
-let tp = 6u
+* run the sweep: npulse pulses, one every tp, the first at t0
 let tstop = t0 + npulse*tp
 save v(vdd) v(pd) v(out) v(src) v(xdut.xbias.sp)
 tran 10n $&tstop

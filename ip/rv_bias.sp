@@ -40,7 +40,8 @@ XMWR R PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.5
 *   waits about 0.6 us (tt) after the reference starts, time for PF's kick even slow and cold.
 XCR R VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * MWS: empties CR within a few ns of PD rising, well inside the shortest pulse that stops the
-*   reference, so every such pulse restarts the wake-up sequence and re-arms the start-up.
+*   reference, so every such pulse restarts the wake-up sequence and re-arms the start-up. Its
+*   leakage at l=0.15 leaves R 0.2 mV below VDD at ff, 125 C, carried by MWR.
 XMWS R PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * INV1: weak PMOS, threshold a little above the NMOS's.
 XI1P N1 R VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -961,6 +961,15 @@ runs, 2 to 60 ns wide and then 70 ns to 2 us, one every 6 us, with 1 ns edges th
   ends each window within 0.47 mV of its level (rv_bias of commit 50a3926). The power-down current at
   ff moved from 0.660 to 0.663 uA, and the start-up, wake-up and trim wake-up rows kept their figures
   (startup, wake, trimwake, four corners, both modes, the same commit).
+- **What sets the slowest return.** A one-copy deck made from the CI run's pdpulse folder at ss_hot,
+  0.3 V in, with a 30 ns pulse and then a 2 us one and more nodes written out (fa46c04): the pulse
+  empties R within the pulse and holds the core (PDC high), and XS rises to 0.63 V, but the kick ends
+  when NB passes about 0.38 V, with the reference at about a fifth of its current (I*RB 25 of 120 mV).
+  The reference then climbs on its own loop for about 3 us, R recharges from MWR, and the core is
+  released 3.3 us after PD falls; OUT, high-impedance meanwhile, wakes without overshoot. After the
+  2 us pulse the reference is fully off, XS reaches 1.55 V and the kick brings the reference back in
+  about 1.6 us. The 3.3 us therefore comes from MSD's threshold lying close to the running NB when
+  hot (0.48 V); it meets the 5 us with 1.7 us to spare, and the start-up was not changed for it.
 - **Slow and cold at the top of the supply.** The worst case of the old circuit, ss at 1.98 V and
   -40 C, which the crossings do not hold, reads 1.41 us at full speed and 1.42 us in low-power mode at
   both inputs, with the pin moving by at most 1.26 mV (pdpulse --corner ss --at vdd=1.98 --at
